@@ -1,0 +1,55 @@
+# doorway-biquad
+
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON := build/venv/bin/python
+CONFIG := signoff/doorway_biquad.toml
+CORNER ?= typ
+
+.PHONY: all venv decoder test budget signoff sim bandstop code-table plots clean
+
+all: decoder
+
+venv: build/venv/.done
+
+build/venv/.done:
+	python3 -m venv build/venv
+	build/venv/bin/pip install --no-cache-dir -q numpy scipy pytest matplotlib
+	touch $@
+
+decoder: build/spice/mode_decoder.spice
+
+build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang -I rtl rtl/mode_decoder.sv; \
+	  synth -top mode_decoder -flatten; abc -liberty $(LIBERTY); \
+	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
+	  insbuf -buf sg13g2_buf_1 A X; opt_clean; stat -liberty $(LIBERTY); write_json $@"
+
+build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
+	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+test: venv decoder
+	$(PYTHON) -m pytest -ra model/tests tests
+
+budget: venv
+	$(PYTHON) model/error_budget.py
+
+signoff: decoder
+	signoff run $(CONFIG)
+
+sim: decoder
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+bandstop: decoder
+	signoff sim $(CONFIG) function --corner typ
+
+code-table: venv decoder
+	$(PYTHON) rtl/gen_code_table.py
+
+plots: venv
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build

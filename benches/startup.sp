@@ -1,0 +1,20 @@
+* Start-up from a supply ramp, band-stop at code 8
+.include fixture.inc
+
+.param vdd=1.2 mode=3 code=8
+vdd vdd 0 pwl(0 0 10u {vdd})
+rsig vcm_drive vin 1k
+
+.control
+set num_threads=1
+
+* Ramp the supply over 10 us and watch vout settle
+tran 100n 120u 0 100n
+meas tran final_v avg v(vout) from=110u to=120u
+let deviation = abs(v(vout) - final_v)
+meas tran last_out when deviation=10m cross=last
+let after_ramp = last_out - 10u
+let settle_us = 1e6*(after_ramp + abs(after_ramp))/2
+print settle_us
+.endc
+.end

@@ -1,0 +1,129 @@
+* VGA load-loop phase margin at each gain
+.include ../spice/gm_cell.spice
+.include ../spice/tune_bank.spice
+
+.param vdd=1.2 vcm=0.6 word=32 seg0=1 seg1=1 seg2=0 frac=1
+vdd vdd 0 {vdd}
+
+* vcm reference and its decoupling
+vvcm vcm_drive 0 {vcm}
+rvcm vcm_drive vcm 10k
+xcvcm vcm 0 cap_cmim w=36.5u l=36.5u
+iiref vdd iref 2u
+
+* Drive the logic pins through 1 kOhm
+ben en_drive 0 v = v(vdd)
+ren en_drive bias_en 1k
+bseg0 seg0_drive 0 v = v(vdd)*seg0
+rseg0 seg0_drive vga_seg0 1k
+bseg1 seg1_drive 0 v = v(vdd)*seg1
+rseg1 seg1_drive vga_seg1 1k
+bseg2 seg2_drive 0 v = v(vdd)*seg2
+rseg2 seg2_drive vga_seg2 1k
+bfrac frac_drive 0 v = v(vdd)*frac
+rfrac frac_drive vga_frac 1k
+.param word_bit6={floor(word/64)} word_bit5={floor(word/32) - 2*floor(word/64)} word_bit4={floor(word/16) - 2*floor(word/32)}
+.param word_bit3={floor(word/8) - 2*floor(word/16)} word_bit2={floor(word/4) - 2*floor(word/8)}
+.param word_bit1={floor(word/2) - 2*floor(word/4)} word_bit0={word - 2*floor(word/2)}
+bw6 w6_drive 0 v = v(vdd)*word_bit6
+rw6 w6_drive w6 1k
+bw5 w5_drive 0 v = v(vdd)*word_bit5
+rw5 w5_drive w5 1k
+bw4 w4_drive 0 v = v(vdd)*word_bit4
+rw4 w4_drive w4 1k
+bw3 w3_drive 0 v = v(vdd)*word_bit3
+rw3 w3_drive w3 1k
+bw2 w2_drive 0 v = v(vdd)*word_bit2
+rw2 w2_drive w2 1k
+bw1 w1_drive 0 v = v(vdd)*word_bit1
+rw1 w1_drive w1 1k
+bw0 w0_drive 0 v = v(vdd)*word_bit0
+rw0 w0_drive w0 1k
+rkeep ota2_keep 0 1k
+
+* bias bank, with the outputs this bench does not use loaded by 100 kOhm
+xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf
++ vdd 0 tune_bank
+rspare_i1a i1a 0 100k
+rspare_i1b i1b 0 100k
+rspare_i3a i3a 0 100k
+rspare_i3b i3b 0 100k
+rspare_ik ik 0 100k
+rspare_ibuf ibuf 0 100k
+
+* VGA input cells from a quiet n1
+rn1 vcm n1 1k
+xin_a n1 vcm n4 iv0 bias_en vdd 0 gm_cell
+xin_b n1 vcm n4 iv1 bias_en vdd 0 gm_cell
+
+* load cells with their feedback opened at the negative input, DC closed through 1 GH
+lbreak n4 n4_feedback 1g
+cinject n4_feedback inject 1
+vinject inject 0 dc 0 ac 1
+xload0 vcm n4_feedback n4 iv2 vga_seg0 vdd 0 gm_cell
+xload1 vcm n4_feedback n4 iv3 vga_seg1 vdd 0 gm_cell
+xload2a vcm n4_feedback n4 iv4 vga_seg2 vdd 0 gm_cell
+xload2b vcm n4_feedback n4 iv5 vga_seg2 vdd 0 gm_cell
+xfrac vcm n4_feedback n4 ivf vga_frac vdd 0 gm_cell
+
+* Replicas of the load cells keep their negative-input capacitance on n4, which
+* the opened loop would otherwise drop. A single series voltage source cannot open
+* this loop, because neither side of it is a low impedance.
+vreplica_out replica_out 0 {vcm}
+ireplica0 vdd replica_ib0 3u
+ireplica1 vdd replica_ib1 3u
+ireplica2a vdd replica_ib2a 3u
+ireplica2b vdd replica_ib2b 3u
+ireplica_frac vdd replica_ibf 250n
+xreplica0 vcm n4 replica_out replica_ib0 vga_seg0 vdd 0 gm_cell
+xreplica1 vcm n4 replica_out replica_ib1 vga_seg1 vdd 0 gm_cell
+xreplica2a vcm n4 replica_out replica_ib2a vga_seg2 vdd 0 gm_cell
+xreplica2b vcm n4 replica_out replica_ib2b vga_seg2 vdd 0 gm_cell
+xreplica_frac vcm n4 replica_out replica_ibf vga_frac vdd 0 gm_cell
+
+* n4 load: OTA2 input gates and the estimated wiring
+vn3 n3 0 {vcm}
+vn2 n2 0 {vcm}
+xota2a n4 n3 n2 i2a bias_en vdd 0 gm_cell
+xota2b n4 n3 n2 i2b bias_en vdd 0 gm_cell
+xwire_n4 n4 0 cparasitic c=15f
+
+.control
+set num_threads=1
+let gain_index = 0
+
+* Step through A = 2, 1 (with the fractional load) and 0.5
+while gain_index < 3
+  if gain_index = 0
+    alterparam seg0=1
+    alterparam seg1=0
+    alterparam seg2=0
+    alterparam frac=0
+  end
+  if gain_index = 1
+    alterparam seg0=1
+    alterparam seg1=1
+    alterparam seg2=0
+    alterparam frac=1
+  end
+  if gain_index = 2
+    alterparam seg0=1
+    alterparam seg1=1
+    alterparam seg2=1
+    alterparam frac=0
+  end
+  reset
+  ac dec 100 100k 2g
+  let loop_gain = -v(n4)/v(n4_feedback)
+  let loop_mag = mag(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  meas ac unity_hz when loop_mag=1 fall=1
+  meas ac unity_phase find loop_phase at=$&unity_hz
+  let phase_margin_deg = 180 + unity_phase
+  print phase_margin_deg
+  set gain_value = "$&gain_index"
+  setplot const
+  let gain_index = $gain_value + 1
+end
+.endc
+.end

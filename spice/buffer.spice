@@ -1,0 +1,58 @@
+* Output buffer
+
+.subckt buffer inp inn out ib en vdd vss
+
+* enable inverter
+* minimum size, drives switch gates only
+xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* minimum size, drives switch gates only
+xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* bias input
+* The ib pin is cut off and the gate line held low when en is low. A bank that keeps
+* sourcing would otherwise lift the gate line to vdd, and gate tunnelling then leaks
+* about 0.3 uA into out at fast_hot.
+* under 10 mV drop at 2 uA
+xsref ib en bias vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* minimum size, holds the gate line only
+xsbias bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* one 2u/2u unit at 2 uA, repeated by every mirror
+xmdiode bias bias sdiode vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* input stage
+* four units, 8 uA tail
+xmtail tail bias stail vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* 16 um2, 1.4 mV of offset sigma for the pair
+xmp first inp tail vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 16 um2, 1.4 mV of offset sigma for the pair
+xmn mirror inn tail vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* 8 um2 for offset, W/L of 32 keeps vsg low enough for a 0.85 V input at slow_cold
+xmld mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 8 um2 for offset, W/L of 32 keeps vsg low enough for a 0.85 V input at slow_cold
+xmlo first mirror vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* output stage
+* eight load fingers at eight times the load current, so the systematic offset stays under 1 mV
+xmout out first sout vdd sg13_lv_pmos w=128u l=0.5u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
+* 16 units, about 35 uA into 2 pF
+xmsink out bias ssink vss sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+
+* disable switches
+* scaled with the branch current so that the mirror ratios hold
+xsdiode sdiode en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* scaled with the branch current so that the mirror ratios hold
+xstail stail en vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* scaled with the branch current so that the mirror ratios hold
+xssink ssink en vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* under 3 mV drop at 35 uA
+xsout sout enb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* small, only pulls the output gate to vdd
+xpull first en vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* compensation
+* about 4.2 kOhm, puts the zero near the output pole
+xrz first zero vss rppd w=1u l=16u b=0
+* about 1 pF for a unity-gain frequency of 8 to 14 MHz, bottom plate on out
+xcc zero out cap_cmim w=25.8u l=25.8u
+
+.ends buffer

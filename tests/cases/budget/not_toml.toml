@@ -1,0 +1,2 @@
+[filter
+f0_hz = 450e3
