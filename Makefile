@@ -7,7 +7,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 
-.PHONY: all venv decoder test budget signoff sim bandstop code-table plots clean
+.PHONY: all venv decoder test budget signoff sim bandstop code-table clean
 
 all: decoder
 
@@ -15,7 +15,7 @@ venv: build/venv/.done
 
 build/venv/.done:
 	python3 -m venv build/venv
-	build/venv/bin/pip install --no-cache-dir -q numpy scipy pytest matplotlib
+	build/venv/bin/pip install --no-cache-dir -q numpy scipy pytest
 	touch $@
 
 decoder: build/spice/mode_decoder.spice
@@ -48,8 +48,6 @@ bandstop: decoder
 code-table: venv decoder
 	$(PYTHON) rtl/gen_code_table.py
 
-plots: venv
-	$(PYTHON) scripts/plots.py
 
 clean:
 	rm -rf build

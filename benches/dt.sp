@@ -10,11 +10,12 @@ rsig sig vin 1k
 set num_threads=1
 ac dec 20 1k 4.5meg
 let gain_db = db(v(vout)/v(sig))
-let phase_abs = abs(180/pi*cph(v(vout)/v(sig)))
+let filter_phase = abs(180/pi*cph(v(xdut.n3)/v(vin)))
 meas ac gain_min_db min gain_db from=1k to=4.5meg
 meas ac gain_max_db max gain_db from=1k to=4.5meg
-meas ac corner_hz max_at phase_abs from=1k to=450k
-meas ac phase_max_deg max phase_abs from=1k to=450k
+* Locate the keeper corner by the phase bump of v(n3)/v(n1)
+meas ac corner_hz max_at filter_phase from=1k to=4.5meg
+meas ac phase_max_deg max filter_phase from=1k to=4.5meg
 let corner_khz = corner_hz/1000
 print corner_khz
 .endc

@@ -33,3 +33,25 @@ At slow_cold and -40 C the operating point of the whole circuit failed gmin and 
 ## Whole-circuit runs were too slow for CI
 
 The first band-stop bench took 75 s of CPU a run, most of it in 5,000 AC points at 88 ms each and two operating points of about 9 s. The AC benches now find f0 on a 40-point-a-decade sweep, which the phase crossing interpolates well because the phase is odd about f0, and then search the notch on a 0.2% grid within 6% of f0. The transient benches take the longest step that keeps 20 or more points in a period of their highest tone.
+
+## Notch depth fell with temperature
+
+At code 8 the band-stop notch on v(n3)/v(n1) was 38 dB at typical and 27 C but 25 dB at 85 C (schematic, `signoff sim` of the bench `notch`). The residual at the notch is a loop-phase lag, mostly the n4 pole of the VGA and the fold and mirror poles of the cells, whose gm falls with temperature in weak inversion. Three attempts were recorded at typical, each at -40, 27 and 85 C, with an earlier code table that put code 8 near 618 kHz:
+
+| Attempt | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| lead capacitor of 16 um a side in each cell | 26.9 dB | 25.9 dB | 21.4 dB |
+| lead capacitor of 24 um a side | 32.5 dB | 29.2 dB | 22.9 dB |
+| lead capacitor of 32 um a side | 44.9 dB | 38.2 dB | 25.5 dB |
+| 32 um lead and 1.5 kOhm in series with C2 | 25.6 dB | 30.8 dB | 36.3 dB |
+| 32 um lead and 3 kOhm in series with C2 | 20.5 dB | 23.6 dB | 34.3 dB |
+
+A resistor in series with C2 leads the n2 integrator by w R C2. Its lead grows with frequency just as the lag of a fixed pole does, so the cancellation holds at every code. The kept design has the 32 um lead and about 1.3 kOhm (rppd, 2 um by 10 um), chosen to centre the residual between -40 and 85 C at the real code 8 (452 kHz). fast_hot at 85 C remains short of 30 dB and is listed in `signoff/pending`.
+
+## VGA loop gain read a floor of 3
+
+The first `vga_pm` bench opened the diode-connected load loop with one series voltage source between n4 and the negative inputs of the load cells. Both sides of that break are capacitive high-impedance nodes, so the reading at high frequency was their capacitance ratio, about 3, and never crossed unity. The bench now closes the loop at DC through 1 GH, injects through 1 F, and keeps replica load cells on n4 so that n4 still carries the negative-input capacitance of the loads.
+
+## Enable edge stopped the transient
+
+The function bench first raised en with a behavioural source whose level ramps in 1 ns. ngspice placed no breakpoint on that corner and stopped with "timestep too small" at the edge. The edge now comes from a PWL source, which the simulator steps onto.
