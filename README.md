@@ -61,26 +61,26 @@ Every figure below is from the schematic (transistors with junction areas and es
 
 | Row | Limit | Worst | Where | Other values | Status |
 |---|---|---|---|---|---|
-| f0 at code 0 | at most 300 kHz | 271.5 kHz | fast_hot, -40 C | 239.0 kHz typical at -40 C, 148.5 kHz at slow_cold and 85 C | met |
-| f0 at code 15 | at least 600 kHz | 653.5 kHz | slow_cold, 85 C | 765.8 kHz typical at 85 C, 1187 kHz at fast_hot and -40 C | met |
-| notch depth, code 8 | at least 30 dB | 28.4 dB | fast_hot, 85 C | 49.0 dB typical at 27 C, 31.0 dB typical at 85 C | pending |
-| notch position, 3 sigma of 30 samples | within 4% | -4.5% | slow_cold | -3.7 to +2.8% typical | pending |
-| all-pass gain at f0 | within 1 dB | 0.66 dB | fast_hot, 85 C | -0.10 to 0.66 dB | met |
-| all-pass gain, 3 sigma of 30 samples | within 1 dB | 0.90 dB | typical | -0.47 to 0.90 dB | met |
-| direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -16.7 mV | fast_hot, code 0 | -14.5 to +12.9 mV typical | pending |
+| f0 at code 0 | at most 300 kHz | 271.5 kHz | fast_hot, -40 C | 239.0 kHz typical at -40 C, 148.4 kHz at slow_cold and 85 C | met |
+| f0 at code 15 | at least 600 kHz | 651.6 kHz | slow_cold, 85 C | 763.4 kHz typical at 85 C, 1187 kHz at fast_hot and -40 C | met |
+| notch depth, code 8 | at least 30 dB | 28.3 dB | fast_hot, 85 C | 48.9 dB typical at 27 C, 31.6 dB typical at 85 C | pending |
+| notch position, 3 sigma of 30 samples | within 4% | +3.7% | fast_hot | -2.4 to +2.6% typical | met |
+| all-pass gain at f0 | within 1 dB | 0.70 dB | fast_hot, 85 C | -0.10 to 0.70 dB | met |
+| all-pass gain, 3 sigma of 30 samples | within 1 dB | 0.79 dB | typical | -0.33 to 0.79 dB | met |
+| direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -16.7 mV | fast_hot, code 0 | -13.5 to +9.5 mV typical | pending |
 | HD3, HP2, 40 mVpp at 4 f0 | below -40 dBc | -68.3 dBc | slow_cold | -74.9 dBc typical | met |
 | HD3, HP2, 100 mVpp at 4 f0 (stretch) | below -40 dBc | -49.7 dBc | slow_cold | -53.4 dBc typical | met |
 | buffer phase margin, 2 pF | at least 55 deg | 74.4 deg | fast_hot, 85 C | 84.0 deg at slow_cold and -40 C | met |
 | VGA load-loop phase margin, A = 2, 1 and 0.5 | at least 55 deg | 58.3 deg | slow_cold, -40 C, A = 0.5 | 74 to 94 deg at A = 1 and 2 | met |
 | start-up after the supply ramp | at most 100 us | 2.3 us | slow_cold, -40 C | 1.0 us typical | met |
 | power, code 15, every block on | at most 500 uW | 224.3 uW | typical | | met |
-| whole-circuit pilot rejection, typical | at least 30 dB | 44.3 dB | typical | pilot at 450.5 kHz | met |
+| whole-circuit pilot rejection, typical | at least 30 dB | 44.3 dB | typical | pilot at 449.6 kHz | met |
 | whole-circuit pilot rejection | at least 30 dB | 28.3 dB | fast_hot | 30.8 dB at slow_cold | pending |
 | gm/go of one gm_cell (project row) | at least 100 | 509 | slow_cold, 85 C | 639 typical | met |
 | direct-transfer gain, 1 kHz to 10 f0 (project rows) | -1 to +0.5 dB | -2.37 dB | fast_hot | -1.18 to -0.02 dB typical | pending (lower end) |
 | direct-transfer 10 mV step, least output over the step (project row) | at least 0.8 | 0.86 | fast_hot | 0.95 typical | met |
 
-The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 197.8 kHz, code 8 at 451.8 kHz and code 15 at 879.4 kHz on the schematic. The sweep bench `codes` gives steps between adjacent codes from 8.5% to 14.3%. A gm_cell at the code-8 bias (1 uA) gives 10.3 uS, gm/go of 639 and -0.20 degrees of excess phase at 450 kHz at typical, and -0.67 to +0.43 degrees over the corners (bench `gm_cell`). In direct transfer the keeper corner, where v(n3)/v(n1) has its largest phase error, is at 178.6 kHz with 2.3 degrees at typical (bench `dt`).
+The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 197.8 kHz, code 8 at 451.8 kHz and code 15 at 879.4 kHz on the schematic. The sweep bench `codes` reads code 8 at 451.9 kHz and steps between adjacent codes from 8.5% to 14.3%. A gm_cell at the code-8 bias (1 uA) gives 10.3 uS, gm/go of 639 and -0.20 degrees of excess phase at 450 kHz at typical, and -0.67 to +0.43 degrees over the corners (bench `gm_cell`). In direct transfer the keeper corner, where v(n3)/v(n1) has its largest phase error, is at 178.6 kHz with 2.3 degrees at typical, and at 159.2 kHz with 6.5 degrees at fast_hot (bench `dt`).
 
 The model, the decoder's bench and flow, the drawn core and the datasheet are not built yet. Their rows stand in `signoff/pending`, which CI prints.
 
@@ -109,7 +109,7 @@ Other targets: `make signoff` runs the whole sign-off (about 25 minutes on 8 cor
 |---|---|
 | spice/ | one block a file: gm_cell, tune_bank, gm_core, biquad, buffer, doorway_biquad |
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
-| benches/ | ngspice decks, one for each row of the specification and the design review |
+| benches/ | ngspice decks, one for each row of the specification and the design review, plus two block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
 | model/ | the error budget in Python and its tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |

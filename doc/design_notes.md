@@ -55,3 +55,7 @@ The first `vga_pm` bench opened the diode-connected load loop with one series vo
 ## Enable edge stopped the transient
 
 The function bench first raised en with a behavioural source whose level ramps in 1 ns. ngspice placed no breakpoint on that corner and stopped with "timestep too small" at the edge. The edge now comes from a PWL source, which the simulator steps onto.
+
+## Direct-transfer offset shifted at fast_hot
+
+With the keeper cell at 125 nA, the direct-transfer offset at fast_hot had a mean of about -13 mV, and its 3 sigma edge reached -26 mV (schematic, `signoff run`). The four disabled cells on n3 leak a few nA each at 85 C, and 125 nA gives the keeper only about 1.7 uS to hold n3 against them. The keeper now runs at 500 nA (four bank units), which cut the shift to about -4 mV and the 3 sigma edge to -16.7 mV. The rest is the keeper cell's own offset of about 4 mV sigma, which needs larger input devices in a dedicated keeper, so the row stays listed.
