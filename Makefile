@@ -48,6 +48,5 @@ bandstop: decoder
 code-table: venv decoder
 	$(PYTHON) rtl/gen_code_table.py
 
-
 clean:
 	rm -rf build

@@ -234,9 +234,9 @@ xswf_ivf ivf_mid en_b ivf_top vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=
 xcasf_ivf ivf pfcas ivf_mid vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The direct-transfer keeper runs at 500 nA, so that its gm holds n3 against the off-state
 * leakage of four cells at fast_hot.
-x_source_ik_0 ik_top pfixed vdd tune_source4
-xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcasf_ik ik pfcas ik_mid vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+x_source_ik_0 ik_top pfixed vdd tune_source4 $ four 125 nA units
+xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with the current, as the ivf switch
+xcasf_ik ik pfcas ik_mid vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four keeper cascodes wide, same density
 x_source_keep2a_0 keep2a_top pfixed vdd tune_source1
 xswf_keep2a keep2a_mid keeper_b keep2a_top vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcasf_keep2a i2a pfcas keep2a_mid vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u

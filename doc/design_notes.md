@@ -36,7 +36,7 @@ The first band-stop bench took 75 s of CPU a run, most of it in 5,000 AC points 
 
 ## Notch depth fell with temperature
 
-At code 8 the band-stop notch on v(n3)/v(n1) was 38 dB at typical and 27 C but 25 dB at 85 C (schematic, `signoff sim` of the bench `notch`). The residual at the notch is a loop-phase lag, mostly the n4 pole of the VGA and the fold and mirror poles of the cells, whose gm falls with temperature in weak inversion. Three attempts were recorded at typical, each at -40, 27 and 85 C, with an earlier code table that put code 8 near 618 kHz:
+At code 8 the band-stop notch on v(n3)/v(n1) was 38 dB at typical and 27 C but 25 dB at 85 C (schematic, `signoff sim` of the bench `notch`). The residual at the notch is a loop-phase lag, mostly the n4 pole of the VGA and the fold and mirror poles of the cells, whose gm falls with temperature in weak inversion. Five attempts were recorded at typical, each at -40, 27 and 85 C, with an earlier code table that put code 8 near 618 kHz:
 
 | Attempt | -40 C | 27 C | 85 C |
 |---|---|---|---|
