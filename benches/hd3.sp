@@ -4,7 +4,7 @@
 
 .param vdd=1.2 mode=2 code=8 ftone=1.8meg amplitude=20m
 vdd vdd 0 {vdd}
-vsig sig 0 dc {vcm} sin({vcm} {amplitude} {ftone})
+vsig sig 0 dc {vcm} ac 1 sin({vcm} {amplitude} {ftone})
 rsig sig vin 1k
 
 xfundamental vout vcm_drive fundamental_i fundamental_q tone_probe freq={ftone}
@@ -13,25 +13,39 @@ xthird vout vcm_drive third_i third_q tone_probe freq={3*ftone}
 .control
 set num_threads=1
 
+* Find f0 and play the tone at 4 f0
+ac dec 40 60k 3meg
+let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))
+meas ac f0_hz when phase_deg=90
+let tone_hz = 4*f0_hz
+let window_stop = 5e-6 + 10/tone_hz
+let time_step = 1/(120*tone_hz)
+set tone_value = "$&tone_hz"
+set stop_value = "$&window_stop"
+set step_value = "$&time_step"
+alterparam ftone = $tone_value
+
 * Settle 5 us, then read ten periods at 40 mVpp
-tran 5n 10.5556u 0 5n
-meas tran fundamental_c avg v(fundamental_i) from=5u to=10.5556u
-meas tran fundamental_s avg v(fundamental_q) from=5u to=10.5556u
-meas tran third_c avg v(third_i) from=5u to=10.5556u
-meas tran third_s avg v(third_q) from=5u to=10.5556u
+reset
+tran $step_value $stop_value 0 $step_value
+meas tran fundamental_c avg v(fundamental_i) from=5u to=$stop_value
+meas tran fundamental_s avg v(fundamental_q) from=5u to=$stop_value
+meas tran third_c avg v(third_i) from=5u to=$stop_value
+meas tran third_s avg v(third_q) from=5u to=$stop_value
 let hd3_db = 20*log10(sqrt(third_c^2 + third_s^2)/sqrt(fundamental_c^2 + fundamental_s^2))
 set hd3_40_value = "$&hd3_db"
 
 * Repeat at 100 mVpp
 alterparam amplitude=50m
 reset
-tran 5n 10.5556u 0 5n
-meas tran fundamental_c avg v(fundamental_i) from=5u to=10.5556u
-meas tran fundamental_s avg v(fundamental_q) from=5u to=10.5556u
-meas tran third_c avg v(third_i) from=5u to=10.5556u
-meas tran third_s avg v(third_q) from=5u to=10.5556u
+tran $step_value $stop_value 0 $step_value
+meas tran fundamental_c avg v(fundamental_i) from=5u to=$stop_value
+meas tran fundamental_s avg v(fundamental_q) from=5u to=$stop_value
+meas tran third_c avg v(third_i) from=5u to=$stop_value
+meas tran third_s avg v(third_q) from=5u to=$stop_value
 let hd3_100mvpp_dbc = 20*log10(sqrt(third_c^2 + third_s^2)/sqrt(fundamental_c^2 + fundamental_s^2))
 let hd3_40mvpp_dbc = $hd3_40_value
-print hd3_40mvpp_dbc hd3_100mvpp_dbc
+let tone_khz = $tone_value/1000
+print tone_khz hd3_40mvpp_dbc hd3_100mvpp_dbc
 .endc
 .end

@@ -8,6 +8,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,6 +47,8 @@ def run_bench_on_stub(bench, stub, folder):
 
 def test_hd3_bench_reads_a_known_cubic(tmp_path):
     values = run_bench_on_stub("hd3.sp", "cubic.spice", tmp_path)
+    f0 = 1 / (2 * math.pi * math.sqrt(2.5e-3 * 50e-12))
+    assert values["tone_khz"] * 1e3 == pytest.approx(4 * f0, rel=2e-3)
     for amplitude, name in ((0.02, "hd3_40mvpp_dbc"), (0.05, "hd3_100mvpp_dbc")):
         third = 100 * amplitude ** 3 / 4
         fundamental = amplitude + 3 * third
@@ -82,3 +85,76 @@ def test_tone_probe_on_a_missing_node_fails():
     code, text = run_deck(CASES / "tone_probe" / "missing_node.sp", CASES / "tone_probe")
     assert code != 0 or "failed" in text
     assert "hd3_db" not in figures(text)
+
+
+F0_IDEAL_HZ = 20e-6 / (2 * math.pi * math.sqrt(5e-12 * 10e-12))
+
+
+def hp1_shape_db(keeper, f_hz, f0_hz):
+    """HP1 of the ideal stub against a first-order section at sqrt(2) f0, both relative to 10 f0."""
+    c1, c2, gm = 5e-12, 10e-12, 20e-6
+
+    def stub(f):
+        s = 2j * math.pi * f
+        return s * s * c1 * c2 / (s * s * c1 * c2 + s * c2 * gm + gm * keeper * gm)
+
+    def section(f):
+        s = 2j * math.pi * f
+        return s / (s + math.sqrt(2) * 2 * math.pi * f0_hz)
+
+    ratio = abs(stub(f_hz) / stub(10 * f0_hz)) / abs(section(f_hz) / section(10 * f0_hz))
+    return 20 * math.log10(ratio)
+
+
+def stub_chain_db(a, keeper, out_gain, f_hz):
+    """Source-to-vout gain of the ideal stub behind the bench's 1 kOhm, OTA3 off."""
+    c1, c2, gm, rsig = 5e-12, 10e-12, 20e-6, 1e3
+    s = 2j * math.pi * f_hz
+    gm2 = keeper * gm
+    # unknowns v1, v2, v3 for a 1 V source
+    matrix = np.array([[1 / rsig + s * c1, 0, -s * c1],
+                       [-gm2 * a, s * c2, gm2],
+                       [-s * c1, -gm, s * c1 + gm]])
+    v1, v2, v3 = np.linalg.solve(matrix, np.array([1 / rsig, 0, 0]))
+    return 20 * math.log10(abs(out_gain * v3))
+
+
+def test_modes_bench_reads_the_ideal_biquad(tmp_path):
+    values = run_bench_on_stub("modes.sp", "biquad_ideal.spice", tmp_path)
+    assert values["f0_khz"] * 1e3 == pytest.approx(F0_IDEAL_HZ, rel=2e-3)
+    for mode in ("hp2", "bs", "ap", "hpz", "hpzp"):
+        assert values[f"{mode}_error"] < 0.02, mode
+    assert abs(values["hpz_zero_error_pct"]) < 0.3
+    assert abs(values["hpzp_zero_error_pct"]) < 0.3
+    assert values["hpz_depth_db"] > 45
+    assert values["hpzp_depth_db"] > 45
+    f0 = values["f0_khz"] * 1e3
+    assert values["hp1_shape_low_db"] == pytest.approx(hp1_shape_db(0.02, f0 / 10, f0), abs=0.05)
+    assert values["hp1_shape_f0_db"] == pytest.approx(hp1_shape_db(0.02, f0, f0), abs=0.05)
+    for mode, a, keeper in (("hp1", 0, 0.02), ("hp2", 0, 1), ("hpz", 0.5, 1), ("hpzp", 2, 1)):
+        assert values[f"pass_{mode}_db"] == pytest.approx(stub_chain_db(a, keeper, 1, 10 * f0), abs=0.05), mode
+
+
+def test_modes_bench_reads_shifted_zeros_and_a_low_output(tmp_path):
+    values = run_bench_on_stub("modes.sp", "biquad_shifted.spice", tmp_path)
+    assert values["hpz_zero_error_pct"] == pytest.approx(100 * (math.sqrt(0.55 / 0.5) - 1), abs=0.3)
+    assert values["hpzp_zero_error_pct"] == pytest.approx(100 * (math.sqrt(1.8 / 2) - 1), abs=0.3)
+    f0 = values["f0_khz"] * 1e3
+    assert values["hp1_shape_low_db"] == pytest.approx(hp1_shape_db(0.2, f0 / 10, f0), abs=0.05)
+    assert values["hp1_shape_low_db"] < -0.5
+    for mode, a, keeper in (("hp1", 0, 0.2), ("hp2", 0, 1), ("hpz", 0.55, 1), ("hpzp", 1.8, 1)):
+        assert values[f"pass_{mode}_db"] == pytest.approx(stub_chain_db(a, keeper, 0.8, 10 * f0), abs=0.05), mode
+    assert values["hpz_error"] > 0.02
+
+
+@pytest.mark.parametrize("bench", ["modes.sp", "hd3.sp"])
+def test_benches_fail_without_the_filter_node(bench, tmp_path):
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    (tmp_path / "spice").mkdir()
+    shutil.copy(CASES / "stubs" / "no_filter_node.spice", tmp_path / "spice" / "doorway_biquad.spice")
+    (tmp_path / "run").mkdir()
+    code, text = run_deck(tmp_path / "benches" / bench, tmp_path / "run")
+    found = figures(text)
+    assert code != 0 or "error" in text.lower()
+    for name in ("hpz_zero_error_pct", "pass_hp2_db", "hd3_40mvpp_dbc"):
+        assert name not in found
