@@ -20,11 +20,19 @@ ren en_drive en 1k
 .param mode_bit2={floor(mode/4)} mode_bit1={floor(mode/2) - 2*floor(mode/4)} mode_bit0={mode - 2*floor(mode/2)}
 .param code_bit3={floor(code/8)} code_bit2={floor(code/4) - 2*floor(code/8)}
 .param code_bit1={floor(code/2) - 2*floor(code/4)} code_bit0={code - 2*floor(code/2)}
-bmode2 mode2_drive 0 v = v(vdd)*mode_bit2
+
+* Switch the mode pins to mode_after at tmode
+* The default tmode lies far beyond every run, so the pins stay at mode.
+.param mode_after={mode} tmode=1
+.param after_bit2={floor(mode_after/4)} after_bit1={floor(mode_after/2) - 2*floor(mode_after/4)}
+.param after_bit0={mode_after - 2*floor(mode_after/2)}
+vmode_edge mode_edge 0 pwl(0 0 {tmode} 0 {tmode + 1n} 1)
+
+bmode2 mode2_drive 0 v = v(vdd)*(mode_bit2 + (after_bit2 - mode_bit2)*v(mode_edge))
 rmode2 mode2_drive mode2 1k
-bmode1 mode1_drive 0 v = v(vdd)*mode_bit1
+bmode1 mode1_drive 0 v = v(vdd)*(mode_bit1 + (after_bit1 - mode_bit1)*v(mode_edge))
 rmode1 mode1_drive mode1 1k
-bmode0 mode0_drive 0 v = v(vdd)*mode_bit0
+bmode0 mode0_drive 0 v = v(vdd)*(mode_bit0 + (after_bit0 - mode_bit0)*v(mode_edge))
 rmode0 mode0_drive mode0 1k
 bcode3 code3_drive 0 v = v(vdd)*code_bit3
 rcode3 code3_drive code3 1k

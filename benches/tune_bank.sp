@@ -108,6 +108,15 @@ echo "ivga_ua = $&ivga"
 let ibuffer = i(vm_ibuf)*1e6
 echo "ibuf_ua = $&ibuffer"
 
+* Read the HP1 keeper of OTA2 as a share of the code current
+echo "tune_bank: word 64, HP1 keeper"
+alterparam keep=1
+reset
+op
+let share = i(vm_i2a)/i(vm_i1a)
+echo "ota2_keeper_share = $&share"
+alterparam keep=0
+
 echo "tune_bank: word 127"
 alterparam word=127
 reset

@@ -20,12 +20,12 @@ xsbias bias enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u p
 xmdiode bias bias sdiode vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input stage
-* four units, 8 uA tail
-xmtail tail bias stail vss sg13_lv_nmos w=8u l=2u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-* 16 um2, 1.4 mV of offset sigma for the pair
-xmp first inp tail vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* 16 um2, 1.4 mV of offset sigma for the pair
-xmn mirror inn tail vss sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* six units, 12 uA tail
+xmtail tail bias stail vss sg13_lv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* 16 um2, 1.4 mV of offset sigma for the pair, W/L of 16 for the gm behind a 30 MHz unity gain
+xmp first inp tail vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
+* 16 um2, 1.4 mV of offset sigma for the pair, W/L of 16 for the gm behind a 30 MHz unity gain
+xmn mirror inn tail vss sg13_lv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * 8 um2 for offset, W/L of 32 keeps vsg low enough for a 0.85 V input at slow_cold
 xmld mirror mirror vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * 8 um2 for offset, W/L of 32 keeps vsg low enough for a 0.85 V input at slow_cold
@@ -34,25 +34,27 @@ xmlo first mirror vdd vdd sg13_lv_pmos w=16u l=0.5u as=5.44p ad=5.44p ps=32.68u 
 * output stage
 * eight load fingers at eight times the load current, so the systematic offset stays under 1 mV
 xmout out first sout vdd sg13_lv_pmos w=128u l=0.5u ng=8 as=29.12p ad=24.32p ps=163.6u pd=131u
-* 16 units, about 35 uA into 2 pF
-xmsink out bias ssink vss sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* 24 units, 48 uA, the same current density in xmout as in the loads
+xmsink out bias ssink vss sg13_lv_nmos w=48u l=2u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 
 * disable switches
 * scaled with the branch current so that the mirror ratios hold
 xsdiode sdiode en vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * scaled with the branch current so that the mirror ratios hold
-xstail stail en vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xstail stail en vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 * scaled with the branch current so that the mirror ratios hold
-xssink ssink en vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-* under 3 mV drop at 35 uA
-xsout sout enb vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+xssink ssink en vss vss sg13_lv_nmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
+* under 3 mV drop at 48 uA
+xsout sout enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.72u pd=57.12u
 * small, only pulls the output gate to vdd
 xpull first en vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * compensation
-* about 4.2 kOhm, puts the zero near the output pole
-xrz first zero vss rppd w=1u l=16u b=0
-* about 1 pF for a unity-gain frequency of 8 to 14 MHz, bottom plate on out
-xcc zero out cap_cmim w=25.8u l=25.8u
+* Set the loop for 55 to 75 degrees of margin with a unity gain of 25 to 45 MHz. The follower then
+* stays within 0.25 dB up to 6 MHz, which is 10 f0 at code 8 in the fast and cold case.
+* about 6.3 kOhm, puts the zero below the output pole for extra phase
+xrz first zero vss rppd w=1u l=24u b=0
+* about 0.66 pF, bottom plate on out
+xcc zero out cap_cmim w=21u l=21u
 
 .ends buffer

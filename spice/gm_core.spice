@@ -33,7 +33,10 @@ xvload2b vcm n4 n4 iv5 vga_seg2 vdd vss gm_cell
 xvfrac vcm n4 n4 ivf vga_frac vdd vss gm_cell
 
 * Direct-transfer keeper, gk (v1 - v3) into n3
-xkeep n1 n3 n3 ik dt_keep vdd vss gm_cell
+xkeep n1 n3 n3 ik dt_keep vdd vss keeper
+
+* Hold n2 at vcm in direct transfer, from the keeper's bias pin
+xhold vcm n2 n2 ik dt_keep vdd vss hold
 
 * estimated wiring inside the array
 xwire_n1 n1 vss cparasitic c=30f

@@ -232,15 +232,18 @@ xcasf_ibuf ibuf pfcas ibuf_mid vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04
 x_source_ivf_0 ivf_top pfixed vdd tune_source2
 xswf_ivf ivf_mid en_b ivf_top vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcasf_ivf ivf pfcas ivf_mid vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The direct-transfer keeper runs at 500 nA, so that its gm holds n3 against the off-state
-* leakage of four cells at fast_hot.
+* The keeper and the n2 hold share this 500 nA leg, and the keeper scales its part up to 20 uA.
 x_source_ik_0 ik_top pfixed vdd tune_source4 $ four 125 nA units
 xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with the current, as the ivf switch
 xcasf_ik ik pfcas ik_mid vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four keeper cascodes wide, same density
-x_source_keep2a_0 keep2a_top pfixed vdd tune_source1
-xswf_keep2a keep2a_mid keeper_b keep2a_top vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcasf_keep2a i2a pfcas keep2a_mid vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-x_source_keep2b_0 keep2b_top pfixed vdd tune_source1
-xswf_keep2b keep2b_mid keeper_b keep2b_top vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcasf_keep2b i2b pfcas keep2b_mid vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Copy an eighth of the code current into OTA2 in HP1
+* The keeper current follows the code, so the second pole of HP1 stays near a fifteenth of its corner
+* at every code.
+xcopy_keep2a keep2a_top pcode vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of a code copy at the same length
+xsw_keep2a keep2a_mid keeper_b keep2a_top vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of a copy switch
+xcas_keep2a i2a pcas keep2a_mid vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of a copy cascode
+xcopy_keep2b keep2b_top pcode vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to xcopy_keep2a
+xsw_keep2b keep2b_mid keeper_b keep2b_top vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xsw_keep2a
+xcas_keep2b i2b pcas keep2b_mid vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to xcas_keep2a
 .ends

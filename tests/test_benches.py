@@ -82,3 +82,30 @@ def test_tone_probe_on_a_missing_node_fails():
     code, text = run_deck(CASES / "tone_probe" / "missing_node.sp", CASES / "tone_probe")
     assert code != 0 or "failed" in text
     assert "hd3_db" not in figures(text)
+
+
+def run_bench_on_stub_unchecked(bench, stub, folder):
+    """Run a product bench on a stub and return its figures, whatever the exit code."""
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    (folder / "spice").mkdir()
+    shutil.copy(CASES / "stubs" / stub, folder / "spice" / "doorway_biquad.spice")
+    (folder / "run").mkdir()
+    _, text = run_deck(folder / "benches" / bench, folder / "run")
+    return figures(text)
+
+
+def test_dt_leave_bench_reads_a_known_relaxation(tmp_path):
+    values = run_bench_on_stub("dt_leave.sp", "relax.spice", tmp_path)
+    kick = 0.1 * 1.2
+    assert values["settle_us"] == pytest.approx(3.0 * math.log(kick / 5e-3), abs=0.15)
+
+
+def test_dt_leave_bench_reads_zero_without_a_glitch(tmp_path):
+    values = run_bench_on_stub("dt_leave.sp", "steady.spice", tmp_path)
+    assert values["settle_us"] == 0
+
+
+@pytest.mark.parametrize("stub", ["drift.spice", "open_output.spice"])
+def test_dt_leave_bench_gives_no_figure_for_a_bad_output(tmp_path, stub):
+    values = run_bench_on_stub_unchecked("dt_leave.sp", stub, tmp_path)
+    assert "settle_us" not in values

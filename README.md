@@ -19,6 +19,8 @@ The topology follows "Reconnection-less electronically reconfigurable filter bas
                     ^                                |
                     +--[OTA2 gm2 (v4 - v3)]<--- n4, n3
                     |
+                    +--[hold (vcm - v2), DT only]<--- vcm
+                    |
                   C2 10 pF (two 5 pF devices) to vss
 
  en, mode[2:0], code[3:0] --[mode_decoder, sg13g2 cells]--> cell enables, VGA segments, 7-bit bank word
@@ -40,7 +42,7 @@ K(s) = (s^2 C1 C2 - s C2 gm3 + A gm1 gm2) / (s^2 C1 C2 + s C2 gm1 + gm1 gm2), wi
 | 110 | all-pass (AP) | on | on | on | off | C1/(C1 + Cp3), about 1 |
 | 111 | reserved, decoded as DT | | | | | |
 
-With en low every block is off and every decoder output is 0. In direct transfer a dedicated keeper cell drives gk (v1 - v3) into n3, so v3 follows v1 at every frequency. n2 then has no driver and floats between the rails until another mode is selected.
+With en low every block is off and every decoder output is 0. In direct transfer a dedicated keeper cell drives gk (v1 - v3) into n3, so v3 follows v1 at every frequency. The keeper runs at 20 uA, so its corner lies near 10 f0 at code 8 and the gain depends little on Cp3. A small hold cell keeps n2 at vcm in direct transfer, so that a filter mode selected afterwards starts near its operating point. Both cells share the 500 nA keeper leg of the bank and are off in every other mode. In HP1 the OTA2 cells run at an eighth of the code current, so the second pole stays a fixed ratio below the corner at every code.
 
 ## Ports
 
@@ -80,7 +82,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | direct-transfer gain, 1 kHz to 10 f0 (project rows) | -1 to +0.5 dB | -2.37 dB | fast_hot | -1.18 to -0.02 dB typical | pending (lower end) |
 | direct-transfer 10 mV step, least output over the step (project row) | at least 0.8 | 0.86 | fast_hot | 0.95 typical | met |
 
-The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 197.8 kHz, code 8 at 451.8 kHz and code 15 at 879.4 kHz on the schematic. The sweep bench `codes` reads code 8 at 451.9 kHz and steps between adjacent codes from 8.5% to 14.3%. A gm_cell at the code-8 bias (1 uA) gives 10.3 uS, gm/go of 639 and -0.20 degrees of excess phase at 450 kHz at typical, and -0.67 to +0.43 degrees over the corners (bench `gm_cell`). In direct transfer the keeper corner, where v(n3)/v(n1) has its largest phase error, is at 178.6 kHz with 2.3 degrees at typical, and at 159.2 kHz with 6.5 degrees at fast_hot (bench `dt`).
+The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 197.8 kHz, code 8 at 451.8 kHz and code 15 at 879.4 kHz on the schematic. The sweep bench `codes` reads code 8 at 451.9 kHz and steps between adjacent codes from 8.5% to 14.3%. A gm_cell at the code-8 bias (1 uA) gives 10.3 uS, gm/go of 639 and -0.20 degrees of excess phase at 450 kHz at typical, and -0.67 to +0.43 degrees over the corners (bench `gm_cell`).
 
 The model, the decoder's bench and flow, the drawn core and the datasheet are not built yet. Their rows stand in `signoff/pending`, which CI prints.
 
@@ -107,7 +109,7 @@ Other targets: `make signoff` runs the whole sign-off (about 25 minutes on 8 cor
 
 | Folder | Content |
 |---|---|
-| spice/ | one block a file: gm_cell, tune_bank, gm_core, biquad, buffer, doorway_biquad |
+| spice/ | one block a file: gm_cell, keeper, hold, tune_bank, gm_core, biquad, buffer, doorway_biquad |
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
 | benches/ | ngspice decks, one for each row of the specification and the design review, plus two block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
 | model/ | the error budget in Python and its tests |
