@@ -50,8 +50,8 @@ xsout sout enb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.72p ad=9.12p ps=61.
 xpull first en vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * compensation
-* Set the loop for 55 to 75 degrees of margin with a unity gain of 25 to 45 MHz. The follower then
-* stays within 0.25 dB up to 6 MHz, which is 10 f0 at code 8 in the fast and cold case.
+* Set the loop for 63 to 76 degrees of margin with a unity gain of 23 to 43 MHz. The follower then
+* stays within 0.2 dB up to 6 MHz, which is 10 f0 at code 8 in the fast and cold case.
 * about 6.3 kOhm, puts the zero below the output pole for extra phase
 xrz first zero vss rppd w=1u l=24u b=0
 * about 0.66 pF, bottom plate on out

@@ -238,7 +238,7 @@ xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u
 xcasf_ik ik pfcas ik_mid vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four keeper cascodes wide, same density
 
 * Copy an eighth of the code current into OTA2 in HP1
-* The keeper current follows the code, so the second pole of HP1 stays near a fifteenth of its corner
+* The keeper current follows the code, so the second pole of HP1 stays near a twelfth of its corner
 * at every code.
 xcopy_keep2a keep2a_top pcode vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of a code copy at the same length
 xsw_keep2a keep2a_mid keeper_b keep2a_top vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of a copy switch
