@@ -158,3 +158,31 @@ def test_benches_fail_without_the_filter_node(bench, tmp_path):
     assert code != 0 or "error" in text.lower()
     for name in ("hpz_zero_error_pct", "pass_hp2_db", "hd3_40mvpp_dbc"):
         assert name not in found
+
+
+def run_bench_on_stub_unchecked(bench, stub, folder):
+    """Run a product bench on a stub and return its figures, whatever the exit code."""
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    (folder / "spice").mkdir()
+    shutil.copy(CASES / "stubs" / stub, folder / "spice" / "doorway_biquad.spice")
+    (folder / "run").mkdir()
+    _, text = run_deck(folder / "benches" / bench, folder / "run")
+    return figures(text)
+
+
+def test_dt_leave_bench_reads_a_known_relaxation(tmp_path):
+    values = run_bench_on_stub("dt_leave.sp", "relax.spice", tmp_path)
+    kick = 0.1 * 1.2
+    assert values["settle_us"] == pytest.approx(3.0 * math.log(kick / 5e-3), abs=0.15)
+
+
+def test_dt_leave_bench_reads_zero_without_a_glitch(tmp_path):
+    values = run_bench_on_stub("dt_leave.sp", "steady.spice", tmp_path)
+    assert values["settle_us"] == 0
+
+
+@pytest.mark.parametrize("stub", ["drift.spice", "open_output.spice"])
+def test_dt_leave_bench_gives_no_figure_for_a_bad_output(tmp_path, stub):
+    values = run_bench_on_stub_unchecked("dt_leave.sp", stub, tmp_path)
+    assert "settle_us" not in values
+
