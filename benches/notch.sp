@@ -12,7 +12,7 @@ set num_threads=1
 * Find f0 on the second-order high-pass
 alterparam mode=2
 reset
-ac dec 40 150k 1.5meg
+ac dec 40 80k 2.5meg
 let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))
 meas ac f0_hz when phase_deg=90
 let search_low = 0.94*f0_hz

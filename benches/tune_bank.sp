@@ -38,7 +38,7 @@ ren en_drive en 1k
 rkeep keep_drive ota2_keep 1k
 
 xbank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik
-+ iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd 0 tune_bank
++ iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ilead vdd 0 tune_bank
 
 * Load outputs with a cell input diode
 vm_i1a i1a load_i1a 0
@@ -56,6 +56,13 @@ vm_iv4 iv4 load_iv4 0
 vm_iv5 iv5 load_iv5 0
 vm_ivf ivf load_ivf 0
 vm_ibuf ibuf load_ibuf 0
+vm_ivc0 ivc0 load_ivc0 0
+vm_ivc1 ivc1 load_ivc1 0
+vm_ivc2 ivc2 load_ivc2 0
+vm_ivc3 ivc3 load_ivc3 0
+vm_ivc4 ivc4 load_ivc4 0
+vm_ivc5 ivc5 load_ivc5 0
+vm_ilead ilead load_ilead 0
 xload_i1a load_i1a load_i1a 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i1b load_i1b load_i1b 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i2a load_i2a load_i2a 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -71,6 +78,13 @@ xload_iv4 load_iv4 load_iv4 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68
 xload_iv5 load_iv5 load_iv5 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ivf load_ivf load_ivf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ibuf load_ibuf load_ibuf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc0 load_ivc0 load_ivc0 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc1 load_ivc1 load_ivc1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc2 load_ivc2 load_ivc2 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc3 load_ivc3 load_ivc3 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc4 load_ivc4 load_ivc4 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc5 load_ivc5 load_ivc5 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ilead load_ilead load_ilead 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
 set num_threads=1
@@ -88,14 +102,21 @@ op
 let icode = i(vm_i1a)*1e6
 echo "icode_w64_ua = $&icode"
 
-* Compare the six copies
-let copies = vector(6)
+* Compare the thirteen copies
+let copies = vector(13)
 let copies[0] = i(vm_i1a)
 let copies[1] = i(vm_i1b)
 let copies[2] = i(vm_i2a)
 let copies[3] = i(vm_i2b)
 let copies[4] = i(vm_i3a)
 let copies[5] = i(vm_i3b)
+let copies[6] = i(vm_ivc0)
+let copies[7] = i(vm_ivc1)
+let copies[8] = i(vm_ivc2)
+let copies[9] = i(vm_ivc3)
+let copies[10] = i(vm_ivc4)
+let copies[11] = i(vm_ivc5)
+let copies[12] = i(vm_ilead)
 let center = mean(copies)
 let spread = 100*vecmax(abs(copies - center))/center
 echo "copy_spread_pct = $&spread"
@@ -116,7 +137,7 @@ let icode = i(vm_i1a)*1e6
 echo "icode_w127_ua = $&icode"
 
 * Subtract delivered currents and iref from the supply
-let delivered = i(vm_i1a) + i(vm_i1b) + i(vm_i2a) + i(vm_i2b) + i(vm_i3a) + i(vm_i3b) + i(vm_ik) + i(vm_iv0) + i(vm_iv1) + i(vm_iv2) + i(vm_iv3) + i(vm_iv4) + i(vm_iv5) + i(vm_ivf) + i(vm_ibuf)
+let delivered = i(vm_i1a) + i(vm_i1b) + i(vm_i2a) + i(vm_i2b) + i(vm_i3a) + i(vm_i3b) + i(vm_ik) + i(vm_iv0) + i(vm_iv1) + i(vm_iv2) + i(vm_iv3) + i(vm_iv4) + i(vm_iv5) + i(vm_ivf) + i(vm_ibuf) + i(vm_ivc0) + i(vm_ivc1) + i(vm_ivc2) + i(vm_ivc3) + i(vm_ivc4) + i(vm_ivc5) + i(vm_ilead)
 let bank = (-i(vdd) - 2e-6 - delivered)*1e6
 echo "idd_bank_ua = $&bank"
 

@@ -1,8 +1,8 @@
-* VGA load-loop phase margin at each gain
+* VGA load-loop phase margin at each gain and code
 .include ../spice/gm_cell.spice
 .include ../spice/tune_bank.spice
 
-.param vdd=1.2 vcm=0.6 word=32 seg0=1 seg1=1 seg2=0 frac=1
+.param vdd=1.2 vcm=0.6 word=24 seg0=1 seg1=1 seg2=0
 vdd vdd 0 {vdd}
 
 * vcm reference and its decoupling
@@ -20,8 +20,6 @@ bseg1 seg1_drive 0 v = v(vdd)*seg1
 rseg1 seg1_drive vga_seg1 1k
 bseg2 seg2_drive 0 v = v(vdd)*seg2
 rseg2 seg2_drive vga_seg2 1k
-bfrac frac_drive 0 v = v(vdd)*frac
-rfrac frac_drive vga_frac 1k
 .param word_bit6={floor(word/64)} word_bit5={floor(word/32) - 2*floor(word/64)} word_bit4={floor(word/16) - 2*floor(word/32)}
 .param word_bit3={floor(word/8) - 2*floor(word/16)} word_bit2={floor(word/4) - 2*floor(word/8)}
 .param word_bit1={floor(word/2) - 2*floor(word/4)} word_bit0={word - 2*floor(word/2)}
@@ -43,43 +41,37 @@ rkeep ota2_keep 0 1k
 
 * bias bank, with the outputs this bench does not use loaded by 100 kOhm
 xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf
-+ vdd 0 tune_bank
++ ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ilead vdd 0 tune_bank
 rspare_i1a i1a 0 100k
 rspare_i1b i1b 0 100k
 rspare_i3a i3a 0 100k
 rspare_i3b i3b 0 100k
 rspare_ik ik 0 100k
 rspare_ibuf ibuf 0 100k
+rspare_ilead ilead 0 100k
 
-* VGA input cells from a quiet n1
+* VGA input segments from a quiet n1
 rn1 vcm n1 1k
-xin_a n1 vcm n4 iv0 bias_en vdd 0 gm_cell
-xin_b n1 vcm n4 iv1 bias_en vdd 0 gm_cell
+xin0 n1 vcm n4 ivc0 vga_seg0 vdd 0 gm_cell
+xin1 n1 vcm n4 ivc1 vga_seg1 vdd 0 gm_cell
+xin2a n1 vcm n4 ivc2 vga_seg2 vdd 0 gm_cell
+xin2b n1 vcm n4 ivc3 vga_seg2 vdd 0 gm_cell
 
 * load cells with their feedback opened at the negative input, DC closed through 1 GH
 lbreak n4 n4_feedback 1g
 cinject n4_feedback inject 1
 vinject inject 0 dc 0 ac 1
-xload0 vcm n4_feedback n4 iv2 vga_seg0 vdd 0 gm_cell
-xload1 vcm n4_feedback n4 iv3 vga_seg1 vdd 0 gm_cell
-xload2a vcm n4_feedback n4 iv4 vga_seg2 vdd 0 gm_cell
-xload2b vcm n4_feedback n4 iv5 vga_seg2 vdd 0 gm_cell
-xfrac vcm n4_feedback n4 ivf vga_frac vdd 0 gm_cell
+xload_a vcm n4_feedback n4 ivc4 bias_en vdd 0 gm_cell
+xload_b vcm n4_feedback n4 ivc5 bias_en vdd 0 gm_cell
 
 * Replicas of the load cells keep their negative-input capacitance on n4, which
 * the opened loop would otherwise drop. A single series voltage source cannot open
 * this loop, because neither side of it is a low impedance.
 vreplica_out replica_out 0 {vcm}
-ireplica0 vdd replica_ib0 3u
-ireplica1 vdd replica_ib1 3u
-ireplica2a vdd replica_ib2a 3u
-ireplica2b vdd replica_ib2b 3u
-ireplica_frac vdd replica_ibf 250n
-xreplica0 vcm n4 replica_out replica_ib0 vga_seg0 vdd 0 gm_cell
-xreplica1 vcm n4 replica_out replica_ib1 vga_seg1 vdd 0 gm_cell
-xreplica2a vcm n4 replica_out replica_ib2a vga_seg2 vdd 0 gm_cell
-xreplica2b vcm n4 replica_out replica_ib2b vga_seg2 vdd 0 gm_cell
-xreplica_frac vcm n4 replica_out replica_ibf vga_frac vdd 0 gm_cell
+ireplica_a vdd replica_ib_a {word*31.25n}
+ireplica_b vdd replica_ib_b {word*31.25n}
+xreplica_a vcm n4 replica_out replica_ib_a bias_en vdd 0 gm_cell
+xreplica_b vcm n4 replica_out replica_ib_b bias_en vdd 0 gm_cell
 
 * n4 load: OTA2 input gates and the estimated wiring
 vn3 n3 0 {vcm}
@@ -90,40 +82,42 @@ xwire_n4 n4 0 cparasitic c=15f
 
 .control
 set num_threads=1
-let gain_index = 0
+set worst = 1000
 
-* Step through A = 2, 1 (with the fractional load) and 0.5
-while gain_index < 3
-  if gain_index = 0
-    alterparam seg0=1
-    alterparam seg1=0
-    alterparam seg2=0
-    alterparam frac=0
-  end
-  if gain_index = 1
+* Step the bank word through codes 0, 8 and 15 of the code table
+foreach word_value 8 24 93
+  alterparam word=$word_value
+
+* Step the gain through A = 0.5, 1 and 2
+  foreach gain_case half one two
     alterparam seg0=1
     alterparam seg1=1
     alterparam seg2=0
-    alterparam frac=1
+    if $gain_case eq half
+      alterparam seg1=0
+    end
+    if $gain_case eq two
+      alterparam seg2=1
+    end
+    reset
+    ac dec 100 100k 2g
+    let loop_gain = -v(n4)/v(n4_feedback)
+    let loop_mag = mag(loop_gain)
+    let loop_phase = 180/pi*cph(loop_gain)
+    meas ac unity_hz when loop_mag=1 fall=1
+    meas ac unity_phase find loop_phase at=$&unity_hz
+    let case_margin_deg = 180 + unity_phase
+    set margin = "$&case_margin_deg"
+    echo "vga_pm: word $word_value, gain $gain_case, margin $margin deg"
+    if $margin < $worst
+      set worst = $margin
+    end
   end
-  if gain_index = 2
-    alterparam seg0=1
-    alterparam seg1=1
-    alterparam seg2=1
-    alterparam frac=0
-  end
-  reset
-  ac dec 100 100k 2g
-  let loop_gain = -v(n4)/v(n4_feedback)
-  let loop_mag = mag(loop_gain)
-  let loop_phase = 180/pi*cph(loop_gain)
-  meas ac unity_hz when loop_mag=1 fall=1
-  meas ac unity_phase find loop_phase at=$&unity_hz
-  let phase_margin_deg = 180 + unity_phase
-  print phase_margin_deg
-  set gain_value = "$&gain_index"
-  setplot const
-  let gain_index = $gain_value + 1
 end
+
+* Report the worst case
+setplot const
+let phase_margin_deg = $worst
+print phase_margin_deg
 .endc
 .end

@@ -22,6 +22,7 @@ DECK = """* f0 against the bank word, second-order high-pass
 .lib {pdk}/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib {pdk}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include {root}/spice/gm_cell.spice
+.include {root}/spice/c2_lead.spice
 .include {root}/spice/tune_bank.spice
 .include {root}/spice/buffer.spice
 .include {root}/spice/biquad.spice
@@ -43,15 +44,14 @@ rota2 high ota_en1 1k
 rota3 ota_en2 0 1k
 rkeep ota2_keep 0 1k
 rdt dt_keep 0 1k
-rvga vga_in 0 1k
-rseg0 high vga_seg0 1k
-rseg1 high vga_seg1 1k
+rvga high vga_load 1k
+rseg0 vga_seg0 0 1k
+rseg1 vga_seg1 0 1k
 rseg2 vga_seg2 0 1k
-rfrac vga_frac 0 1k
 {word_pins}
 
-xfilter n1 n3 vcm iref ibuf bias_en ota_en2 ota_en1 ota_en0 ota2_keep dt_keep vga_in
-+ vga_seg2 vga_seg1 vga_seg0 vga_frac w6 w5 w4 w3 w2 w1 w0 vdd 0 biquad
+xfilter n1 n3 vcm iref ibuf bias_en ota_en2 ota_en1 ota_en0 ota2_keep dt_keep vga_load
++ vga_seg2 vga_seg1 vga_seg0 w6 w5 w4 w3 w2 w1 w0 vdd 0 biquad
 xbuffer n3 vout vout ibuf bias_en vdd 0 buffer
 cload vout 0 2p
 

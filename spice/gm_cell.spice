@@ -16,32 +16,26 @@ xst1 t1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 xtail2 s2 ib t2 vss sg13_lv_nmos w=2.5u l=10u ng=5 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ 1:1 with the diode
 xst2 t2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 mV drop at 4 uA
 
-* Split the input pair
-* Each input is split into a signal half and a half that dumps its current to vdd. This scales Gm to
-* about 10 uS at 1 uA while the pair stays in weak inversion, where Gm still rises 2.1 times from 1 to 3.5 uA.
-xin1 f1 inp s1 vss sg13_lv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 18 um2 for offset, weak inversion
-xdump1 dump inp s1 vss sg13_lv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ equal to xin1, signal share about 0.48
-xin2 f2 inn s2 vss sg13_lv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 18 um2 for offset, weak inversion
-xdump2 dump inn s2 vss sg13_lv_nmos w=12u l=1.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ equal to xin2
-xspd dump enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cuts both dumps, 14 mV drop at 4 uA
+* Input pair
+* The whole tail current is signal current. Gm is held near 10 uS at 0.7 uA by the degeneration,
+* so the fold and mirror nodes run at the full tail current.
+xin1 f1 inp s1 vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ 4 um2 sets only offset, small Cgs on n3 and n4, same fingers as the C2 lead replica
+xin2 f2 inn s2 vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ equal to xin1
 
 * Degenerate between the sources
-xrdeg s1 s2 vss rppd w=0.5u l=34u b=0 $ 17.8 kOhm sets 10 uS at 1 uA
-* Lead capacitor, the one value to re-tune. Each 100 um2 adds about +0.1 degree at 1 uA and +0.2 degree
-* at 3 uA to the phase of Gm at 450 kHz.
-xclead s1 s2 cap_cmim w=32u l=32u $ 1024 um2, about 1.54 pF, for -0.2 degree at 1 uA
+xrdeg s1 s2 vss rppd w=0.5u l=90u b=0 $ about 47 kOhm, Gm 9.7 uS at 0.7 uA and 20 uS at 3 uA
 
 * Fold the drain currents
-xsp1 a1 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 11 mV drop at 4 uA
-xsrc1 f1 pb a1 vdd sg13_lv_pmos w=7.5u l=2u ng=5 as=2.55p ad=2.55p ps=18.4u pd=18.4u $ 5 units of xpbd for ib, 15 um2 for offset
+xsp1 a1 enb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 11 mV drop at 8 uA
+xsrc1 f1 pb a1 vdd sg13_lv_pmos w=15u l=2u ng=10 as=3.06p ad=2.55p ps=22.08u pd=18.4u $ 10 units of xpbd, 2 ib, so the fold branch carries ib
 xpc1 o1 pcas f1 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for 0.7 V output at slow_cold
-xsp2 a2 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 11 mV drop at 4 uA
-xsrc2 f2 pb a2 vdd sg13_lv_pmos w=7.5u l=2u ng=5 as=2.55p ad=2.55p ps=18.4u pd=18.4u $ 5 units of xpbd for ib, 15 um2 for offset
+xsp2 a2 enb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 11 mV drop at 8 uA
+xsrc2 f2 pb a2 vdd sg13_lv_pmos w=15u l=2u ng=10 as=3.06p ad=2.55p ps=22.08u pd=18.4u $ 10 units of xpbd, 2 ib
 xpc2 out pcas f2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for 0.7 V output at slow_cold
 
 * Mirror into the output
-* The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the 0.5 V output limit at slow_cold.
-xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.8 V at slow_cold
+* The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the 0.55 V output limit at slow_cold.
+xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.86 V at slow_cold
 xmir1 m1 m1 q1 vss sg13_lv_nmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4.5 um2, balances offset against mirror pole
 xsm1 q1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsm2
 xnc2 out o1 m2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xnc1
@@ -49,17 +43,16 @@ xmir2 m2 m1 q2 vss sg13_lv_nmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u 
 xsm2 q2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cuts the output branch when off
 
 * Bias the fold sources
-xsp3 a3 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1
+xsp3 a3 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1 at one fifth of its current density
 xpbd pb pb a3 vdd sg13_lv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ one fold source unit
 xpbs pb ib t3 vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one tail unit, ib/5
 xst3 t3 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpbs to cut leakage
 
 * Bias the fold cascodes
-* The stacked pair drops the fold source Vds in its long top device. The 1/4 to 8 ratio holds that Vds
-* between 75 mV (125 nA, fast_hot) and 0.14 V (4 uA, slow_cold), so the source is near triode at the low end.
+* The stacked pair drops the fold source Vds in its long top device.
 xsp4 a4 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1
 xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/4, sets the fold source Vds
-xpcd pcas pcas y4 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of xpc1 at about half its current
+xpcd pcas pcas y4 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of xpc1 at a fifth of its current
 xpcs pcas ib t4 vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one tail unit, ib/5
 xst4 t4 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpcs to cut leakage
 xpcoff pcas en vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, pulls pcas up when off

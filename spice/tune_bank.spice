@@ -63,7 +63,7 @@ x2 d g vdd tune_source8
 .ends
 
 .subckt tune_bank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik
-+ iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd vss
++ iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ilead vdd vss
 
 * Decode enables
 * minimum-length nmos for the lowest off leakage at fast_hot, 0.5 um pmos for about 0.2 nA
@@ -243,4 +243,29 @@ xcasf_keep2a i2a pfcas keep2a_mid vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p p
 x_source_keep2b_0 keep2b_top pfixed vdd tune_source1
 xswf_keep2b keep2b_mid keeper_b keep2b_top vdd sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xcasf_keep2b i2b pfcas keep2b_mid vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Copy code current to the VGA and the C2 lead
+* Same devices as the OTA copies. The VGA cells and the lead replica follow the code,
+* so the n4 pole and the lead keep a fixed ratio to f0.
+xcopy_ivc0 ivc0_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc0 ivc0_mid en_b ivc0_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc0 ivc0 pcas ivc0_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc1 ivc1_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc1 ivc1_mid en_b ivc1_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc1 ivc1 pcas ivc1_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc2 ivc2_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc2 ivc2_mid en_b ivc2_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc2 ivc2 pcas ivc2_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc3 ivc3_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc3 ivc3_mid en_b ivc3_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc3 ivc3 pcas ivc3_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc4 ivc4_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc4 ivc4_mid en_b ivc4_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc4 ivc4 pcas ivc4_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc5 ivc5_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc5 ivc5_mid en_b ivc5_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc5 ivc5 pcas ivc5_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ilead ilead_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ilead ilead_mid en_b ilead_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ilead ilead pcas ilead_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 .ends
