@@ -73,11 +73,12 @@ ireplica_b vdd replica_ib_b {word*31.25n}
 xreplica_a vcm n4 replica_out replica_ib_a bias_en vdd 0 gm_cell
 xreplica_b vcm n4 replica_out replica_ib_b bias_en vdd 0 gm_cell
 
-* n4 load: OTA2 input gates and the estimated wiring
+* n4 load: OTA2 input gates, the load-loop capacitor and the estimated wiring
 vn3 n3 0 {vcm}
 vn2 n2 0 {vcm}
 xota2a n4 n3 n2 i2a bias_en vdd 0 gm_cell
 xota2b n4 n3 n2 i2b bias_en vdd 0 gm_cell
+xcn4 n4 0 cap_cmim w=8.2u l=8.2u
 xwire_n4 n4 0 cparasitic c=15f
 
 .control
@@ -89,14 +90,14 @@ foreach word_value 8 24 93
   alterparam word=$word_value
 
 * Step the gain through A = 0.5, 1 and 2
-  foreach gain_case half one two
+  foreach gain_case 0.5 1 2
     alterparam seg0=1
     alterparam seg1=1
     alterparam seg2=0
-    if $gain_case eq half
+    if $gain_case = 0.5
       alterparam seg1=0
     end
-    if $gain_case eq two
+    if $gain_case = 2
       alterparam seg2=1
     end
     reset
@@ -108,7 +109,7 @@ foreach word_value 8 24 93
     meas ac unity_phase find loop_phase at=$&unity_hz
     let case_margin_deg = 180 + unity_phase
     set margin = "$&case_margin_deg"
-    echo "vga_pm: word $word_value, gain $gain_case, margin $margin deg"
+    echo "vga_pm: word $word_value, A = $gain_case, margin $margin deg"
     if $margin < $worst
       set worst = $margin
     end

@@ -33,6 +33,11 @@ xvgain2b n1 vcm n4 ivc3 vga_seg2 vdd vss gm_cell
 xvload_a vcm n4 n4 ivc4 vga_load vdd vss gm_cell
 xvload_b vcm n4 n4 ivc5 vga_load vdd vss gm_cell
 
+* Slow the load loop
+* 100 fF on n4 lifts the load-loop phase margin from 55 to about 65 degrees. The lag it adds at f0
+* is a ratio of capacitors and so tracks code, corner and temperature, and the C2 lead takes it.
+xcn4 n4 vss cap_cmim w=8.2u l=8.2u
+
 * Direct-transfer keeper, gk (v1 - v3) into n3
 xkeep n1 n3 n3 ik dt_keep vdd vss gm_cell
 
