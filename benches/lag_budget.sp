@@ -57,16 +57,16 @@ set num_threads=1
 * Words and f0 are those of the code table at typical.
 foreach code_value 0 8 15
   if $code_value = 0
-    set word_value = 8
-    set f0_value = 202.0k
+    set word_value = 6
+    set f0_value = 193.6k
   end
   if $code_value = 8
-    set word_value = 24
-    set f0_value = 453.2k
+    set word_value = 20
+    set f0_value = 454.8k
   end
   if $code_value = 15
-    set word_value = 93
-    set f0_value = 878.3k
+    set word_value = 115
+    set f0_value = 879.2k
   end
   alterparam word=$word_value
   reset

@@ -17,13 +17,13 @@ xtail2 s2 ib t2 vss sg13_lv_nmos w=2.5u l=10u ng=5 as=0.85p ad=0.85p ps=8.4u pd=
 xst2 t2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 mV drop at 4 uA
 
 * Input pair
-* The whole tail current is signal current. Gm is held near 10 uS at 0.7 uA by the degeneration,
+* The whole tail current is signal current. Gm is held near 10 uS at 0.6 uA by the degeneration,
 * so the fold and mirror nodes run at the full tail current.
 xin1 f1 inp s1 vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ 4 um2 sets only offset, small Cgs on n3 and n4, same fingers as the C2 lead replica
 xin2 f2 inn s2 vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ equal to xin1
 
 * Degenerate between the sources
-xrdeg s1 s2 vss rppd w=0.5u l=90u b=0 $ about 47 kOhm, Gm 9.7 uS at 0.7 uA and 20 uS at 3 uA
+xrdeg s1 s2 vss rppd w=0.5u l=120u b=0 $ about 63 kOhm, Gm 10.8 uS at 0.7 uA and 20 uS at 4 uA
 
 * Fold the drain currents
 xsp1 a1 enb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 11 mV drop at 8 uA
@@ -49,10 +49,12 @@ xpbs pb ib t3 vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
 xst3 t3 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpbs to cut leakage
 
 * Bias the fold cascodes
-* The stacked pair drops the fold source Vds in its long top device.
+* The stacked pair drops the fold source Vds in its long top device. xpcd must run at the current
+* density of xpc1, or the fold sources fall into triode and take up to a fifth of the signal, with
+* a mismatch of its own that doubles the spread of Gm.
 xsp4 a4 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1
-xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/4, sets the fold source Vds
-xpcd pcas pcas y4 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ replica of xpc1 at a fifth of its current
+xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/8, sets the fold source Vds
+xpcd pcas pcas y4 vdd sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a fifth of xpc1 at a fifth of its current
 xpcs pcas ib t4 vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one tail unit, ib/5
 xst4 t4 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpcs to cut leakage
 xpcoff pcas en vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, pulls pcas up when off
