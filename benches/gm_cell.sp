@@ -7,7 +7,7 @@ gm_cell testbench
 
 .param vdd=1.2
 .param vcm=0.6
-.param ibias=0.75u
+.param ibias=0.625u
 
 * Feed the supplies
 vdd vdd 0 {vdd}
