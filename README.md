@@ -9,7 +9,7 @@ The topology follows "Reconnection-less electronically reconfigurable filter bas
 ```
               +------------------- C1 5 pF -------------------+
               |                                               |
- vin --+-- n1 +--[VGA: 2 cells in, 1/1/2 + frac load]-- n4    |
+ vin --+-- n1 +--[VGA: inputs 1/1/2 cells, load 2 cells]-- n4 |
        |      |                                         |     |
        |      +--[keeper gk (v1 - v3), DT only]-----+   |     |
        |                                            v   v     |
@@ -19,10 +19,10 @@ The topology follows "Reconnection-less electronically reconfigurable filter bas
                     ^                                |
                     +--[OTA2 gm2 (v4 - v3)]<--- n4, n3
                     |
-                  C2 10 pF (two 5 pF devices) to vss
+                  C2 10 pF (two 5 pF devices), bottom plate to vss through the C2 lead
 
  en, mode[2:0], code[3:0] --[mode_decoder, sg13g2 cells]--> cell enables, VGA segments, 7-bit bank word
- iref 2 uA --[tune_bank]--> code current to the OTA cells, fixed currents to VGA, keeper and buffer
+ iref 2 uA --[tune_bank]--> code current to the OTA and VGA cells and the C2 lead, fixed currents to keeper and buffer
 ```
 
 K(s) = (s^2 C1 C2 - s C2 gm3 + A gm1 gm2) / (s^2 C1 C2 + s C2 gm1 + gm1 gm2), with gm1 = gm2 and C2 = 2 C1, so Q = 0.707 at every code.
@@ -34,13 +34,27 @@ K(s) = (s^2 C1 C2 - s C2 gm3 + A gm1 gm2) / (s^2 C1 C2 + s C2 gm1 + gm1 gm2), wi
 | 000 | direct transfer (DT) | off | off | off | on | input cells off |
 | 001 | first-order high-pass (HP1) | on | keeper | off | off | 0 |
 | 010 | second-order high-pass (HP2) | on | on | off | off | 0 |
-| 011 | band-stop (BS) | on | on | off | off | C1/(C1 + Cp3), about 1 |
+| 011 | band-stop (BS) | on | on | off | off | 1 |
 | 100 | high-pass, zero below f0 (HPZ) | on | on | off | off | 0.5 |
 | 101 | high-pass, zero above f0 (HPZ+) | on | on | off | off | 2 |
-| 110 | all-pass (AP) | on | on | on | off | C1/(C1 + Cp3), about 1 |
+| 110 | all-pass (AP) | on | on | on | off | 1 |
 | 111 | reserved, decoded as DT | | | | | |
 
 With en low every block is off and every decoder output is 0. In direct transfer a dedicated keeper cell drives gk (v1 - v3) into n3, so v3 follows v1 at every frequency. n2 then has no driver and floats between the rails until another mode is selected.
+
+## VGA and notch compensation
+
+The VGA load is two diode-connected cells and stays on in every mode, so that n4 and the OTA2 input sit at vcm. The gain is set by the input cells alone, one, two or four of them for A = 0.5, 1 and 2, so the n4 pole and the Cp3 error are the same in every gain setting. Every VGA cell runs at the code current, and the n4 pole therefore keeps a fixed ratio to f0. A 100 fF cap_cmim on n4 holds the load-loop phase margin above 55 degrees.
+
+The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C2's bottom plate returns to vss through c2_lead, an nmos in triode at Vds = 0 in series with rppd. The triode device is biased from a diode-connected replica of the gm_cell input device that carries a copy of the code current, so the lead w C2 R follows the 1/gm part of a cell's 1/Gm, and the rppd follows the degeneration part. No lead is placed inside the cells. The block deck `benches/lag_budget.sp` prints each lag and the lead at codes 0, 8 and 15 at typical:
+
+| Code | f0 | One cell | VGA | C2 lead | Net |
+|---|---|---|---|---|---|
+| 0 | 193.6 kHz | -12.3 mrad | -28.3 mrad | +55.3 mrad | +2.5 mrad |
+| 8 | 454.8 kHz | -14.8 mrad | -29.0 mrad | +58.6 mrad | 0.0 mrad |
+| 15 | 879.2 kHz | -12.2 mrad | -30.4 mrad | +57.4 mrad | +2.6 mrad |
+
+OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes.
 
 ## Ports
 
@@ -57,30 +71,35 @@ With en low every block is off and every decoder output is 0. In direct transfer
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), made by `signoff run signoff/doorway_biquad.toml` as CI runs it. "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C where the row asks for both temperatures.
+Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet). "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C where the row asks for both temperatures. The rows marked "met" or "missed" were run bench by bench with `signoff sim` on the present circuit. The rows marked "not rerun" still hold the figures of the last full `signoff run`, which was made on the previous cell (input pair with a dump half, lead capacitor in each cell, fixed rppd in series with C2), and must be read again.
 
 | Row | Limit | Worst | Where | Other values | Status |
 |---|---|---|---|---|---|
-| f0 at code 0 | at most 300 kHz | 271.5 kHz | fast_hot, -40 C | 239.0 kHz typical at -40 C, 148.4 kHz at slow_cold and 85 C | met |
-| f0 at code 15 | at least 600 kHz | 651.6 kHz | slow_cold, 85 C | 763.4 kHz typical at 85 C, 1187 kHz at fast_hot and -40 C | met |
-| notch depth, code 8 | at least 30 dB | 28.3 dB | fast_hot, 85 C | 48.9 dB typical at 27 C, 31.6 dB typical at 85 C | pending |
-| notch position, 3 sigma of 30 samples | within 4% | +3.7% | fast_hot | -2.4 to +2.6% typical | met |
-| all-pass gain at f0 | within 1 dB | 0.70 dB | fast_hot, 85 C | -0.10 to 0.70 dB | met |
-| all-pass gain, 3 sigma of 30 samples | within 1 dB | 0.79 dB | typical | -0.33 to 0.79 dB | met |
-| direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -16.7 mV | fast_hot, code 0 | -13.5 to +9.5 mV typical | pending |
-| HD3, HP2, 40 mVpp at 4 f0 | below -40 dBc | -68.3 dBc | slow_cold | -74.9 dBc typical | met |
-| HD3, HP2, 100 mVpp at 4 f0 (stretch) | below -40 dBc | -49.7 dBc | slow_cold | -53.4 dBc typical | met |
-| buffer phase margin, 2 pF | at least 55 deg | 74.4 deg | fast_hot, 85 C | 84.0 deg at slow_cold and -40 C | met |
-| VGA load-loop phase margin, A = 2, 1 and 0.5 | at least 55 deg | 58.3 deg | slow_cold, -40 C, A = 0.5 | 74 to 94 deg at A = 1 and 2 | met |
-| start-up after the supply ramp | at most 100 us | 2.3 us | slow_cold, -40 C | 1.0 us typical | met |
-| power, code 15, every block on | at most 500 uW | 224.3 uW | typical | | met |
-| whole-circuit pilot rejection, typical | at least 30 dB | 44.3 dB | typical | pilot at 449.6 kHz | met |
-| whole-circuit pilot rejection | at least 30 dB | 28.3 dB | fast_hot | 30.8 dB at slow_cold | pending |
-| gm/go of one gm_cell (project row) | at least 100 | 509 | slow_cold, 85 C | 639 typical | met |
-| direct-transfer gain, 1 kHz to 10 f0 (project rows) | -1 to +0.5 dB | -2.37 dB | fast_hot | -1.18 to -0.02 dB typical | pending (lower end) |
-| direct-transfer 10 mV step, least output over the step (project row) | at least 0.8 | 0.86 | fast_hot | 0.95 typical | met |
+| f0 at code 0 | at most 300 kHz | 263.8 kHz | fast_hot, -40 C | down to 149.2 kHz | met |
+| f0 at code 15 | at least 600 kHz | 713.3 kHz | slow_cold, 85 C | up to 1136.6 kHz | met |
+| notch depth, code 8 | at least 30 dB | 55.6 dB | fast_hot, 85 C | 56.3 dB typical at 27 C, up to 67.4 dB | met |
+| notch depth, codes 0 and 15 (project row) | at least 30 dB | 43.3 dB | slow_cold, -40 C, code 15 | 50.7 and 50.0 dB typical at 27 C, up to 59.4 dB | met |
+| notch position, codes 0 and 15, nominal (project row) | within 4% | +0.60% | typical, 85 C, code 15 | 0.0 to +0.6% | met |
+| notch position, 3 sigma of 30 samples | within 4% | -2.75% | typical | about +-2.4% at fast_hot, sigma 0.91% typical and 0.80% fast_hot | met |
+| all-pass gain at f0 | within 1 dB | -0.32 dB | fast_hot, -40 C | -0.32 to -0.26 dB | met |
+| all-pass gain, 3 sigma of 30 samples | within 1 dB | 0.79 dB | typical | -0.33 to 0.79 dB | not rerun |
+| direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -16.7 mV | fast_hot, code 0 | -13.5 to +9.5 mV typical | not rerun |
+| HD3, HP2, 40 mVpp at 4 f0 | below -40 dBc | -74.6 dBc | slow_cold | down to -89.0 dBc | met |
+| HD3, HP2, 100 mVpp at 4 f0 (stretch) | below -40 dBc | -61.3 dBc | slow_cold | down to -64.1 dBc | met |
+| buffer phase margin, 2 pF | at least 55 deg | 74.4 deg | fast_hot, 85 C | 84.0 deg at slow_cold and -40 C | not rerun |
+| VGA load-loop phase margin, A = 0.5, 1 and 2, codes 0, 8 and 15 | at least 55 deg | 65.8 deg | fast_hot, 85 C | up to 69.3 deg | met |
+| start-up after the supply ramp | at most 100 us | 2.3 us | slow_cold, -40 C | 1.0 us typical | not rerun |
+| power, code 15, every block on | at most 500 uW | 275.2 uW | typical | | met |
+| whole-circuit pilot rejection, typical | at least 30 dB | FUNCTION_TYP | typical | | FUNCTION_TYP_STATUS |
+| whole-circuit pilot rejection | at least 30 dB | 50.2 dB | slow_cold | 52.0 dB at fast_hot | FUNCTION_STATUS |
+| gm/go of one gm_cell (project row) | at least 100 | 437 | slow_cold, 85 C | 539 typical | met |
+| excess phase of one gm_cell at 450 kHz (project stretch row) | within 0.5 deg | -1.01 deg | slow_cold, 85 C | -0.84 deg typical | missed |
+| direct-transfer gain, 1 kHz to 10 f0 (project rows) | -1 to +0.5 dB | -0.80 dB | fast_hot | -0.68 to -0.02 dB typical | met |
+| direct-transfer 10 mV step, least output over the step (project row) | at least 0.8 | 0.86 | fast_hot | 0.95 typical | not rerun |
 
-The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 197.8 kHz, code 8 at 451.8 kHz and code 15 at 879.4 kHz on the schematic. The sweep bench `codes` reads code 8 at 451.9 kHz and steps between adjacent codes from 8.5% to 14.3%. A gm_cell at the code-8 bias (1 uA) gives 10.3 uS, gm/go of 639 and -0.20 degrees of excess phase at 450 kHz at typical, and -0.67 to +0.43 degrees over the corners (bench `gm_cell`). In direct transfer the keeper corner, where v(n3)/v(n1) has its largest phase error, is at 178.6 kHz with 2.3 degrees at typical, and at 159.2 kHz with 6.5 degrees at fast_hot (bench `dt`).
+The gm_cell excess-phase row misses by design. The cell carries no lead of its own, and its lag is taken by the C2 lead (see above).
+
+The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 193.6 kHz (word 6), code 8 at 454.8 kHz (word 20) and code 15 at 879.2 kHz (word 115) on the schematic. The sweep bench `codes` reads code 8 at 454.9 kHz and steps between adjacent codes from 7.1% to 18.1%, so the stretch row on the largest step (15%) is missed at the low codes, where one bank word is already a step of 10 to 17%. A gm_cell at the code-8 bias (625 nA) gives 10.1 uS, gm/go of 539 and -0.84 degrees of excess phase at 450 kHz at typical (bench `gm_cell`). Over 30 mismatch samples its Gm has a sigma of 1.9% (plain ngspice with the kit's mismatch models, 750 nA, typical).In direct transfer the keeper corner is at 283 kHz with 0.71 degrees at typical and 1.47 degrees at fast_hot (bench `dt`).
 
 The model, the decoder's bench and flow, the drawn core and the datasheet are not built yet. Their rows stand in `signoff/pending`, which CI prints.
 
@@ -107,9 +126,9 @@ Other targets: `make signoff` runs the whole sign-off (about 25 minutes on 8 cor
 
 | Folder | Content |
 |---|---|
-| spice/ | one block a file: gm_cell, tune_bank, gm_core, biquad, buffer, doorway_biquad |
+| spice/ | one block a file: gm_cell, tune_bank, gm_core, c2_lead, biquad, buffer, doorway_biquad |
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
-| benches/ | ngspice decks, one for each row of the specification and the design review, plus two block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
+| benches/ | ngspice decks, one for each row of the specification and the design review, plus three block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`, `lag_budget.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
 | model/ | the error budget in Python and its tests |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table and design notes |
