@@ -90,8 +90,8 @@ Every figure below is from the schematic (transistors with junction areas and es
 | VGA load-loop phase margin, A = 0.5, 1 and 2, codes 0, 8 and 15 | at least 55 deg | 65.8 deg | fast_hot, 85 C | up to 69.3 deg | met |
 | start-up after the supply ramp | at most 100 us | 2.3 us | slow_cold, -40 C | 1.0 us typical | not rerun |
 | power, code 15, every block on | at most 500 uW | 275.2 uW | typical | | met |
-| whole-circuit pilot rejection, typical | at least 30 dB | FUNCTION_TYP | typical | | FUNCTION_TYP_STATUS |
-| whole-circuit pilot rejection | at least 30 dB | 50.2 dB | slow_cold | 52.0 dB at fast_hot | FUNCTION_STATUS |
+| whole-circuit pilot rejection, typical | at least 30 dB | 48.2 dB | typical | pilot at 455.4 kHz | met |
+| whole-circuit pilot rejection | at least 30 dB | 48.2 dB | typical | 50.2 dB at slow_cold, 52.0 dB at fast_hot | met |
 | gm/go of one gm_cell (project row) | at least 100 | 437 | slow_cold, 85 C | 539 typical | met |
 | excess phase of one gm_cell at 450 kHz (project stretch row) | within 0.5 deg | -1.01 deg | slow_cold, 85 C | -0.84 deg typical | missed |
 | direct-transfer gain, 1 kHz to 10 f0 (project rows) | -1 to +0.5 dB | -0.80 dB | fast_hot | -0.68 to -0.02 dB typical | met |
