@@ -34,8 +34,8 @@ xsrc2 f2 pb a2 vdd sg13_lv_pmos w=15u l=2u ng=10 as=3.06p ad=2.55p ps=22.08u pd=
 xpc2 out pcas f2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for 0.7 V output at slow_cold
 
 * Mirror into the output
-* The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the 0.55 V output limit at slow_cold.
-xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.86 V at slow_cold
+* The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the low output limit at slow_cold.
+xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.87 V at 4 uA and slow_cold
 xmir1 m1 m1 q1 vss sg13_lv_nmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4.5 um2, balances offset against mirror pole
 xsm1 q1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsm2
 xnc2 out o1 m2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xnc1
