@@ -82,13 +82,13 @@ Every figure below is from the schematic (transistors with junction areas and es
 | notch position, codes 0 and 15, nominal (project row) | within 4% | +0.60% | typical, 85 C, code 15 | 0.0 to +0.6% | met |
 | notch position, 3 sigma of 30 samples | within 4% | -2.75% | typical | about +-2.4% at fast_hot, sigma 0.91% typical and 0.80% fast_hot | met |
 | all-pass gain at f0 | within 1 dB | -0.32 dB | fast_hot, -40 C | -0.32 to -0.26 dB | met |
-| all-pass gain, 3 sigma of 30 samples | within 1 dB | 0.79 dB | typical | -0.33 to 0.79 dB | not rerun |
+| all-pass gain, 3 sigma of 30 samples | within 1 dB | -0.78 dB | typical | -0.78 to +0.11 dB | met |
 | direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -16.7 mV | fast_hot, code 0 | -13.5 to +9.5 mV typical | not rerun |
 | HD3, HP2, 40 mVpp at 4 f0 | below -40 dBc | -74.6 dBc | slow_cold | down to -89.0 dBc | met |
 | HD3, HP2, 100 mVpp at 4 f0 (stretch) | below -40 dBc | -61.3 dBc | slow_cold | down to -64.1 dBc | met |
 | buffer phase margin, 2 pF | at least 55 deg | 74.4 deg | fast_hot, 85 C | 84.0 deg at slow_cold and -40 C | not rerun |
 | VGA load-loop phase margin, A = 0.5, 1 and 2, codes 0, 8 and 15 | at least 55 deg | 65.8 deg | fast_hot, 85 C | up to 69.3 deg | met |
-| start-up after the supply ramp | at most 100 us | 2.3 us | slow_cold, -40 C | 1.0 us typical | not rerun |
+| start-up after the supply ramp | at most 100 us | 3.0 us | slow_cold, -40 C | 0.59 us at fast_hot and 85 C | met |
 | power, code 15, every block on | at most 500 uW | 275.2 uW | typical | | met |
 | whole-circuit pilot rejection, typical | at least 30 dB | 48.2 dB | typical | pilot at 455.4 kHz | met |
 | whole-circuit pilot rejection | at least 30 dB | 48.2 dB | typical | 50.2 dB at slow_cold, 52.0 dB at fast_hot | met |
