@@ -54,7 +54,7 @@ The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C
 | 8 | 454.8 kHz | -14.8 mrad | -29.0 mrad | +58.6 mrad | 0.0 mrad |
 | 15 | 879.2 kHz | -12.2 mrad | -30.4 mrad | +57.4 mrad | +2.6 mrad |
 
-OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes.
+OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks `lag_budget.sp` and `vga_pm.sp` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
 
 ## Ports
 
@@ -83,7 +83,7 @@ Every figure below is from the schematic (transistors with junction areas and es
 | notch position, 3 sigma of 30 samples | within 4% | -2.75% | typical | about +-2.4% at fast_hot, sigma 0.91% typical and 0.80% fast_hot | met |
 | all-pass gain at f0 | within 1 dB | -0.32 dB | fast_hot, -40 C | -0.32 to -0.26 dB | met |
 | all-pass gain, 3 sigma of 30 samples | within 1 dB | -0.78 dB | typical | -0.78 to +0.11 dB | met |
-| direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -16.7 mV | fast_hot, code 0 | -13.5 to +9.5 mV typical | not rerun |
+| direct-transfer offset, 3 sigma, codes 0 and 15 | within 15 mV | -15.0 mV | fast_hot, codes 0 and 15 | sigma 3.97 mV at fast_hot, typical and slow_cold not rerun | pending |
 | HD3, HP2, 40 mVpp at 4 f0 | below -40 dBc | -74.6 dBc | slow_cold | down to -89.0 dBc | met |
 | HD3, HP2, 100 mVpp at 4 f0 (stretch) | below -40 dBc | -61.3 dBc | slow_cold | down to -64.1 dBc | met |
 | buffer phase margin, 2 pF | at least 55 deg | 74.4 deg | fast_hot, 85 C | 84.0 deg at slow_cold and -40 C | not rerun |
