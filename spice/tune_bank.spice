@@ -63,7 +63,7 @@ x2 d g vdd tune_source8
 .ends
 
 .subckt tune_bank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik
-+ iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd vss
++ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ilead vdd vss
 
 * Decode enables
 * minimum-length nmos for the lowest off leakage at fast_hot, 0.5 um pmos for about 0.2 nA
@@ -202,39 +202,12 @@ xpark_pfcas pfcas en vdd vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u
 
 * Copy fixed currents
 * sized per unit as the fixed reference
-x_source_iv0_0 iv0_top pfixed vdd tune_source16
-x_source_iv0_1 iv0_top pfixed vdd tune_source8
-xswf_iv0 iv0_mid en_b iv0_top vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcasf_iv0 iv0 pfcas iv0_mid vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-x_source_iv1_0 iv1_top pfixed vdd tune_source16
-x_source_iv1_1 iv1_top pfixed vdd tune_source8
-xswf_iv1 iv1_mid en_b iv1_top vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcasf_iv1 iv1 pfcas iv1_mid vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-x_source_iv2_0 iv2_top pfixed vdd tune_source16
-x_source_iv2_1 iv2_top pfixed vdd tune_source8
-xswf_iv2 iv2_mid en_b iv2_top vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcasf_iv2 iv2 pfcas iv2_mid vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-x_source_iv3_0 iv3_top pfixed vdd tune_source16
-x_source_iv3_1 iv3_top pfixed vdd tune_source8
-xswf_iv3 iv3_mid en_b iv3_top vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcasf_iv3 iv3 pfcas iv3_mid vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-x_source_iv4_0 iv4_top pfixed vdd tune_source16
-x_source_iv4_1 iv4_top pfixed vdd tune_source8
-xswf_iv4 iv4_mid en_b iv4_top vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcasf_iv4 iv4 pfcas iv4_mid vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
-x_source_iv5_0 iv5_top pfixed vdd tune_source16
-x_source_iv5_1 iv5_top pfixed vdd tune_source8
-xswf_iv5 iv5_mid en_b iv5_top vdd sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xcasf_iv5 iv5 pfcas iv5_mid vdd sg13_lv_pmos w=24u l=1u ng=3 as=5.76p ad=5.76p ps=33.44u pd=33.44u
 x_source_ibuf_0 ibuf_top pfixed vdd tune_source16
 xswf_ibuf ibuf_mid en_b ibuf_top vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcasf_ibuf ibuf pfcas ibuf_mid vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
-x_source_ivf_0 ivf_top pfixed vdd tune_source2
-xswf_ivf ivf_mid en_b ivf_top vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcasf_ivf ivf pfcas ivf_mid vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * The keeper and the n2 hold share this 500 nA leg, and the keeper scales its part up to 20 uA.
 x_source_ik_0 ik_top pfixed vdd tune_source4 $ four 125 nA units
-xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with the current, as the ivf switch
+xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with the current, 1 um long as the other small legs
 xcasf_ik ik pfcas ik_mid vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four keeper cascodes wide, same density
 
 * Copy an eighth of the code current into OTA2 in HP1
@@ -246,4 +219,29 @@ xcas_keep2a i2a pcas keep2a_mid vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p p
 xcopy_keep2b keep2b_top pcode vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to xcopy_keep2a
 xsw_keep2b keep2b_mid keeper_b keep2b_top vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xsw_keep2a
 xcas_keep2b i2b pcas keep2b_mid vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to xcas_keep2a
+
+* Copy code current to the VGA and the C2 lead
+* Same devices as the OTA copies. The VGA cells and the lead replica follow the code,
+* so the n4 pole and the lead keep a fixed ratio to f0.
+xcopy_ivc0 ivc0_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc0 ivc0_mid en_b ivc0_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc0 ivc0 pcas ivc0_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc1 ivc1_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc1 ivc1_mid en_b ivc1_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc1 ivc1 pcas ivc1_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc2 ivc2_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc2 ivc2_mid en_b ivc2_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc2 ivc2 pcas ivc2_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc3 ivc3_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc3 ivc3_mid en_b ivc3_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc3 ivc3 pcas ivc3_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc4 ivc4_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc4 ivc4_mid en_b ivc4_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc4 ivc4 pcas ivc4_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc5 ivc5_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc5 ivc5_mid en_b ivc5_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc5 ivc5 pcas ivc5_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ilead ilead_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ilead ilead_mid en_b ilead_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ilead ilead pcas ilead_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 .ends
