@@ -7,7 +7,7 @@ PYTHON := build/venv/bin/python
 CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 
-.PHONY: all venv decoder test budget signoff sim bandstop code-table clean
+.PHONY: all venv decoder test budget signoff sim bandstop code-table crossings clean
 
 all: decoder
 
@@ -44,6 +44,15 @@ sim: decoder
 
 bandstop: decoder
 	signoff sim $(CONFIG) function --corner typ
+
+CROSSING_BENCHES := gm_cell buffer_pm vga_pm offset dt notch
+CROSSING_SIM := signoff sim scripts/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(shell nproc)
+
+crossings: decoder
+	$(CROSSING_SIM) --corner slow_cold --at temp=-40 --out build/signoff/crossing_slow_cold
+	$(CROSSING_SIM) --corner fast_hot --at vdd=1.08 --at temp=85 --out build/signoff/crossing_fast_low_supply
+	$(CROSSING_SIM) --corner ss_passives_fast --at temp=-40,85 --out build/signoff/crossing_ss_passives_fast
+	$(CROSSING_SIM) --corner ff_passives_slow --at temp=-40,85 --out build/signoff/crossing_ff_passives_slow
 
 code-table: venv decoder
 	$(PYTHON) rtl/gen_code_table.py

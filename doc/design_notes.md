@@ -46,7 +46,7 @@ At code 8 the band-stop notch on v(n3)/v(n1) was 38 dB at typical and 27 C but 2
 | 32 um lead and 1.5 kOhm in series with C2 | 25.6 dB | 30.8 dB | 36.3 dB |
 | 32 um lead and 3 kOhm in series with C2 | 20.5 dB | 23.6 dB | 34.3 dB |
 
-A resistor in series with C2 leads the n2 integrator by w R C2. Its lead grows with frequency just as the lag of a fixed pole does, so the cancellation holds at every code. The kept design has the 32 um lead and about 1.3 kOhm (rppd, 2 um by 10 um), chosen to centre the residual between -40 and 85 C at the real code 8 (452 kHz). fast_hot at 85 C remains short of 30 dB and is listed in `signoff/pending`.
+A resistor in series with C2 leads the n2 integrator by w R C2. Its lead grows with frequency just as the lag of a fixed pole does, so the cancellation holds at every code. That design kept the 32 um lead and about 1.3 kOhm (rppd, 2 um by 10 um), chosen to centre the residual between -40 and 85 C at the real code 8 (452 kHz). It held only near code 8, and both fixed leads were later removed (see "Notch held only near code 8").
 
 ## VGA loop gain read a floor of 3
 
@@ -58,4 +58,72 @@ The function bench first raised en with a behavioural source whose level ramps i
 
 ## Direct-transfer offset shifted at fast_hot
 
-With the keeper cell at 125 nA, the direct-transfer offset at fast_hot had a mean of about -13 mV, and its 3 sigma edge reached -26 mV (schematic, `signoff run`). The four disabled cells on n3 leak a few nA each at 85 C, and 125 nA gives the keeper only about 1.7 uS to hold n3 against them. The keeper now runs at 500 nA (four bank units), which cut the shift to about -4 mV and the 3 sigma edge to -16.7 mV. The rest is the keeper cell's own offset of about 4 mV sigma, which needs larger input devices in a dedicated keeper, so the row stays listed.
+With the keeper cell at 125 nA, the direct-transfer offset at fast_hot had a mean of about -13 mV, and its 3 sigma edge reached -26 mV (schematic, `signoff run`). The four disabled cells on n3 leak a few nA each at 85 C, and 125 nA gives the keeper only about 1.7 uS to hold n3 against them. The keeper now runs at 500 nA (four bank units), which cut the shift to about -4 mV and the 3 sigma edge to -16.7 mV. The rest was the keeper cell's own offset of about 4 mV sigma. The dedicated keeper described under "Direct transfer drooped and its offset was too large" closed the row.
+
+## Notch held only near code 8
+
+The two fixed leads (a 1.5 pF MIM across each cell's degeneration resistor and about 1.3 kOhm in series with C2) cancelled about 0.06 rad of raw loop lag at one code and one temperature. At code 15 the notch was 22.9 dB at typical and 18.3 dB at slow_cold and -40 C. The cell lead grows about as (gm R)^2/(gm R + 2)^2 with the code current, while the raw lag ratio falls as 1/(gm R + 2), so the two parted at the high codes. One cell without its lead lagged about 0.02 rad at f0 at every code, most of it in the nmos mirror at half the tail current, and every cell input carried 36 um2 of gate on n3 and n4.
+
+The redesign removes the dump half, so the whole tail current is signal current and the fold and mirror nodes run at twice the current for the same Gm. The input pair shrinks to 4 um2 a device and rppd grows to about 63 kOhm. The VGA switches its input cells (1, 1 and 2) over a fixed load of two cells at the code current, so the n4 pole keeps one ratio to f0 in every gain. C2 returns to vss through c2_lead, a triode nmos biased from a replica of the cell input device at a copy of the code current, in series with rppd. Its lead follows the 1/gm part and the degeneration part of a cell's 1/Gm, so lag and lead keep one ratio over code, temperature and process. The attempts, on the schematic, with the worst case over codes 0, 8 and 15, the three corners and -40 and 85 C:
+
+| Attempt | Design | Worst notch depth | Notes |
+|---|---|---|---|
+| A1 | no dump half (47 kOhm), switched VGA, 1/16 fractional load, 40-replica lead | 39.1 dB (fast_hot, 85 C, code 15) | notch -1.2 to -1.8% from f0 |
+| A2 | A1 without the fractional load | 36.6 dB (fast_hot, 85 C, code 15) | notch -0.2 to +0.6% |
+| lead sweep | 50, 32 and 24 triode replicas | 34.8, 39.4 and 48.0 dB (fast_hot, 85 C, code 15) | 24 replicas fell to 39.0 dB at typical, 27 C, code 0 |
+| A3 | 32 replicas | 45.5 dB (fast_hot, 85 C, code 15) | |
+| A4 | 100 fF on n4, 24 replicas, 550 Ohm | 47.0 dB (typical, 85 C, code 0) | |
+| A5, kept | fold-cascode bias fixed, 63 kOhm, new code table, 32 replicas, 650 Ohm | 43.3 dB (slow_cold, -40 C, code 15) | |
+
+A1 and A2 were scratch runs of plain ngspice; A3 to A5 are `signoff sim` of the bench `notch` at codes 0, 8 and 15.
+
+## n4 floated in the high-pass modes
+
+The first switched VGA turned its load off together with its inputs. In the high-pass modes n4 then had no DC path, the OTA2 input drifted, and f0 read 87 kHz. The load now stays on in every mode.
+
+## The fractional load pulled the notch low
+
+With small input gates on n3 the notch already lies 0 to +0.6% from f0 at A = 1, and a sixteenth of a cell as a fractional load moved it 1.6% low. The fractional load was dropped. If the extracted Cp3 needs a correction, it must be a much finer ratio of identical units.
+
+## VGA load loop had 55 degrees
+
+The fixed two-cell load crosses over near the cells' internal poles and left 55.1 degrees of phase margin at fast_hot. A 100 fF cap_cmim on n4 raises it to 65.8 degrees. The lag it adds at f0 is a ratio of capacitances and so tracks, and the C2 lead takes it.
+
+## Fold sources sat in triode
+
+The replica that biases the fold cascodes ran at a fifth of the current density of xpc, so the fold sources had about 60 mV across them. They lost about 17% of Gm, and the Gm sigma of one cell was 2.9%. The replica now runs at the density of xpc with a 1/8 top device, which cut the sigma to 1.9% and raised gm/go.
+
+## Direct transfer drooped and its offset was too large
+
+Above the keeper corner the direct-transfer gain is C1/(C1 + Cp3). At fast_hot and code 8 it was -1.89 dB at n3 at 6 MHz, of which 1.61 dB came from the unbootstrapped input gates of the disabled OTA1 and OTA2 cells, and the buffer added 0.64 dB. The keeper is now a dedicated five-transistor amplifier (spice/keeper.spice) at 20 uA, so its corner lies near 10 f0 and the gain depends little on Cp3. The buffer runs a 12 uA input stage and a 48 uA output stage, and stays within 0.2 dB up to 6 MHz. On the redesigned cells the gain reads -0.33 dB at fast_hot (bench `dt`, schematic). The offset now has a sigma of about 2.1 mV, set by the keeper's 12 um2 input devices and its 72 um2 pmos mirror.
+
+Failures met on the way:
+- The keeper's pmos mirror at W/L 6 needed 0.66 V of source-gate voltage at slow_cold and 85 C and left the nmos cascode 20 mV, so the gain at 1 kHz fell to -0.67 dB. A W/L of 18 (36u/2u) and a 0.3/4 cascode diode brought it to -0.09 dB.
+- A 0.3/2 cascode diode left the pair 60 to 80 mV, for -0.12 to -0.21 dB at 1 kHz. A denser diode fixed it.
+- A buffer with 0.5 pF of compensation and a 12 uA tail had 40 to 51 degrees. The output stage went to 48 uA, Cc to 0.66 pF and Rz to about 6.3 kOhm.
+- The first n2 hold pair (2/4) leaked 1.2 nA and 4 nS into n2 at fast_hot when off, because with its tail lifted the pair sits reversed at zero gate-source voltage. A 0.5/8 pair cut this to 0.28 nA and 0.74 nS, against gm1/2000 of about 4.5 nS at code 0.
+- The first `dt_leave` bench passed a floating output with 0 us. It now fails unless vout settles near vcm.
+- A maximum step of 4 us in `dt_leave` saved about 22% of CPU but read the 3 us test case 4% low, so the bench keeps 1 us.
+
+## Layout wiring
+
+The first drawing of tune_bank and gm_cell met these faults, each fixed in `layout/gm_core.py`:
+- Metal2 tracks with a single pin were 0.3 um long and broke M2.d. Every short track is stretched to the minimum area.
+- In paired array rows a drain stub of the mirrored upper row fell 0.135 um from a gate stub of the lower row after an in-row tap, and LVS found nmirror shorted to vss. A tap inside an array row now takes a whole unit slot.
+- Taps placed one after another moved the centroids of the source-array legs apart by up to 3.2 um. The taps now sit at places mirrored about the row middle.
+- Metal3 buses that ended at a Via2 centre broke M3.c1. They extend 0.15 um past each via.
+- LVS refused the ideal wire-load capacitors of the schematic. The layout is matched against a copy of gm_core without them, which `make layout` writes.
+- On the first drawing of the whole core n2 and n3 ran on adjacent tracks with 143 fF between them. Static tracks and 1.2 um gaps now separate the filter nodes.
+
+## Crossings
+
+Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (schematic, no mismatch samples). The target writes nothing to the project; it runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors. No block stopped working and no row was missed, except the stretch row on the excess phase of one gm_cell, which misses by design at every corner because the cell carries no lead of its own.
+
+| Crossing | Command options | Notch depth, codes 0 / 8 / 15 | Notch position, codes 0 and 15 | Buffer PM | VGA PM | DT gain, least | DT offset, nominal |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 56.1 / 61.1 / 43.1 dB | +0.6 to +0.8% | 73.7 deg | 69.3 deg | -0.14 dB | -0.95 mV |
+| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 58.0 / 49.5 / 46.8 dB | +0.6 to +0.8% | 64.6 deg | 65.4 deg | -0.11 dB | +0.35 mV |
+| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 44.2 to 50.1 / 44.6 / 46.9 to 56.3 dB | +0.8 to +1.0% | 64.9 deg | 65.9 deg | -0.08 dB | -0.11 to +0.25 mV |
+| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 42.1 to 43.7 / 43.0 / 41.2 to 46.0 dB | +0.6 to +0.8% | 69.1 deg | 68.4 deg | -0.15 dB | +0.64 to +1.39 mV |
+
+The notch position is read on a 0.2% grid, which sets the steps of that column.
