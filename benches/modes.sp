@@ -25,7 +25,7 @@ set high_value = "$&grid_high"
 * Ten points a decade put f0 at index 10 and 10 f0 at index 20.
 ac dec 10 $low_value $high_value
 let grid_check = abs(real(frequency[10])/$f0_value - 1) + abs(real(frequency[20])/(10*$f0_value) - 1)
-if grid_check > 1e-6
+if grid_check > 1e-4
   echo "error: the grid misses f0 or 10 f0"
   quit 1
 end

@@ -210,15 +210,15 @@ x_source_ik_0 ik_top pfixed vdd tune_source4 $ four 125 nA units
 xswf_ik ik_mid en_b ik_top vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ scaled with the current, 1 um long as the other small legs
 xcasf_ik ik pfcas ik_mid vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ four keeper cascodes wide, same density
 
-* Copy an eighth of the code current into OTA2 in HP1
-* The keeper current follows the code, so the second pole of HP1 stays near a twelfth of its corner
-* at every code.
-xcopy_keep2a keep2a_top pcode vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of a code copy at the same length
-xsw_keep2a keep2a_mid keeper_b keep2a_top vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ an eighth of a copy switch
-xcas_keep2a i2a pcas keep2a_mid vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ an eighth of a copy cascode
-xcopy_keep2b keep2b_top pcode vdd vdd sg13_lv_pmos w=2.5u l=4u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to xcopy_keep2a
-xsw_keep2b keep2b_mid keeper_b keep2b_top vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xsw_keep2a
-xcas_keep2b i2b pcas keep2b_mid vdd sg13_lv_pmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ equal to xcas_keep2a
+* Copy a fortieth of the code current into OTA2 in HP1
+* The keeper current follows the code, so the second pole of HP1 keeps one ratio to its corner at
+* every code. At an eighth the pole sat close enough to pull HP1 5 dB under a first-order section at f0/10.
+xcopy_keep2a keep2a_top pcode vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a fortieth of a code copy at the same length
+xsw_keep2a keep2a_mid keeper_b keep2a_top vdd sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ a fortieth of a copy switch in W/L
+xcas_keep2a i2a pcas keep2a_mid vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ a fortieth of a copy cascode
+xcopy_keep2b keep2b_top pcode vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xcopy_keep2a
+xsw_keep2b keep2b_mid keeper_b keep2b_top vdd sg13_lv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ equal to xsw_keep2a
+xcas_keep2b i2b pcas keep2b_mid vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ equal to xcas_keep2a
 
 * Copy code current to the VGA and the C2 lead
 * Same devices as the OTA copies. The VGA cells and the lead replica follow the code,
