@@ -6,8 +6,9 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON := build/venv/bin/python
 CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder test budget signoff sim bandstop code-table clean
+.PHONY: all venv decoder layout layout-image test budget signoff sim bandstop code-table clean
 
 all: decoder
 
@@ -29,6 +30,16 @@ build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
 
 build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# The PCell library writes temporary copies under TMPDIR, so every run gets its own.
+layout: build/layout/tune_bank.gds
+
+build/layout/tune_bank.gds: layout/gm_core.py
+	mkdir -p build/layout/tmp
+	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
+
+layout-image: build/layout/tune_bank.gds scripts/layout_png.py
+	$(KLAYOUT) -rd gds=$< -rd png=doc/tune_bank.png -r scripts/layout_png.py
 
 test: venv decoder
 	$(PYTHON) -m pytest -ra model/tests tests

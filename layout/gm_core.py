@@ -1,0 +1,348 @@
+# gm_core layout
+
+import os
+import klayout.db as db
+
+# Unit devices, um
+SINK_UNIT = (0.5, 4.0)
+SOURCE_UNIT = (2.0, 4.0)
+COPY_UNIT = (10.0, 4.0)
+
+# Drawing rules, um
+DEVICE_GAP = 1.0
+TRACK_PITCH = 0.6
+SPINE_PITCH = 0.7
+TAP_SPACING = 30.0
+WELL_MARGIN = 0.6
+
+LAYERS = {
+    "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
+    "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "metal2_label": (10, 25),
+}
+
+# Sink array, one letter a unit, D a dummy
+SINK_PATTERN = """
+D6R5X6R46R5X6R3F6R5X6R46RD
+D5X6R2CD6R5X6R46R5X6R3F6RD
+D5X6R46R5X6R16R5X6R46R5X6D
+DR3F6R5X6R46R5X6R2CD6R5X6D
+DR46R5X6R3F60R5X6R46R5X6RD
+DR6X5R64R6X5RD6F3R6X5R64RD
+D6X5R6DC2R6X5R64R6X5R6F3RD
+D6X5R64R6X5R61R6X5R64R6X5D
+DR6F3R6X5R64R6X5R6DC2R6X5D
+DR64R6X5R6F3R6X5R64R6X5R6D
+"""
+SINK_LEGS = {
+    "R": "nref", "F": "nmirror", "X": "nfixed", "C": "nfcas",
+    "0": "nsink0", "1": "nsink1", "2": "nsink2", "3": "nsink3", "4": "nsink4", "5": "nsink5", "6": "nsink6",
+}
+
+# Fixed-current source array
+SOURCE_PATTERN = """
+D012345B012345RB012345KD
+D012345B012345RB012345VD
+D012345B012345RB012345KD
+D012345B012a345RB012345D
+D543210BR543b210B543210D
+DK543210BR543210B543210D
+DV543210BR543210B543210D
+DK543210BR543210B543210D
+"""
+SOURCE_LEGS = {
+    "R": "pfref_top", "B": "ibuf_top", "V": "ivf_top", "K": "ik_top", "a": "keep2a_top", "b": "keep2b_top",
+    "0": "iv0_top", "1": "iv1_top", "2": "iv2_top", "3": "iv3_top", "4": "iv4_top", "5": "iv5_top",
+}
+
+# Code-current copies, two fingers each
+COPY_PATTERN = "DABCEFGRRGFECBAD"
+COPY_LEGS = {
+    "R": "pref_top", "A": "i1a_top", "B": "i1b_top", "C": "i2a_top", "E": "i2b_top", "F": "i3a_top", "G": "i3b_top",
+}
+
+# Remaining devices: name, width, length, fingers, drain, gate, source
+SINK_SWITCHES = """
+inv_en_n          0.3   0.13  1  en_b          en         vss
+inv_keep_n        0.3   0.13  1  keep_b        ota2_keep  vss
+nand_keeper_n1    0.3   0.13  1  keeper_b      ota2_keep  keeper_stack
+nand_keeper_n2    0.3   0.13  1  keeper_stack  en         vss
+nand_code2_n1     0.3   0.13  1  code2_b       keep_b     code2_stack
+nand_code2_n2     0.3   0.13  1  code2_stack   en         vss
+footer            2     0.13  1  nfoot         en         vss
+sw_ref_n          2     0.13  1  nsw_ref       en         nref
+sw_bit0           0.3   0.13  1  nsw0          w0         nsink0
+sw_bit1           0.3   0.13  1  nsw1          w1         nsink1
+sw_bit2           0.3   0.13  1  nsw2          w2         nsink2
+sw_bit3           0.3   0.13  1  nsw3          w3         nsink3
+sw_bit4           0.48  0.13  1  nsw4          w4         nsink4
+sw_bit5           0.96  0.13  1  nsw5          w5         nsink5
+sw_bit6           1.92  0.13  1  nsw6          w6         nsink6
+park_ncas         0.3   0.13  1  ncas          en_b       nfoot
+park_nmirror      0.3   0.13  1  nmirror       en_b       nfoot
+cut_fcas          0.3   0.13  1  pfcas         en         nfcas_top
+cut_bias          0.3   0.13  1  pcas          en         nbias_top
+diode_bias        1     2     1  nbias         nbias      vss
+sink_bias         1     2     1  nbias_top     nbias      vss
+"""
+SINK_CASCODES = """
+cas_ref           32    3     4  ncas          ncas       nsw_ref
+cas_bit0          0.5   3     1  pcode         ncas       nsw0
+cas_bit1          1     3     1  pcode         ncas       nsw1
+cas_bit2          2     3     1  pcode         ncas       nsw2
+cas_bit3          4     3     1  pcode         ncas       nsw3
+cas_bit4          8     3     1  pcode         ncas       nsw4
+cas_bit5          16    3     2  pcode         ncas       nsw5
+cas_bit6          32    3     4  pcode         ncas       nsw6
+cas_fixed         16    3     2  pfixed        ncas       nfixed
+cas_fcas          2     3     1  nfcas_top     ncas       nfcas
+follower          1     3     1  follower      ncas       nmirror
+"""
+SOURCE_LOGIC = """
+inv_en_p          0.6   0.5   1  en_b          en         vdd
+inv_keep_p        0.6   0.5   1  keep_b        ota2_keep  vdd
+nand_keeper_p1    0.6   0.5   1  keeper_b      ota2_keep  vdd
+nand_keeper_p2    0.6   0.5   1  keeper_b      en         vdd
+nand_code2_p1     0.6   0.5   1  code2_b       keep_b     vdd
+nand_code2_p2     0.6   0.5   1  code2_b       en         vdd
+park_iref         0.5   1     1  iref          en         vdd
+pass_iref         2     1     1  ncas          en_b       iref
+pass_follower     2     0.5   1  follower      en_b       vdd
+park_pcode        0.5   1     1  pcode         en         vdd
+copy_bias         5     4     1  nbias         pcode      vdd
+diode_pcas        2     4     1  pcas          pcas       vdd
+park_pcas         0.5   1     1  pcas          en         vdd
+park_pfixed       0.5   1     1  pfixed        en         vdd
+diode_pfcas       0.3   6     1  pfcas         pfcas      vdd
+park_pfcas        0.5   1     1  pfcas         en         vdd
+"""
+CODE_SWITCHES = """
+sw_ref            4     0.5   1  pref_mid      en_b       pref_top
+sw_i1a            4     0.5   1  i1a_mid       en_b       i1a_top
+sw_i1b            4     0.5   1  i1b_mid       en_b       i1b_top
+sw_i2a            4     0.5   1  i2a_mid       code2_b    i2a_top
+sw_i2b            4     0.5   1  i2b_mid       code2_b    i2b_top
+sw_i3a            4     0.5   1  i3a_mid       en_b       i3a_top
+sw_i3b            4     0.5   1  i3b_mid       en_b       i3b_top
+"""
+CODE_CASCODES = """
+cas_ref_p         20    1     2  pcode         pcas       pref_mid
+cas_i1a           20    1     2  i1a           pcas       i1a_mid
+cas_i1b           20    1     2  i1b           pcas       i1b_mid
+cas_i2a           20    1     2  i2a           pcas       i2a_mid
+cas_i2b           20    1     2  i2b           pcas       i2b_mid
+cas_i3a           20    1     2  i3a           pcas       i3a_mid
+cas_i3b           20    1     2  i3b           pcas       i3b_mid
+"""
+FIXED_SWITCHES = """
+swf_ref           1     0.5   1  pfref_mid     en_b       pfref_top
+swf_iv0           3     0.5   1  iv0_mid       en_b       iv0_top
+swf_iv1           3     0.5   1  iv1_mid       en_b       iv1_top
+swf_iv2           3     0.5   1  iv2_mid       en_b       iv2_top
+swf_iv3           3     0.5   1  iv3_mid       en_b       iv3_top
+swf_iv4           3     0.5   1  iv4_mid       en_b       iv4_top
+swf_iv5           3     0.5   1  iv5_mid       en_b       iv5_top
+swf_ibuf          2     0.5   1  ibuf_mid      en_b       ibuf_top
+swf_ivf           0.5   1     1  ivf_mid       en_b       ivf_top
+swf_ik            1     1     1  ik_mid        en_b       ik_top
+swf_keep2a        0.5   2     1  keep2a_mid    keeper_b   keep2a_top
+swf_keep2b        0.5   2     1  keep2b_mid    keeper_b   keep2b_top
+"""
+FIXED_CASCODES = """
+casf_ref          8     1     1  pfixed        pfcas      pfref_mid
+casf_iv0          24    1     3  iv0           pfcas      iv0_mid
+casf_iv1          24    1     3  iv1           pfcas      iv1_mid
+casf_iv2          24    1     3  iv2           pfcas      iv2_mid
+casf_iv3          24    1     3  iv3           pfcas      iv3_mid
+casf_iv4          24    1     3  iv4           pfcas      iv4_mid
+casf_iv5          24    1     3  iv5           pfcas      iv5_mid
+casf_ibuf         16    1     2  ibuf          pfcas      ibuf_mid
+casf_ivf          2     1     1  ivf           pfcas      ivf_mid
+casf_ik           4     1     1  ik            pfcas      ik_mid
+casf_keep2a       1     1     1  i2a           pfcas      keep2a_mid
+casf_keep2b       1     1     1  i2b           pfcas      keep2b_mid
+"""
+
+TUNE_BANK_PORTS = (
+    "iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik "
+    "iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd vss"
+).split()
+
+
+def table(text):
+    devices = []
+    for line in text.strip().splitlines():
+        name, width, length, fingers, drain, gate, source = line.split()
+        devices.append((float(width), float(length), int(fingers), drain, gate, source))
+    return devices
+
+
+def unit_rows(pattern, legs, unit, gate, source, supply):
+    rows = []
+    for line in pattern.split():
+        row = []
+        for letter in line:
+            if letter == "D":
+                row.append((*unit, 1, supply, supply, supply))
+            else:
+                row.append((*unit, 1, legs[letter], gate, source))
+        rows.append(row)
+    return rows
+
+
+class Block:
+    def __init__(self, layout, name, ports):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.ports = ports
+        self.layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
+        self.pcells = {}
+        self.pins = {}
+        self.channel_base = {}
+        self.rows = 0
+        self.top = 0.0
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layer[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def place(self, kind, x, y, **params):
+        key = (kind, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            self.pcells[key] = self.layout.create_cell(kind, "SG13_dev", params)
+        self.cell.insert(db.DCellInstArray(self.pcells[key].cell_index(), db.DTrans(x, y)))
+
+    def pin(self, channel, net, x, y):
+        self.pins.setdefault(channel, []).append((net, x, y))
+
+    # Draw one MOS with its gate strap
+    def mos(self, kind, x, y, width, length, fingers, drain, gate, source, row):
+        self.place(kind, x, y, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+        pitch = length + 0.38
+        height = width / fingers
+
+        # Join the fingers above the channel and contact the strap left of Activ
+        strap_right = x + 0.34 + (fingers - 1) * pitch + length
+        self.box("poly", x - 0.65, y + height + 0.14, strap_right, y + height + 0.5)
+        self.box("cont", x - 0.58, y + height + 0.24, x - 0.42, y + height + 0.4)
+        self.box("metal1", x - 0.65, y + height + 0.17, x - 0.35, y + height + 0.47)
+        self.pin((row, "up"), gate, x - 0.5, y + height + 0.32)
+
+        # Send drains up and sources down
+        for strip in range(fingers + 1):
+            strip_x = x + 0.15 + strip * pitch
+            if strip % 2:
+                self.pin((row, "up"), drain, strip_x, y + height - 0.1)
+            else:
+                self.pin((row, "down"), source, strip_x, y + 0.1)
+        return x + fingers * pitch + 0.3
+
+    def tap(self, kind, x, y, net, row):
+        self.place(kind, x, y, w="1u", l="1u")
+        self.pin((row, "down"), net, x + 0.5, y + 0.5)
+        return x + 1.0
+
+    # Place a row of devices with taps at its ends and every TAP_SPACING
+    def row(self, kind, devices):
+        index = self.rows
+        self.rows += 1
+        tap_kind, supply = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
+        height = max([1.0] + [width / fingers for width, _, fingers, *_ in devices])
+        below = {source for *_, source in devices} | {supply}
+        y = self.top + 1.2 + TRACK_PITCH * (len(below) - 1) + 0.9
+        x = 0.0
+        last_tap = x
+        x = self.tap(tap_kind, x, y, supply, index) + DEVICE_GAP
+        for device in devices:
+            if x - last_tap > TAP_SPACING:
+                last_tap = x
+                x = self.tap(tap_kind, x, y, supply, index) + DEVICE_GAP
+            x = self.mos(kind, x + 0.65, y, *device, index) + DEVICE_GAP
+        x = self.tap(tap_kind, x, y, supply, index)
+        if kind == "pmos":
+            self.box("nwell", -WELL_MARGIN, y - WELL_MARGIN, x + WELL_MARGIN, y + height + WELL_MARGIN)
+        self.channel_base[(index, "down")] = y - 0.9
+        self.channel_base[(index, "up")] = y + height + 1.1
+        ups = {net for net, *_ in self.pins[(index, "up")]}
+        self.top = y + height + 1.1 + TRACK_PITCH * (len(ups) - 1)
+
+    # Wire every pin to its net's track, and tracks to spines
+    def route(self):
+        tracks = {}
+        for channel, pins in self.pins.items():
+            order = list(dict.fromkeys(net for net, *_ in pins))
+            step = TRACK_PITCH if channel[1] == "up" else -TRACK_PITCH
+            for net, x, y in pins:
+                track_y = self.channel_base[channel] + step * order.index(net)
+                self.box("metal1", x - 0.08, min(y, track_y), x + 0.08, max(y, track_y))
+                self.box("metal1", x - 0.15, track_y - 0.15, x + 0.15, track_y + 0.15)
+                self.box("via1", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
+                span = tracks.setdefault((net, track_y), [x, x])
+                span[0], span[1] = min(span[0], x), max(span[1], x)
+
+        nets = {}
+        for net, track_y in tracks:
+            nets.setdefault(net, []).append(track_y)
+        spines = [net for net in nets if len(nets[net]) > 1]
+        spine_x = {net: -2.0 - SPINE_PITCH * k for k, net in enumerate(spines)}
+
+        for (net, track_y), (x0, x1) in tracks.items():
+            if net in spine_x:
+                x0 = spine_x[net]
+                self.box("via2", x0 - 0.095, track_y - 0.095, x0 + 0.095, track_y + 0.095)
+
+            # Stretch short tracks to the Metal2 minimum area
+            if x1 - x0 < 0.3:
+                x0, x1 = x0 - 0.15, x1 + 0.15
+            self.box("metal2", x0 - 0.15, track_y - 0.15, x1 + 0.15, track_y + 0.15)
+        for net, x in spine_x.items():
+            self.box("metal3", x - 0.15, min(nets[net]) - 0.15, x + 0.15, max(nets[net]) + 0.15)
+
+        # Label ports on their lowest track
+        for net in self.ports:
+            track_y = min(nets[net])
+            x = spine_x.get(net, tracks[(net, track_y)][0])
+            text = db.DText(net, db.DTrans(x, track_y))
+            self.cell.shapes(self.layer["metal2_label"]).insert(text)
+
+
+def tune_bank(layout):
+    block = Block(layout, "tune_bank", TUNE_BANK_PORTS)
+
+    # Draw the sink array
+    for devices in unit_rows(SINK_PATTERN, SINK_LEGS, SINK_UNIT, "nmirror", "nfoot", "vss"):
+        block.row("nmos", devices)
+
+    # Draw switches, cascodes and enable logic
+    block.row("nmos", table(SINK_SWITCHES))
+    block.row("nmos", table(SINK_CASCODES))
+    block.row("pmos", table(SOURCE_LOGIC))
+    block.row("pmos", table(CODE_CASCODES))
+    block.row("pmos", table(CODE_SWITCHES))
+    block.row("pmos", unit_rows(COPY_PATTERN, COPY_LEGS, COPY_UNIT, "pcode", "vdd", "vdd")[0])
+    block.row("pmos", table(FIXED_CASCODES))
+    block.row("pmos", table(FIXED_SWITCHES))
+
+    # Draw the source array
+    for devices in unit_rows(SOURCE_PATTERN, SOURCE_LEGS, SOURCE_UNIT, "pfixed", "vdd", "vdd"):
+        block.row("pmos", devices)
+
+    block.route()
+    return block.cell
+
+
+def main():
+    out = globals().get("out", "build/layout")
+    os.makedirs(out, exist_ok=True)
+    layout = db.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+
+    for draw in (tune_bank,):
+        cell = draw(layout)
+        path = os.path.join(out, f"{cell.name}.gds")
+        print(f"writing {path}")
+        options = db.SaveLayoutOptions()
+        options.add_cell(cell.cell_index())
+        layout.write(path, options)
+
+
+main()
