@@ -17,8 +17,10 @@ WELL_MARGIN = 0.6
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
-    "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "metal2_label": (10, 25),
+    "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0), "nwell": (31, 0),
+    "metal2_label": (10, 25),
 }
+PCELLS = {}
 
 # Sink array, one letter a unit, D a dummy
 SINK_PATTERN = """
@@ -162,6 +164,57 @@ casf_keep2a       1     1     1  i2a           pfcas      keep2a_mid
 casf_keep2b       1     1     1  i2b           pfcas      keep2b_mid
 """
 
+# gm_cell input pair, two fingers each: A in1, B dump1, C in2, E dump2
+INPUT_UNIT = (6.0, 1.5)
+INPUT_PATTERN = "DACBEEBCAD"
+INPUT_LEGS = {"A": ("f1", "inp", "s1"), "B": ("dump", "inp", "s1"), "C": ("f2", "inn", "s2"), "E": ("dump", "inn", "s2")}
+
+CELL_TAILS = """
+diode             2.5   10    5  ib            ib         sd
+tail1             2.5   10    5  s1            ib         t1
+tail2             2.5   10    5  s2            ib         t2
+pbs               0.5   10    1  pb            ib         t3
+pcs               0.5   10    1  pcas          ib         t4
+sd                4     0.5   1  sd            en         vss
+st1               4     0.5   1  t1            en         vss
+st2               4     0.5   1  t2            en         vss
+st3               0.5   2     1  t3            en         vss
+st4               0.5   2     1  t4            en         vss
+invn              0.5   10    1  enb           en         vss
+"""
+CELL_MIRROR = """
+nc1               4     0.5   1  o1            o1         m1
+mir1              1.5   3     1  m1            m1         q1
+sm1               4     0.5   1  q1            en         vss
+nc2               4     0.5   1  out           o1         m2
+mir2              1.5   3     1  m2            m1         q2
+sm2               4     0.5   1  q2            en         vss
+"""
+CELL_FOLD = """
+sp1               4     1     1  a1            enb        vdd
+src1              7.5   2     5  f1            pb         a1
+pc1               4     0.5   1  o1            pcas       f1
+sp2               4     1     1  a2            enb        vdd
+src2              7.5   2     5  f2            pb         a2
+pc2               4     0.5   1  out           pcas       f2
+"""
+CELL_BIAS = """
+invp              0.3   1     1  enb           en         vdd
+spd               4     1     1  dump          enb        vdd
+sp3               4     1     1  a3            enb        vdd
+pbd               1.5   2     1  pb            pb         a3
+sp4               4     1     1  a4            enb        vdd
+pct               1     4     1  y4            pcas       a4
+pcd               4     0.5   1  pcas          pcas       y4
+pcoff             0.3   2     1  pcas          en         vdd
+"""
+# Passives: name, width, length, kind, then the nets (a MIM's top plate first)
+CELL_PASSIVES = """
+rdeg              0.5   34    rppd  s1         s2
+clead             32    32    cmim  s1         s2
+"""
+GM_CELL_PORTS = "inp inn out ib en vdd vss".split()
+
 TUNE_BANK_PORTS = (
     "iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik "
     "iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd vss"
@@ -171,8 +224,11 @@ TUNE_BANK_PORTS = (
 def table(text):
     devices = []
     for line in text.strip().splitlines():
-        name, width, length, fingers, drain, gate, source = line.split()
-        devices.append((float(width), float(length), int(fingers), drain, gate, source))
+        name, width, length, fingers, *nets = line.split()
+        if fingers in ("rppd", "cmim"):
+            devices.append((fingers, float(width), float(length), *nets))
+        else:
+            devices.append((float(width), float(length), int(fingers), *nets))
     return devices
 
 
@@ -181,10 +237,10 @@ def unit_rows(pattern, legs, unit, gate, source, supply):
     for line in pattern.split():
         row = []
         for letter in line:
-            if letter == "D":
-                row.append((*unit, 1, supply, supply, supply))
-            else:
-                row.append((*unit, 1, legs[letter], gate, source))
+            leg = (supply, supply, supply) if letter == "D" else legs[letter]
+            if isinstance(leg, str):
+                leg = (leg, gate, source)
+            row.append((*unit, 1, *leg))
         rows.append(row)
     return rows
 
@@ -192,77 +248,113 @@ def unit_rows(pattern, legs, unit, gate, source, supply):
 class Block:
     def __init__(self, layout, name, ports):
         self.layout = layout
+        self.name = name
         self.cell = layout.create_cell(name)
+        self.target = self.cell
         self.ports = ports
         self.layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
-        self.pcells = {}
         self.pins = {}
+        self.row_pins = []
         self.channel_base = {}
         self.rows = 0
         self.top = 0.0
 
     def box(self, layer, x0, y0, x1, y1):
-        self.cell.shapes(self.layer[layer]).insert(db.DBox(x0, y0, x1, y1))
+        self.target.shapes(self.layer[layer]).insert(db.DBox(x0, y0, x1, y1))
 
     def place(self, kind, x, y, **params):
         key = (kind, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(kind, "SG13_dev", params)
-        self.cell.insert(db.DCellInstArray(self.pcells[key].cell_index(), db.DTrans(x, y)))
+        if key not in PCELLS:
+            PCELLS[key] = self.layout.create_cell(kind, "SG13_dev", params)
+        self.target.insert(db.DCellInstArray(PCELLS[key].cell_index(), db.DTrans(x, y)))
 
-    def pin(self, channel, net, x, y):
-        self.pins.setdefault(channel, []).append((net, x, y))
+    def pin(self, side, net, x, y):
+        self.row_pins.append((side, net, x, y))
 
     # Draw one MOS with its gate strap
-    def mos(self, kind, x, y, width, length, fingers, drain, gate, source, row):
-        self.place(kind, x, y, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
+    def mos(self, kind, x, width, length, fingers, drain, gate, source):
+        self.place(kind, x, 0.0, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
         pitch = length + 0.38
         height = width / fingers
 
-        # Join the fingers above the channel and contact the strap left of Activ
+        # Join the fingers above Activ and contact the strap on its left
         strap_right = x + 0.34 + (fingers - 1) * pitch + length
-        self.box("poly", x - 0.65, y + height + 0.14, strap_right, y + height + 0.5)
-        self.box("cont", x - 0.58, y + height + 0.24, x - 0.42, y + height + 0.4)
-        self.box("metal1", x - 0.65, y + height + 0.17, x - 0.35, y + height + 0.47)
-        self.pin((row, "up"), gate, x - 0.5, y + height + 0.32)
+        self.box("poly", x - 0.65, height + 0.14, strap_right, height + 0.5)
+        self.box("cont", x - 0.58, height + 0.24, x - 0.42, height + 0.4)
+        self.box("metal1", x - 0.65, height + 0.17, x - 0.35, height + 0.47)
+        self.pin("up", gate, x - 0.5, height + 0.32)
 
         # Send drains up and sources down
         for strip in range(fingers + 1):
             strip_x = x + 0.15 + strip * pitch
             if strip % 2:
-                self.pin((row, "up"), drain, strip_x, y + height - 0.1)
+                self.pin("up", drain, strip_x, height - 0.1)
             else:
-                self.pin((row, "down"), source, strip_x, y + 0.1)
-        return x + fingers * pitch + 0.3
+                self.pin("down", source, strip_x, 0.1)
+        return x + fingers * pitch + 0.3, height + 0.5
 
-    def tap(self, kind, x, y, net, row):
-        self.place(kind, x, y, w="1u", l="1u")
-        self.pin((row, "down"), net, x + 0.5, y + 0.5)
+    def resistor(self, x, width, length, end_a, end_b):
+        self.place("rppd", x + 0.2, 0.61, w=f"{width:g}u", l=f"{length:g}u", b=0)
+        self.pin("down", end_a, x + 0.2 + width / 2, 0.33)
+        self.pin("up", end_b, x + 0.2 + width / 2, length + 0.89)
+        return x + width + 0.4, length + 1.22
+
+    # Bring both plates of the MIM down to Metal1 through via stacks
+    def capacitor(self, x, width, length, top, bottom):
+        cap_x, cap_y = x + 0.6, 1.6
+        self.place("cmim", cap_x, cap_y, w=f"{width:g}u", l=f"{length:g}u")
+        self.box("metal5", cap_x + 1.0, 0.0, cap_x + 2.0, cap_y)
+        self.place("via_stack", cap_x + 1.5, 0.45, b_layer="Metal1", t_layer="Metal5")
+        self.pin("down", bottom, cap_x + 1.5, 0.45)
+
+        stack_x, stack_y = cap_x + width / 2, cap_y + length + 1.3
+        self.box("topmetal1", stack_x - 1.0, cap_y + length - 1.0, stack_x + 1.0, stack_y)
+        self.place("via_stack", stack_x, stack_y, b_layer="Metal1", t_layer="TopMetal1")
+        self.pin("up", top, stack_x, stack_y)
+        return x + width + 1.2, stack_y + 0.82
+
+    def tap(self, kind, x, net):
+        self.place(kind, x, 0.0, w="1u", l="1u")
+        self.pin("down", net, x + 0.5, 0.5)
         return x + 1.0
 
     # Place a row of devices with taps at its ends and every TAP_SPACING
     def row(self, kind, devices):
         index = self.rows
         self.rows += 1
+        self.target = self.layout.create_cell(f"{self.name}_row{index}")
+        self.row_pins = []
         tap_kind, supply = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
-        height = max([1.0] + [width / fingers for width, _, fingers, *_ in devices])
-        below = {source for *_, source in devices} | {supply}
-        y = self.top + 1.2 + TRACK_PITCH * (len(below) - 1) + 0.9
-        x = 0.0
-        last_tap = x
-        x = self.tap(tap_kind, x, y, supply, index) + DEVICE_GAP
+        height = 1.0
+        x = self.tap(tap_kind, 0.0, supply) + DEVICE_GAP
+        last_tap = 0.0
         for device in devices:
             if x - last_tap > TAP_SPACING:
                 last_tap = x
-                x = self.tap(tap_kind, x, y, supply, index) + DEVICE_GAP
-            x = self.mos(kind, x + 0.65, y, *device, index) + DEVICE_GAP
-        x = self.tap(tap_kind, x, y, supply, index)
+                x = self.tap(tap_kind, x, supply) + DEVICE_GAP
+            if device[0] == "rppd":
+                x, top = self.resistor(x, *device[1:])
+            elif device[0] == "cmim":
+                x, top = self.capacitor(x, *device[1:])
+            else:
+                x, top = self.mos(kind, x + 0.65, *device)
+            height = max(height, top)
+            x += DEVICE_GAP
+        x = self.tap(tap_kind, x, supply)
         if kind == "pmos":
-            self.box("nwell", -WELL_MARGIN, y - WELL_MARGIN, x + WELL_MARGIN, y + height + WELL_MARGIN)
+            self.box("nwell", -WELL_MARGIN, -WELL_MARGIN, x + WELL_MARGIN, height + WELL_MARGIN)
+
+        # Stack the row above the previous one, leaving room for its tracks
+        below = {net for side, net, *_ in self.row_pins if side == "down"}
+        up = {net for side, net, *_ in self.row_pins if side == "up"}
+        y = self.top + 1.2 + TRACK_PITCH * (len(below) - 1) + 0.9
+        self.cell.insert(db.DCellInstArray(self.target.cell_index(), db.DTrans(0.0, y)))
+        self.target = self.cell
+        for side, net, pin_x, pin_y in self.row_pins:
+            self.pins.setdefault((index, side), []).append((net, pin_x, y + pin_y))
         self.channel_base[(index, "down")] = y - 0.9
-        self.channel_base[(index, "up")] = y + height + 1.1
-        ups = {net for net, *_ in self.pins[(index, "up")]}
-        self.top = y + height + 1.1 + TRACK_PITCH * (len(ups) - 1)
+        self.channel_base[(index, "up")] = y + height + 0.6
+        self.top = y + height + 0.6 + TRACK_PITCH * (len(up) - 1)
 
     # Wire every pin to its net's track, and tracks to spines
     def route(self):
@@ -281,8 +373,18 @@ class Block:
         nets = {}
         for net, track_y in tracks:
             nets.setdefault(net, []).append(track_y)
-        spines = [net for net in nets if len(nets[net]) > 1]
-        spine_x = {net: -2.0 - SPINE_PITCH * k for k, net in enumerate(spines)}
+
+        # Share spine columns between nets that do not overlap in y
+        spines = sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: min(nets[net]))
+        column_ends = []
+        spine_x = {}
+        for net in spines:
+            start = min(nets[net])
+            column = next((k for k, end in enumerate(column_ends) if start > end + 1.0), len(column_ends))
+            if column == len(column_ends):
+                column_ends.append(0.0)
+            column_ends[column] = max(nets[net])
+            spine_x[net] = -2.0 - SPINE_PITCH * column
 
         for (net, track_y), (x0, x1) in tracks.items():
             if net in spine_x:
@@ -329,6 +431,18 @@ def tune_bank(layout):
     return block.cell
 
 
+def gm_cell(layout):
+    block = Block(layout, "gm_cell", GM_CELL_PORTS)
+    block.row("nmos", table(CELL_TAILS))
+    block.row("nmos", unit_rows(INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, None, None, "vss")[0])
+    block.row("nmos", table(CELL_MIRROR))
+    block.row("pmos", table(CELL_FOLD))
+    block.row("pmos", table(CELL_BIAS))
+    block.row("passive", table(CELL_PASSIVES))
+    block.route()
+    return block.cell
+
+
 def main():
     out = globals().get("out", "build/layout")
     os.makedirs(out, exist_ok=True)
@@ -336,7 +450,7 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
 
-    for draw in (tune_bank,):
+    for draw in (tune_bank, gm_cell):
         cell = draw(layout)
         path = os.path.join(out, f"{cell.name}.gds")
         print(f"writing {path}")
