@@ -18,7 +18,7 @@ WELL_MARGIN = 0.6
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
     "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0), "nwell": (31, 0),
-    "metal2_label": (10, 25),
+    "metal2_label": (10, 25), "text": (63, 0),
 }
 PCELLS = {}
 
@@ -169,12 +169,16 @@ INPUT_UNIT = (6.0, 1.5)
 INPUT_PATTERN = "DACBEEBCAD"
 INPUT_LEGS = {"A": ("f1", "inp", "s1"), "B": ("dump", "inp", "s1"), "C": ("f2", "inn", "s2"), "E": ("dump", "inn", "s2")}
 
-CELL_TAILS = """
-diode             2.5   10    5  ib            ib         sd
-tail1             2.5   10    5  s1            ib         t1
-tail2             2.5   10    5  s2            ib         t2
-pbs               0.5   10    1  pb            ib         t3
-pcs               0.5   10    1  pcas          ib         t4
+# gm_cell tail mirror: I diode, P tail1, Q tail2, b pbs, c pcs
+TAIL_UNIT = (0.5, 10.0)
+TAIL_PATTERN = """
+DIPQQPID
+DPbIDcQD
+DQPIIPQD
+"""
+TAIL_LEGS = {"I": ("ib", "ib", "sd"), "P": ("s1", "ib", "t1"), "Q": ("s2", "ib", "t2"), "b": ("pb", "ib", "t3"), "c": ("pcas", "ib", "t4")}
+
+CELL_SWITCHES = """
 sd                4     0.5   1  sd            en         vss
 st1               4     0.5   1  t1            en         vss
 st2               4     0.5   1  t2            en         vss
@@ -214,6 +218,18 @@ rdeg              0.5   34    rppd  s1         s2
 clead             32    32    cmim  s1         s2
 """
 GM_CELL_PORTS = "inp inn out ib en vdd vss".split()
+
+# gm_core cell array, point-symmetric, one letter a gm_cell
+GM_CORE_PATTERN = """
+ABCGL0K
+F1LGCBA
+"""
+GM_CORE_CELLS = {
+    "A": ["xota1a", "xota1b"], "B": ["xota2a", "xota2b"], "C": ["xota3a", "xota3b"],
+    "G": ["xvgain_a", "xvgain_b"], "L": ["xvload2a", "xvload2b"],
+    "0": ["xvload0"], "1": ["xvload1"], "F": ["xvfrac"], "K": ["xkeep"],
+}
+CELL_SPACING = 5.0
 
 TUNE_BANK_PORTS = (
     "iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik "
@@ -433,7 +449,9 @@ def tune_bank(layout):
 
 def gm_cell(layout):
     block = Block(layout, "gm_cell", GM_CELL_PORTS)
-    block.row("nmos", table(CELL_TAILS))
+    for devices in unit_rows(TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT, None, None, "vss"):
+        block.row("nmos", devices)
+    block.row("nmos", table(CELL_SWITCHES))
     block.row("nmos", unit_rows(INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, None, None, "vss")[0])
     block.row("nmos", table(CELL_MIRROR))
     block.row("pmos", table(CELL_FOLD))
@@ -443,6 +461,26 @@ def gm_cell(layout):
     return block.cell
 
 
+# Place the cells and the bank without wiring, to show the floorplan
+def gm_core_floorplan(layout, cells):
+    top = layout.create_cell("gm_core_floorplan")
+    cell = cells["gm_cell"]
+    box = cell.dbbox()
+    step_x, step_y = box.width() + CELL_SPACING, box.height() + CELL_SPACING
+    names = {letter: iter(instances) for letter, instances in GM_CORE_CELLS.items()}
+    for row, line in enumerate(GM_CORE_PATTERN.split()):
+        for column, letter in enumerate(line):
+            x, y = column * step_x - box.left, row * step_y - box.bottom
+            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+            centre = db.DTrans(x + box.center().x, y + box.center().y)
+            top.shapes(layout.layer(*LAYERS["text"])).insert(db.DText(next(names[letter]), centre))
+
+    bank = cells["tune_bank"]
+    x = len(GM_CORE_PATTERN.split()[0]) * step_x - bank.dbbox().left
+    top.insert(db.DCellInstArray(bank.cell_index(), db.DTrans(x, -bank.dbbox().bottom)))
+    return top
+
+
 def main():
     out = globals().get("out", "build/layout")
     os.makedirs(out, exist_ok=True)
@@ -450,8 +488,13 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
 
+    cells = {}
     for draw in (tune_bank, gm_cell):
         cell = draw(layout)
+        cells[cell.name] = cell
+    cells["gm_core_floorplan"] = gm_core_floorplan(layout, cells)
+
+    for cell in cells.values():
         path = os.path.join(out, f"{cell.name}.gds")
         print(f"writing {path}")
         options = db.SaveLayoutOptions()
