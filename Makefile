@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder layout layout-image test budget signoff sim bandstop code-table clean
+.PHONY: all venv decoder layout layout-signoff layout-image test budget signoff sim bandstop code-table clean
 
 all: decoder
 
@@ -32,11 +32,16 @@ build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spic
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # The PCell library writes temporary copies under TMPDIR, so every run gets its own.
-layout: build/layout/tune_bank.gds
+LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_core_floorplan.gds)
 
-build/layout/tune_bank.gds: layout/gm_core.py
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: layout/gm_core.py
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
+
+layout-signoff: layout
+	signoff run signoff/tune_bank.toml
 
 layout-image: build/layout/tune_bank.gds scripts/layout_png.py
 	$(KLAYOUT) -rd gds=$< -rd png=doc/tune_bank.png -r scripts/layout_png.py

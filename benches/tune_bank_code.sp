@@ -1,5 +1,10 @@
 tune_bank code current at word 64
 
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include ../spice/tune_bank.spice
+
 .param vdd=1.2
 .param word=64
 .options method=gear reltol=1e-4 rshunt=1e13

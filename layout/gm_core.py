@@ -335,7 +335,7 @@ class Block:
         return x + 1.0
 
     # Place a row of devices with taps at its ends and every TAP_SPACING
-    def row(self, kind, devices):
+    def row(self, kind, devices, flip=False, offset=0.0, tap_slot=0.0):
         index = self.rows
         self.rows += 1
         self.target = self.layout.create_cell(f"{self.name}_row{index}")
@@ -347,7 +347,7 @@ class Block:
         for device in devices:
             if x - last_tap > TAP_SPACING:
                 last_tap = x
-                x = self.tap(tap_kind, x, supply) + DEVICE_GAP
+                x = max(self.tap(tap_kind, x, supply) + DEVICE_GAP, x + tap_slot)
             if device[0] == "rppd":
                 x, top = self.resistor(x, *device[1:])
             elif device[0] == "cmim":
@@ -359,18 +359,40 @@ class Block:
         x = self.tap(tap_kind, x, supply)
         if kind == "pmos":
             self.box("nwell", -WELL_MARGIN, -WELL_MARGIN, x + WELL_MARGIN, height + WELL_MARGIN)
-
-        # Stack the row above the previous one, leaving room for its tracks
+        row_cell = self.target
+        self.target = self.cell
         below = {net for side, net, *_ in self.row_pins if side == "down"}
         up = {net for side, net, *_ in self.row_pins if side == "up"}
+
+        # Mirror the row onto the channel of the row below, so that both share its tracks
+        if flip:
+            shared = (index - 1, "up")
+            nets = {net for net, *_ in self.pins[shared]} | up
+            y = self.channel_base[shared] + TRACK_PITCH * (len(nets) - 1) + 0.9
+            self.cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, True, offset, y + height)))
+            for side, net, pin_x, pin_y in self.row_pins:
+                channel = shared if side == "up" else (index, "up")
+                self.pins.setdefault(channel, []).append((net, offset + pin_x, y + height - pin_y))
+            self.channel_base[(index, "up")] = y + height + 0.9
+            self.top = y + height + 0.9 + TRACK_PITCH * (len(below) - 1)
+            return
+
+        # Stack the row above the previous one, leaving room for its tracks
         y = self.top + 1.2 + TRACK_PITCH * (len(below) - 1) + 0.9
-        self.cell.insert(db.DCellInstArray(self.target.cell_index(), db.DTrans(0.0, y)))
-        self.target = self.cell
+        self.cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(offset, y)))
         for side, net, pin_x, pin_y in self.row_pins:
-            self.pins.setdefault((index, side), []).append((net, pin_x, y + pin_y))
+            self.pins.setdefault((index, side), []).append((net, offset + pin_x, y + pin_y))
         self.channel_base[(index, "down")] = y - 0.9
         self.channel_base[(index, "up")] = y + height + 0.6
         self.top = y + height + 0.6 + TRACK_PITCH * (len(up) - 1)
+
+    # Pair the rows of a unit array around shared channels, the upper one half a unit along.
+    # A tap inside a row takes a whole unit slot, so that the two rows' pins stay interleaved.
+    def array(self, kind, rows, unit):
+        pitch = 0.65 + unit[1] + 0.68 + DEVICE_GAP
+        for number, devices in enumerate(rows):
+            upper = number % 2 == 1
+            self.row(kind, devices, flip=upper, offset=pitch / 2 if upper else 0.0, tap_slot=pitch)
 
     # Wire every pin to its net's track, and tracks to spines
     def route(self):
@@ -426,8 +448,7 @@ def tune_bank(layout):
     block = Block(layout, "tune_bank", TUNE_BANK_PORTS)
 
     # Draw the sink array
-    for devices in unit_rows(SINK_PATTERN, SINK_LEGS, SINK_UNIT, "nmirror", "nfoot", "vss"):
-        block.row("nmos", devices)
+    block.array("nmos", unit_rows(SINK_PATTERN, SINK_LEGS, SINK_UNIT, "nmirror", "nfoot", "vss"), SINK_UNIT)
 
     # Draw switches, cascodes and enable logic
     block.row("nmos", table(SINK_SWITCHES))
@@ -440,8 +461,7 @@ def tune_bank(layout):
     block.row("pmos", table(FIXED_SWITCHES))
 
     # Draw the source array
-    for devices in unit_rows(SOURCE_PATTERN, SOURCE_LEGS, SOURCE_UNIT, "pfixed", "vdd", "vdd"):
-        block.row("pmos", devices)
+    block.array("pmos", unit_rows(SOURCE_PATTERN, SOURCE_LEGS, SOURCE_UNIT, "pfixed", "vdd", "vdd"), SOURCE_UNIT)
 
     block.route()
     return block.cell
@@ -449,8 +469,7 @@ def tune_bank(layout):
 
 def gm_cell(layout):
     block = Block(layout, "gm_cell", GM_CELL_PORTS)
-    for devices in unit_rows(TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT, None, None, "vss"):
-        block.row("nmos", devices)
+    block.array("nmos", unit_rows(TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT, None, None, "vss"), TAIL_UNIT)
     block.row("nmos", table(CELL_SWITCHES))
     block.row("nmos", unit_rows(INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, None, None, "vss")[0])
     block.row("nmos", table(CELL_MIRROR))

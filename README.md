@@ -101,7 +101,7 @@ Run the project's tests:
 make test
 ```
 
-Other targets: `make signoff` runs the whole sign-off (about 25 minutes on 8 cores), `make sim BENCH=notch CORNER=slow_cold` runs one bench at one corner, `make budget` prints the error budget, and `make code-table` regenerates the code table from a typical-corner sweep.
+Other targets: `make layout` draws the tune_bank, one gm_cell and the gm_core floorplan into `build/layout/`, `make layout-signoff` signs off the drawn tune_bank as the Layout guide describes, `make signoff` runs the whole sign-off (about 25 minutes on 8 cores), `make sim BENCH=notch CORNER=slow_cold` runs one bench at one corner, `make budget` prints the error budget, and `make code-table` regenerates the code table from a typical-corner sweep.
 
 ## Layout of the repository
 
@@ -111,6 +111,7 @@ Other targets: `make signoff` runs the whole sign-off (about 25 minutes on 8 cor
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
 | benches/ | ngspice decks, one for each row of the specification and the design review, plus two block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
 | model/ | the error budget in Python and its tests |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the klayout.db drawing script of gm_core and the gm_cell drawing check |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| doc/ | design review table, design notes and the layout guide |
 | tests/ | tests of the project's own measurements and scripts, with their cases |

@@ -1,0 +1,85 @@
+# Layout
+
+The gm_core layout is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. The tune_bank is drawn completely and signed off on its own configuration. One gm_cell is drawn from the current schematic, and a floorplan places fourteen of them beside the bank without wiring between the cells.
+
+![tune_bank layout](tune_bank.png)
+
+## Building
+
+You build every GDS from source into `build/layout/` with:
+
+```
+make layout
+```
+
+The script writes `tune_bank.gds`, `gm_cell.gds` and `gm_core_floorplan.gds`. GDS files are never committed. Each run gets its own `TMPDIR` under `build/layout/tmp`, because the PCell library writes temporary copies there by module name and two runs at once would collide.
+
+Other targets:
+
+| Target | Result |
+|---|---|
+| `make layout-signoff` | `signoff run signoff/tune_bank.toml`, with DRC, LVS, extraction and the bench on the extracted netlist |
+| `make layout-image` | `doc/tune_bank.png`, drawn with KLayout's LayoutView |
+
+After a change to the script, rebuild and run `signoff extract signoff/tune_bank.toml tune_bank`, which takes seconds. The gm_cell drawing is checked by hand with `signoff run layout/gm_cell.toml --only drc,lvs`. That configuration is kept out of `signoff/` until the gm_cell sizes settle.
+
+## How a block is drawn
+
+A block is a stack of rows. Every row holds devices of one kind (nmos, pmos or passives) side by side, with a tap at each end. A further tap is placed before the first device that starts more than 30 um past the previous tap, which keeps every Activ drawn so far within the 20 um of rule LU.b. A pmos row sits in one n-well that covers its devices and its ntap1 taps.
+
+Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a Metal3 spine left of the block, and spines whose nets do not overlap share a column.
+
+| Item | Value |
+|---|---|
+| Metal2 track and Metal3 spine width | 0.30 um |
+| Track pitch | 0.60 um |
+| Spine pitch | 0.70 um |
+| Metal1 stub width | 0.16 um, with a 0.30 um pad at each Via1 |
+| Gap between devices | 1.0 um |
+| Run of a row before a new tap | 30 um |
+| Taps | ptap1 and ntap1, 1 um by 1 um |
+
+Ports are labelled on their lowest Metal2 track (datatype 25) in the top cell.
+
+A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved.
+
+Every other device is one line of a table: name, width, length, fingers, drain, gate and source. A resistor or MIM line gives width, length, `rppd` or `cmim`, and its two nets, with the MIM's top plate first. Both MIM plates are brought down to Metal1 through via stacks.
+
+## tune_bank
+
+The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric about its centre, so that the reference, every code leg, the fixed and the follower legs share one centroid. The bit 0 unit sits next to the centre and its mirror place holds a dummy. Each row ends in a dummy.
+
+| Letter | Net | Units |
+|---|---|---|
+| R | nref | 64 |
+| 6 to 0 | nsink6 to nsink0 | 64, 32, 16, 8, 4, 2, 1 |
+| X | nfixed | 32 |
+| F | nmirror | 8 |
+| C | nfcas | 4 |
+| D | vss | 25 |
+
+The 176 fixed-current source units (2/4 pmos) form an array of eight rows with the same symmetry. The six VGA legs have 24 units each, ibuf 16, the fixed reference 8, ik 4, ivf 2, and the two keeper legs one each, placed on mirrored places. The code-current copies are drawn as 10/4 fingers in one row, `DABCEFGRRGFECBAD`, with the reference in the middle. Switches, cascodes and the enable gates follow in rows of their own.
+
+## Results
+
+These results are from `signoff run signoff/tune_bank.toml` on the drawn tune_bank, where the bench is simulated on the extracted netlist (Magic, capacitance only).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
+| LVS against `spice/tune_bank.spice` | match |
+| Area | 68,804 um2 |
+| Extracted wiring capacitance | 5,351 fF in total |
+
+| Figure | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| i1a code current at word 64, extracted | 1.9 to 2.1 uA | 2.011 uA | 1.999 uA | 2.024 uA |
+| same, schematic | | 2.011 uA | 1.999 uA | 2.024 uA |
+
+The gm_cell drawing passed DRC and LVS against the current `spice/gm_cell.spice` with `layout/gm_cell.toml`. It was not simulated after extraction.
+
+## Open items
+
+- The cells of the floorplan are not wired to each other or to the bank, and the floorplan has no dummy cells at its ends. It is not checked.
+- The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
+- Mismatch was not simulated on the extracted bank.
