@@ -237,6 +237,7 @@ TUNE_BANK_PORTS = (
 ).split()
 
 
+# Read a device table into tuples
 def table(text):
     devices = []
     for line in text.strip().splitlines():
@@ -248,6 +249,7 @@ def table(text):
     return devices
 
 
+# Expand a pattern string into rows of unit devices
 def unit_rows(pattern, legs, unit, gate, source, supply):
     rows = []
     for line in pattern.split():
@@ -278,6 +280,7 @@ class Block:
     def box(self, layer, x0, y0, x1, y1):
         self.target.shapes(self.layer[layer]).insert(db.DBox(x0, y0, x1, y1))
 
+    # Place a kit PCell, one variant for each set of parameters
     def place(self, kind, x, y, **params):
         key = (kind, tuple(sorted(params.items())))
         if key not in PCELLS:
@@ -309,6 +312,7 @@ class Block:
                 self.pin("down", source, strip_x, 0.1)
         return x + fingers * pitch + 0.3, height + 0.5
 
+    # Draw an rppd upright, one end to each channel
     def resistor(self, x, width, length, end_a, end_b):
         self.place("rppd", x + 0.2, 0.61, w=f"{width:g}u", l=f"{length:g}u", b=0)
         self.pin("down", end_a, x + 0.2 + width / 2, 0.33)
@@ -329,12 +333,13 @@ class Block:
         self.pin("up", top, stack_x, stack_y)
         return x + width + 1.2, stack_y + 0.82
 
+    # Place a 1 um tap, because Magic cuts the well off a smaller ntap1
     def tap(self, kind, x, net):
         self.place(kind, x, 0.0, w="1u", l="1u")
         self.pin("down", net, x + 0.5, 0.5)
         return x + 1.0
 
-    # Place a row of devices with taps at its ends and every TAP_SPACING
+    # Place a row of devices with taps at its ends and along it
     def row(self, kind, devices, flip=False, offset=0.0, tap_slot=0.0):
         index = self.rows
         self.rows += 1
@@ -396,6 +401,7 @@ class Block:
 
     # Wire every pin to its net's track, and tracks to spines
     def route(self):
+        print(f"{self.name}: wiring {sum(map(len, self.pins.values()))} pins in {len(self.pins)} channels")
         tracks = {}
         for channel, pins in self.pins.items():
             order = list(dict.fromkeys(net for net, *_ in pins))
@@ -423,6 +429,7 @@ class Block:
                 column_ends.append(0.0)
             column_ends[column] = max(nets[net])
             spine_x[net] = -2.0 - SPINE_PITCH * column
+        print(f"{self.name}: {len(tracks)} tracks, {len(spines)} spines in {len(column_ends)} columns")
 
         for (net, track_y), (x0, x1) in tracks.items():
             if net in spine_x:
@@ -445,6 +452,7 @@ class Block:
 
 
 def tune_bank(layout):
+    print("drawing tune_bank")
     block = Block(layout, "tune_bank", TUNE_BANK_PORTS)
 
     # Draw the sink array
@@ -468,6 +476,7 @@ def tune_bank(layout):
 
 
 def gm_cell(layout):
+    print("drawing gm_cell")
     block = Block(layout, "gm_cell", GM_CELL_PORTS)
     block.array("nmos", unit_rows(TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT, None, None, "vss"), TAIL_UNIT)
     block.row("nmos", table(CELL_SWITCHES))
@@ -482,6 +491,7 @@ def gm_cell(layout):
 
 # Place the cells and the bank without wiring, to show the floorplan
 def gm_core_floorplan(layout, cells):
+    print("placing the gm_core floorplan")
     top = layout.create_cell("gm_core_floorplan")
     cell = cells["gm_cell"]
     box = cell.dbbox()
