@@ -10,7 +10,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR
 
 .PHONY: all venv decoder layout layout-signoff layout-image test budget signoff sim bandstop code-table clean
 
-all: decoder
+all: decoder layout
 
 venv: build/venv/.done
 

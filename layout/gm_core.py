@@ -12,7 +12,7 @@ COPY_UNIT = (10.0, 4.0)
 DEVICE_GAP = 1.0
 TRACK_PITCH = 0.6
 SPINE_PITCH = 0.7
-TAP_SPACING = 30.0
+TAP_SPACING = 36.0
 WELL_MARGIN = 0.6
 
 LAYERS = {
@@ -263,6 +263,16 @@ def unit_rows(pattern, legs, unit, gate, source, supply):
     return rows
 
 
+# Measure the width that a device takes in its row
+def footprint(device):
+    if device[0] == "rppd":
+        return device[1] + 0.4
+    if device[0] == "cmim":
+        return device[1] + 1.2
+    width, length, fingers, *_ = device
+    return 0.65 + fingers * (length + 0.38) + 0.3
+
+
 class Block:
     def __init__(self, layout, name, ports):
         self.layout = layout
@@ -350,7 +360,7 @@ class Block:
         x = self.tap(tap_kind, 0.0, supply) + DEVICE_GAP
         last_tap = 0.0
         for device in devices:
-            if x - last_tap > TAP_SPACING:
+            if x + footprint(device) - last_tap > TAP_SPACING:
                 last_tap = x
                 x = max(self.tap(tap_kind, x, supply) + DEVICE_GAP, x + tap_slot)
             if device[0] == "rppd":

@@ -25,7 +25,7 @@ After a change to the script, rebuild and run `signoff extract signoff/tune_bank
 
 ## How a block is drawn
 
-A block is a stack of rows. Every row holds devices of one kind (nmos, pmos or passives) side by side, with a tap at each end. A further tap is placed before the first device that starts more than 30 um past the previous tap, which keeps every Activ drawn so far within the 20 um of rule LU.b. A pmos row sits in one n-well that covers its devices and its ntap1 taps.
+A block is a stack of rows. Every row holds devices of one kind (nmos, pmos or passives) side by side, with a tap at each end. A further tap is placed before any device that would end more than 36 um past the previous tap, which keeps every Activ within the 20 um of rule LU.b. A pmos row sits in one n-well that covers its devices and its ntap1 taps.
 
 Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a Metal3 spine left of the block, and spines whose nets do not overlap share a column.
 
@@ -36,7 +36,7 @@ Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a conta
 | Spine pitch | 0.70 um |
 | Metal1 stub width | 0.16 um, with a 0.30 um pad at each Via1 |
 | Gap between devices | 1.0 um |
-| Run of a row before a new tap | 30 um |
+| Run of a row before a new tap | 36 um |
 | Taps | ptap1 and ntap1, 1 um by 1 um |
 
 Ports are labelled on their lowest Metal2 track (datatype 25) in the top cell.
@@ -75,6 +75,22 @@ These results are from `signoff run signoff/tune_bank.toml` on the drawn tune_ba
 |---|---|---|---|---|
 | i1a code current at word 64, extracted | 1.9 to 2.1 uA | 2.011 uA | 1.999 uA | 2.024 uA |
 | same, schematic | | 2.011 uA | 1.999 uA | 2.024 uA |
+
+The block testbench `benches/tune_bank.sp` was also run at typical under plain ngspice, once on the schematic and once with the extracted netlist in its place.
+
+| Figure at typical | Schematic | Extracted |
+|---|---|---|
+| i1a code current, word 16 | 0.5031 uA | 0.5031 uA |
+| i1a code current, word 64 | 2.0111 uA | 2.0111 uA |
+| i1a code current, word 127 | 3.9830 uA | 3.9831 uA |
+| spread of the six code copies | 2.6e-5 % | 2.4e-5 % |
+| keeper current | 502.9 nA | 503.0 nA |
+| VGA current (iv0) | 3.0156 uA | 3.0157 uA |
+| buffer current | 2.0105 uA | 2.0106 uA |
+| bank supply current, word 127 | 7.628 uA | 7.628 uA |
+| supply current while disabled | 0.857 nA | 0.745 nA |
+
+The disabled current differs because the drawn junction areas differ from the estimates in the schematic.
 
 The gm_cell drawing passed DRC and LVS against the current `spice/gm_cell.spice` with `layout/gm_cell.toml`. It was not simulated after extraction.
 
