@@ -90,7 +90,7 @@ The block testbench `benches/tune_bank.sp` was also run at typical under plain n
 | bank supply current, word 127 | 7.628 uA | 7.628 uA |
 | supply current while disabled | 0.857 nA | 0.745 nA |
 
-The disabled current differs because the drawn junction areas differ from the estimates in the schematic.
+The disabled current differs most likely through the drawn junction areas, which differ from the estimates in the schematic.
 
 The gm_cell drawing passed DRC and LVS against the current `spice/gm_cell.spice` with `layout/gm_cell.toml`. It was not simulated after extraction.
 
