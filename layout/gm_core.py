@@ -350,7 +350,7 @@ class Block:
         return x + 1.0
 
     # Place a row of devices with taps at its ends and along it
-    def row(self, kind, devices, flip=False, offset=0.0, tap_slot=0.0):
+    def row(self, kind, devices, flip=False, offset=0.0, tap_slot=0.0, taps_before=None):
         index = self.rows
         self.rows += 1
         self.target = self.layout.create_cell(f"{self.name}_row{index}")
@@ -359,8 +359,12 @@ class Block:
         height = 1.0
         x = self.tap(tap_kind, 0.0, supply) + DEVICE_GAP
         last_tap = 0.0
-        for device in devices:
-            if x + footprint(device) - last_tap > TAP_SPACING:
+        for number, device in enumerate(devices):
+            if taps_before is None:
+                wanted = x + footprint(device) - last_tap > TAP_SPACING
+            else:
+                wanted = number in taps_before
+            if wanted:
                 last_tap = x
                 x = max(self.tap(tap_kind, x, supply) + DEVICE_GAP, x + tap_slot)
             if device[0] == "rppd":
@@ -402,12 +406,19 @@ class Block:
         self.top = y + height + 0.6 + TRACK_PITCH * (len(up) - 1)
 
     # Pair the rows of a unit array around shared channels, the upper one half a unit along.
-    # A tap inside a row takes a whole unit slot, so that the two rows' pins stay interleaved.
+    # Taps take whole unit slots at places mirrored about the middle, so that the two rows' pins
+    # stay interleaved and every leg keeps the centroid of its pattern.
     def array(self, kind, rows, unit):
         pitch = 0.65 + unit[1] + 0.68 + DEVICE_GAP
+        count = len(rows[0])
+        runs = -(-count // int((TAP_SPACING - 1.0) // pitch))
+        taps = set()
+        for run in range(1, runs):
+            place = round(run * count / runs)
+            taps |= {place, count - place}
         for number, devices in enumerate(rows):
             upper = number % 2 == 1
-            self.row(kind, devices, flip=upper, offset=pitch / 2 if upper else 0.0, tap_slot=pitch)
+            self.row(kind, devices, upper, pitch / 2 if upper else 0.0, pitch, taps)
 
     # Wire every pin to its net's track, and tracks to spines
     def route(self):
@@ -474,7 +485,7 @@ def tune_bank(layout):
     block.row("pmos", table(SOURCE_LOGIC))
     block.row("pmos", table(CODE_CASCODES))
     block.row("pmos", table(CODE_SWITCHES))
-    block.row("pmos", unit_rows(COPY_PATTERN, COPY_LEGS, COPY_UNIT, "pcode", "vdd", "vdd")[0])
+    block.array("pmos", unit_rows(COPY_PATTERN, COPY_LEGS, COPY_UNIT, "pcode", "vdd", "vdd"), COPY_UNIT)
     block.row("pmos", table(FIXED_CASCODES))
     block.row("pmos", table(FIXED_SWITCHES))
 
@@ -490,7 +501,7 @@ def gm_cell(layout):
     block = Block(layout, "gm_cell", GM_CELL_PORTS)
     block.array("nmos", unit_rows(TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT, None, None, "vss"), TAIL_UNIT)
     block.row("nmos", table(CELL_SWITCHES))
-    block.row("nmos", unit_rows(INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, None, None, "vss")[0])
+    block.array("nmos", unit_rows(INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, None, None, "vss"), INPUT_UNIT)
     block.row("nmos", table(CELL_MIRROR))
     block.row("pmos", table(CELL_FOLD))
     block.row("pmos", table(CELL_BIAS))

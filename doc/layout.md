@@ -41,7 +41,7 @@ Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a conta
 
 Ports are labelled on their lowest Metal2 track (datatype 25) in the top cell.
 
-A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved.
+A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved, and the taps sit at places mirrored about the middle of the row, so that every leg keeps the centroid of its pattern.
 
 Every other device is one line of a table: name, width, length, fingers, drain, gate and source. A resistor or MIM line gives width, length, `rppd` or `cmim`, and its two nets, with the MIM's top plate first. Both MIM plates are brought down to Metal1 through via stacks.
 
@@ -68,8 +68,8 @@ These results are from `signoff run signoff/tune_bank.toml` on the drawn tune_ba
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
 | LVS against `spice/tune_bank.spice` | match |
-| Area | 68,804 um2 |
-| Extracted wiring capacitance | 5,351 fF in total |
+| Area | 66,908 um2 |
+| Extracted wiring capacitance | 5,337 fF in total |
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
