@@ -92,7 +92,19 @@ The block testbench `benches/tune_bank.sp` was also run at typical under plain n
 
 The disabled current differs most likely through the drawn junction areas, which differ from the estimates in the schematic.
 
-The gm_cell drawing passed DRC and LVS against the current `spice/gm_cell.spice` with `layout/gm_cell.toml`. It was not simulated after extraction.
+## gm_cell
+
+The gm_cell is drawn from the current `spice/gm_cell.spice`. The tail mirror is a unit array of 0.5/10 nmos (five units each for the diode and both tails, one each for the two bias sinks), and the input pair is one row of 6/1.5 fingers, `DACBEEBCAD`, so that in1, in2 and both dump halves share a centroid. The MIM and the rppd share the top row.
+
+The drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,lvs` (area 19,741 um2). The testbench `gm_cell` was run with `signoff sim layout/gm_cell.toml gm_cell` on the extracted netlist and with `--schematic`, at the code-8 bias of 1 uA.
+
+| Corner | gm, schematic | gm, extracted | gm/go, schematic | gm/go, extracted | Excess phase at 450 kHz, schematic | Excess phase, extracted |
+|---|---|---|---|---|---|---|
+| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.76 deg |
+| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | -0.04 deg |
+| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -1.31 deg |
+
+Note that the drawn cell lags about 0.5 to 0.6 degrees more than its schematic. The wiring loads that Magic extracts are largest on s1 and s2 (about 25 fF each to vss, 18 to 20 fF each to ib, and 56 fF between them) and on the fold nodes f1 and f2 (34 and 41 fF in total). The lead capacitor has to be retuned against the extracted cell.
 
 ## Open items
 
