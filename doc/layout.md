@@ -104,7 +104,7 @@ The drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,
 | slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | -0.04 deg |
 | fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -1.31 deg |
 
-Note that the drawn cell lags about 0.5 to 0.6 degrees more than its schematic. The wiring loads that Magic extracts are largest on s1 and s2 (about 25 fF each to vss, 18 to 20 fF each to ib, and 56 fF between them) and on the fold nodes f1 and f2 (34 and 43 fF in total). The lead capacitor has to be retuned against the extracted cell.
+Note that the drawn cell lags about 0.5 to 0.6 degrees more than its schematic. The wiring loads that Magic extracts are largest on s1 and s2 (about 25 fF each to vss, 18 to 20 fF each to ib, and 56 fF between them) and on the fold nodes f1 and f2 (34 and 43 fF in total). The extracted netlist was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time. Without the loads on f1 and f2 the excess phase is -0.32 degrees, without those on o1, m1 and m2 it is -0.48 degrees, without those on a1 and a2 it is -0.59 degrees, and without any wiring it is -0.09 degrees. The fold nodes are therefore the main cause, partly through their coupling to the inputs (about 5 fF from f1 to inp and 4 fF from f2 to inn). The lead capacitor should be retuned against the extracted cell, or these nodes wired shorter, before the cell is used in the drawn core.
 
 ## Open items
 
