@@ -283,6 +283,8 @@ class Block:
         self.layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
         self.pins = {}
         self.row_pins = []
+        self.row_stacks = []
+        self.stacks = []
         self.channel_base = {}
         self.rows = 0
         self.top = 0.0
@@ -335,11 +337,13 @@ class Block:
         self.place("cmim", cap_x, cap_y, w=f"{width:g}u", l=f"{length:g}u")
         self.box("metal5", cap_x + 1.0, 0.0, cap_x + 2.0, cap_y)
         self.place("via_stack", cap_x + 1.5, 0.45, b_layer="Metal1", t_layer="Metal5")
+        self.row_stacks.append((cap_x + 1.5, 0.45))
         self.pin("down", bottom, cap_x + 1.5, 0.45)
 
         stack_x, stack_y = cap_x + width / 2, cap_y + length + 1.3
         self.box("topmetal1", stack_x - 1.0, cap_y + length - 1.0, stack_x + 1.0, stack_y)
         self.place("via_stack", stack_x, stack_y, b_layer="Metal1", t_layer="TopMetal1")
+        self.row_stacks.append((stack_x, stack_y))
         self.pin("up", top, stack_x, stack_y)
         return x + width + 1.2, stack_y + 0.82
 
@@ -355,6 +359,7 @@ class Block:
         self.rows += 1
         self.target = self.layout.create_cell(f"{self.name}_row{index}")
         self.row_pins = []
+        self.row_stacks = []
         tap_kind, supply = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
         height = 1.0
         x = self.tap(tap_kind, 0.0, supply) + DEVICE_GAP
@@ -392,6 +397,7 @@ class Block:
             for side, net, pin_x, pin_y in self.row_pins:
                 channel = shared if side == "up" else (index, "up")
                 self.pins.setdefault(channel, []).append((net, offset + pin_x, y + height - pin_y))
+            self.stacks += [(offset + stack_x, y + height - stack_y) for stack_x, stack_y in self.row_stacks]
             self.channel_base[(index, "up")] = y + height + 0.9
             self.top = y + height + 0.9 + TRACK_PITCH * (len(below) - 1)
             return
@@ -401,6 +407,7 @@ class Block:
         self.cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(offset, y)))
         for side, net, pin_x, pin_y in self.row_pins:
             self.pins.setdefault((index, side), []).append((net, offset + pin_x, y + pin_y))
+        self.stacks += [(offset + stack_x, y + stack_y) for stack_x, stack_y in self.row_stacks]
         self.channel_base[(index, "down")] = y - 0.9
         self.channel_base[(index, "up")] = y + height + 0.6
         self.top = y + height + 0.6 + TRACK_PITCH * (len(up) - 1)
@@ -439,23 +446,36 @@ class Block:
         for net, track_y in tracks:
             nets.setdefault(net, []).append(track_y)
 
-        # Share spine columns between nets that do not overlap in y
-        spines = sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: min(nets[net]))
-        column_ends = []
+        # Keep spines clear of the Metal3 pads in via stacks
+        columns = {}
+        for stack_x, stack_y in self.stacks:
+            nearest = round((-2.0 - stack_x) / SPINE_PITCH)
+            for column in range(nearest - 2, nearest + 3):
+                if abs(-2.0 - SPINE_PITCH * column - stack_x) < 0.75:
+                    columns.setdefault(column, []).append((stack_y - 1.0, stack_y + 1.0))
+
+        # Put each spine in the free column nearest the middle of its pins
+        spines = [net for net in nets if len(nets[net]) > 1]
         spine_x = {}
-        for net in spines:
-            start = min(nets[net])
-            column = next((k for k, end in enumerate(column_ends) if start > end + 1.0), len(column_ends))
-            if column == len(column_ends):
-                column_ends.append(0.0)
-            column_ends[column] = max(nets[net])
+        for net in sorted(spines, key=lambda net: min(nets[net])):
+            low, high = min(nets[net]) - 1.0, max(nets[net]) + 1.0
+            ends = [x for (other, _), span in tracks.items() if other == net for x in span]
+            home = round((-2.0 - sum(ends) / len(ends)) / SPINE_PITCH)
+            for step in range(1000):
+                column = home + (step + 1) // 2 * (1 if step % 2 else -1)
+                if all(high < start or low > end for start, end in columns.get(column, [])):
+                    break
+            else:
+                raise RuntimeError(f"no free spine column for {net}")
+            columns.setdefault(column, []).append((low, high))
             spine_x[net] = -2.0 - SPINE_PITCH * column
-        print(f"{self.name}: {len(tracks)} tracks, {len(spines)} spines in {len(column_ends)} columns")
+        print(f"{self.name}: {len(tracks)} tracks, {len(spines)} spines")
 
         for (net, track_y), (x0, x1) in tracks.items():
             if net in spine_x:
-                x0 = spine_x[net]
-                self.box("via2", x0 - 0.095, track_y - 0.095, x0 + 0.095, track_y + 0.095)
+                x = spine_x[net]
+                x0, x1 = min(x0, x), max(x1, x)
+                self.box("via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
 
             # Stretch short tracks to the Metal2 minimum area
             if x1 - x0 < 0.3:

@@ -27,7 +27,7 @@ After a change to the script, rebuild and run `signoff extract signoff/tune_bank
 
 A block is a stack of rows. Every row holds devices of one kind (nmos, pmos or passives) side by side, with a tap at each end. A further tap is placed before any device that would end more than 36 um past the previous tap, which keeps every Activ within the 20 um of rule LU.b. A pmos row sits in one n-well that covers its devices and its ntap1 taps.
 
-Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a Metal3 spine left of the block, and spines whose nets do not overlap share a column.
+Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a vertical Metal3 spine, placed in the free column nearest the middle of its pins so that its tracks stay short. Spines keep clear of the Metal3 pads in the MIM via stacks.
 
 | Item | Value |
 |---|---|
@@ -68,8 +68,8 @@ These results are from `signoff run signoff/tune_bank.toml` on the drawn tune_ba
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
 | LVS against `spice/tune_bank.spice` | match |
-| Area | 66,908 um2 |
-| Extracted wiring capacitance | 5,337 fF in total |
+| Area | 60,786 um2 |
+| Extracted wiring capacitance | 4,075 fF in total |
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -96,15 +96,26 @@ The disabled current differs most likely through the drawn junction areas, which
 
 The gm_cell is drawn from the current `spice/gm_cell.spice`. The tail mirror is a unit array of 0.5/10 nmos (five units each for the diode and both tails, one each for the two bias sinks), and the input pair is one row of 6/1.5 fingers, `DACBEEBCAD`, so that in1, in2 and both dump halves share a centroid. The MIM and the rppd share the top row.
 
-The drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,lvs` (area 19,741 um2). The testbench `gm_cell` was run with `signoff sim layout/gm_cell.toml gm_cell` on the extracted netlist and with `--schematic`, at the code-8 bias of 1 uA.
+The drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,lvs` (area 18,312 um2). The testbench `gm_cell` was run with `signoff sim layout/gm_cell.toml gm_cell` on the extracted netlist and with `--schematic`, at the code-8 bias of 1 uA.
 
 | Corner | gm, schematic | gm, extracted | gm/go, schematic | gm/go, extracted | Excess phase at 450 kHz, schematic | Excess phase, extracted |
 |---|---|---|---|---|---|---|
-| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.76 deg |
-| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | -0.04 deg |
-| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -1.31 deg |
+| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.41 deg |
+| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | +0.26 deg |
+| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -0.91 deg |
 
-Note that the drawn cell lags about 0.5 to 0.6 degrees more than its schematic. The wiring loads that Magic extracts are largest on s1 and s2 (about 25 fF each to vss, 18 to 20 fF each to ib, and 56 fF between them) and on the fold nodes f1 and f2 (34 and 43 fF in total). The extracted netlist was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time. Without the loads on f1 and f2 the excess phase is -0.32 degrees, without those on o1, m1 and m2 it is -0.48 degrees, without those on a1 and a2 it is -0.59 degrees, and without any wiring it is -0.09 degrees. The fold nodes are therefore the main cause, partly through their coupling to the inputs (about 5 fF from f1 to inp and 4 fF from f2 to inn). The lead capacitor should be retuned against the extracted cell, or these nodes wired shorter, before the cell is used in the drawn core.
+Note that the drawn cell lags 0.17 to 0.24 degrees more than its schematic. The extracted netlist was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time.
+
+| Wiring left out | Excess phase at typical |
+|---|---|
+| none | -0.41 deg |
+| on f1 and f2 | -0.19 deg |
+| on o1, m1 and m2 | -0.27 deg |
+| on a1 and a2 | -0.40 deg |
+| on s1 and s2 | -0.44 deg |
+| all | -0.09 deg |
+
+The fold nodes are the main cause. They carry 20 fF (f1) and 17 fF (f2) of wiring, of which about 5 fF couples f1 to inp and 4 fF couples f2 to inn. The lead capacitor should be retuned against the extracted cell before the cell is used in the drawn core.
 
 ## Open items
 
