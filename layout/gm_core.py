@@ -449,9 +449,9 @@ class Block:
         # Keep spines clear of the Metal3 pads in via stacks
         columns = {}
         for stack_x, stack_y in self.stacks:
-            nearest = round((-2.0 - stack_x) / SPINE_PITCH)
+            nearest = round(stack_x / SPINE_PITCH)
             for column in range(nearest - 2, nearest + 3):
-                if abs(-2.0 - SPINE_PITCH * column - stack_x) < 0.75:
+                if abs(SPINE_PITCH * column - stack_x) < 0.75:
                     columns.setdefault(column, []).append((stack_y - 1.0, stack_y + 1.0))
 
         # Put each spine in the free column nearest the middle of its pins
@@ -460,7 +460,7 @@ class Block:
         for net in sorted(spines, key=lambda net: min(nets[net])):
             low, high = min(nets[net]) - 1.0, max(nets[net]) + 1.0
             ends = [x for (other, _), span in tracks.items() if other == net for x in span]
-            home = round((-2.0 - sum(ends) / len(ends)) / SPINE_PITCH)
+            home = round(sum(ends) / len(ends) / SPINE_PITCH)
             for step in range(1000):
                 column = home + (step + 1) // 2 * (1 if step % 2 else -1)
                 if all(high < start or low > end for start, end in columns.get(column, [])):
@@ -468,7 +468,7 @@ class Block:
             else:
                 raise RuntimeError(f"no free spine column for {net}")
             columns.setdefault(column, []).append((low, high))
-            spine_x[net] = -2.0 - SPINE_PITCH * column
+            spine_x[net] = SPINE_PITCH * column
         print(f"{self.name}: {len(tracks)} tracks, {len(spines)} spines")
 
         for (net, track_y), (x0, x1) in tracks.items():

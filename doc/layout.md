@@ -69,7 +69,7 @@ These results are from `signoff run signoff/tune_bank.toml` on the drawn tune_ba
 | DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
 | LVS against `spice/tune_bank.spice` | match |
 | Area | 60,786 um2 |
-| Extracted wiring capacitance | 4,075 fF in total |
+| Extracted wiring capacitance | 4,079 fF in total |
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -100,19 +100,19 @@ The drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,
 
 | Corner | gm, schematic | gm, extracted | gm/go, schematic | gm/go, extracted | Excess phase at 450 kHz, schematic | Excess phase, extracted |
 |---|---|---|---|---|---|---|
-| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.41 deg |
-| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | +0.26 deg |
-| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -0.91 deg |
+| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.43 deg |
+| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | +0.24 deg |
+| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -0.93 deg |
 
-Note that the drawn cell lags 0.17 to 0.24 degrees more than its schematic. The extracted netlist was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time.
+Note that the drawn cell lags 0.19 to 0.26 degrees more than its schematic. The extracted netlist was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time.
 
 | Wiring left out | Excess phase at typical |
 |---|---|
-| none | -0.41 deg |
-| on f1 and f2 | -0.19 deg |
+| none | -0.43 deg |
+| on f1 and f2 | -0.21 deg |
 | on o1, m1 and m2 | -0.27 deg |
-| on a1 and a2 | -0.40 deg |
-| on s1 and s2 | -0.44 deg |
+| on a1 and a2 | -0.43 deg |
+| on s1 and s2 | -0.46 deg |
 | all | -0.09 deg |
 
 The fold nodes are the main cause. They carry 20 fF (f1) and 17 fF (f2) of wiring, of which about 5 fF couples f1 to inp and 4 fF couples f2 to inn. The lead capacitor should be retuned against the extracted cell before the cell is used in the drawn core.
