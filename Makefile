@@ -31,7 +31,7 @@ build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
 build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-# The PCell library writes temporary copies under TMPDIR, so every run gets its own.
+# The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_core_floorplan.gds)
 
 layout: $(LAYOUT_GDS)

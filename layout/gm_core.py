@@ -542,8 +542,8 @@ def gm_core_floorplan(layout, cells):
         for column, letter in enumerate(line):
             x, y = column * step_x - box.left, row * step_y - box.bottom
             top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-            centre = db.DTrans(x + box.center().x, y + box.center().y)
-            top.shapes(layout.layer(*LAYERS["text"])).insert(db.DText(next(names[letter]), centre))
+            center = db.DTrans(x + box.center().x, y + box.center().y)
+            top.shapes(layout.layer(*LAYERS["text"])).insert(db.DText(next(names[letter]), center))
 
     bank = cells["tune_bank"]
     x = len(GM_CORE_PATTERN.split()[0]) * step_x - bank.dbbox().left

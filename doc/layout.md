@@ -12,7 +12,7 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds` and `gm_core_floorplan.gds`. GDS files are never committed. Each run gets its own `TMPDIR` under `build/layout/tmp`, because the PCell library writes temporary copies there by module name and two runs at once would collide.
+The script writes `tune_bank.gds`, `gm_cell.gds` and `gm_core_floorplan.gds`. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
 
 Other targets:
 
@@ -47,7 +47,7 @@ Every other device is one line of a table: name, width, length, fingers, drain, 
 
 ## tune_bank
 
-The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric about its centre, so that the reference, every code leg, the fixed and the follower legs share one centroid. The bit 0 unit sits next to the centre and its mirror place holds a dummy. Each row ends in a dummy.
+The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric about its center, so that the reference, every code leg, the fixed and the follower legs share one centroid. The bit 0 unit sits next to the center and its mirror place holds a dummy. Each row ends in a dummy.
 
 | Letter | Net | Units |
 |---|---|---|
