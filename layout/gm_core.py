@@ -1,5 +1,6 @@
 # gm_core layout
 
+import math
 import os
 import klayout.db as db
 
@@ -14,11 +15,19 @@ TRACK_PITCH = 0.6
 SPINE_PITCH = 0.7
 TAP_SPACING = 36.0
 WELL_MARGIN = 0.6
+EXIT_RISE = 1.0
+EXIT_LEFT = -2.0
+
+# gm_core assembly, um
+CELL_SPACING = 5.0
+CHANNEL_MARGIN = 1.5
+SIGNAL_GAP = 1.2
+BUS_MARGIN = 3.0
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
     "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0), "nwell": (31, 0),
-    "metal2_label": (10, 25), "text": (63, 0),
+    "metal2_label": (10, 25),
 }
 PCELLS = {}
 
@@ -217,24 +226,21 @@ CELL_PASSIVES = """
 rdeg              0.5   34    rppd  s1         s2
 clead             32    32    cmim  s1         s2
 """
-GM_CELL_PORTS = "inp inn out ib en vdd vss".split()
 
-# gm_core cell array, point-symmetric, one letter a gm_cell
+# gm_core cell array, point-symmetric, one letter a cell and D a dummy cell
 GM_CORE_PATTERN = """
-ABCGL0K
-F1LGCBA
+DABCGL0KD
+DF1LGCBAD
 """
 GM_CORE_CELLS = {
     "A": ["xota1a", "xota1b"], "B": ["xota2a", "xota2b"], "C": ["xota3a", "xota3b"],
     "G": ["xvgain_a", "xvgain_b"], "L": ["xvload2a", "xvload2b"],
     "0": ["xvload0"], "1": ["xvload1"], "F": ["xvfrac"], "K": ["xkeep"],
 }
-CELL_SPACING = 5.0
-
-TUNE_BANK_PORTS = (
-    "iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik "
-    "iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd vss"
-).split()
+GM_CORE_BANK = "xbank"
+GM_CORE_SIGNALS = ["n1", "n2", "n3", "n4", "vcm"]
+GM_CORE_DUMMY = "gm_cell"
+NETLISTS = ["spice/gm_core.spice", "spice/gm_cell.spice", "spice/tune_bank.spice"]
 
 
 # Read a device table into tuples
@@ -263,6 +269,15 @@ def unit_rows(pattern, legs, unit, gate, source, supply):
     return rows
 
 
+# Steps of a block drawing
+def array(kind, pattern, legs, unit, gate=None, source=None, supply="vss"):
+    return "array", kind, unit_rows(pattern, legs, unit, gate, source, supply), unit
+
+
+def row(kind, text):
+    return "row", kind, table(text)
+
+
 # Measure the width that a device takes in its row
 def footprint(device):
     if device[0] == "rppd":
@@ -273,13 +288,41 @@ def footprint(device):
     return 0.65 + fingers * (length + 0.38) + 0.3
 
 
+# Blocks as lists of steps
+TUNE_BANK = [
+    array("nmos", SINK_PATTERN, SINK_LEGS, SINK_UNIT, "nmirror", "nfoot"),
+    row("nmos", SINK_SWITCHES),
+    row("nmos", SINK_CASCODES),
+    row("pmos", SOURCE_LOGIC),
+    row("pmos", CODE_CASCODES),
+    row("pmos", CODE_SWITCHES),
+    array("pmos", COPY_PATTERN, COPY_LEGS, COPY_UNIT, "pcode", "vdd", "vdd"),
+    row("pmos", FIXED_CASCODES),
+    row("pmos", FIXED_SWITCHES),
+    array("pmos", SOURCE_PATTERN, SOURCE_LEGS, SOURCE_UNIT, "pfixed", "vdd", "vdd"),
+]
+GM_CELL = [
+    array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
+    row("nmos", CELL_SWITCHES),
+    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT),
+    row("nmos", CELL_MIRROR),
+    row("pmos", CELL_FOLD),
+    row("pmos", CELL_BIAS),
+    row("passive", CELL_PASSIVES),
+]
+CELL_TYPES = {"gm_cell": GM_CELL}
+
+
 class Block:
-    def __init__(self, layout, name, ports):
+    def __init__(self, layout, name, ports, exit_side, dummy=False):
         self.layout = layout
         self.name = name
         self.cell = layout.create_cell(name)
         self.target = self.cell
         self.ports = ports
+        self.exit_side = exit_side
+        self.dummy = dummy
+        self.exits = {}
         self.layer = {key: layout.layer(*value) for key, value in LAYERS.items()}
         self.pins = {}
         self.row_pins = []
@@ -361,6 +404,8 @@ class Block:
         self.row_pins = []
         self.row_stacks = []
         tap_kind, supply = ("ntap1", "vdd") if kind == "pmos" else ("ptap1", "vss")
+        if self.dummy:
+            devices = [(*device[:3], *[supply] * (len(device) - 3)) for device in devices]
         height = 1.0
         x = self.tap(tap_kind, 0.0, supply) + DEVICE_GAP
         last_tap = 0.0
@@ -454,21 +499,29 @@ class Block:
                 if abs(SPINE_PITCH * column - stack_x) < 0.75:
                     columns.setdefault(column, []).append((stack_y - 1.0, stack_y + 1.0))
 
-        # Put each spine in the free column nearest the middle of its pins
-        spines = [net for net in nets if len(nets[net]) > 1]
+        # Put each spine in the free column nearest the middle of its pins.
+        # Ports leaving upwards are placed first and take even columns only, because the cells of the
+        # upper gm_core row sit one column along and their exits must not meet.
+        rising = self.ports if self.exit_side == "up" else []
+        exit_y = self.top + EXIT_RISE
+        spines = [net for net in nets if len(nets[net]) > 1 or net in rising]
         spine_x = {}
-        for net in sorted(spines, key=lambda net: min(nets[net])):
-            low, high = min(nets[net]) - 1.0, max(nets[net]) + 1.0
+        for net in sorted(spines, key=lambda net: (net not in rising, min(nets[net]))):
+            low, high = min(nets[net]) - 1.0, exit_y if net in rising else max(nets[net]) + 1.0
             ends = [x for (other, _), span in tracks.items() if other == net for x in span]
             home = round(sum(ends) / len(ends) / SPINE_PITCH)
             for step in range(1000):
                 column = home + (step + 1) // 2 * (1 if step % 2 else -1)
+                if net in rising and column % 2:
+                    continue
                 if all(high < start or low > end for start, end in columns.get(column, [])):
                     break
             else:
                 raise RuntimeError(f"no free spine column for {net}")
             columns.setdefault(column, []).append((low, high))
             spine_x[net] = SPINE_PITCH * column
+            if net in rising:
+                self.exits[net] = (spine_x[net], exit_y)
         print(f"{self.name}: {len(tracks)} tracks, {len(spines)} spines")
 
         for (net, track_y), (x0, x1) in tracks.items():
@@ -477,12 +530,18 @@ class Block:
                 x0, x1 = min(x0, x), max(x1, x)
                 self.box("via2", x - 0.095, track_y - 0.095, x + 0.095, track_y + 0.095)
 
+            # Run the lowest track of a port out to the left edge
+            if self.exit_side == "left" and net in self.ports and track_y == min(nets[net]):
+                x0 = EXIT_LEFT + 0.15
+                self.exits[net] = (EXIT_LEFT, track_y)
+
             # Stretch short tracks to the Metal2 minimum area
             if x1 - x0 < 0.3:
                 x0, x1 = x0 - 0.15, x1 + 0.15
             self.box("metal2", x0 - 0.15, track_y - 0.15, x1 + 0.15, track_y + 0.15)
         for net, x in spine_x.items():
-            self.box("metal3", x - 0.15, min(nets[net]) - 0.15, x + 0.15, max(nets[net]) + 0.15)
+            high = exit_y if net in rising else max(nets[net]) + 0.15
+            self.box("metal3", x - 0.15, min(nets[net]) - 0.15, x + 0.15, high)
 
         # Label ports on their lowest track
         for net in self.ports:
@@ -492,63 +551,148 @@ class Block:
             self.cell.shapes(self.layer["metal2_label"]).insert(text)
 
 
-def tune_bank(layout):
-    print("drawing tune_bank")
-    block = Block(layout, "tune_bank", TUNE_BANK_PORTS)
+# Read port lists and the instances of gm_core
+def read_netlists(paths):
+    ports, instances, inside = {}, {}, None
+    for path in paths:
+        with open(path) as file:
+            text = file.read().replace("\n+", " ")
+        for line in text.splitlines():
+            words = [word for word in line.split("$")[0].split() if "=" not in word]
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1]
+                ports[inside] = words[2:]
+            elif words[0].lower() == ".ends":
+                inside = None
+            elif inside == "gm_core" and words[-1] != "cparasitic":
+                instances[words[0]] = (words[-1], words[1:-1])
+    return ports, instances
 
-    # Draw the sink array
-    block.array("nmos", unit_rows(SINK_PATTERN, SINK_LEGS, SINK_UNIT, "nmirror", "nfoot", "vss"), SINK_UNIT)
 
-    # Draw switches, cascodes and enable logic
-    block.row("nmos", table(SINK_SWITCHES))
-    block.row("nmos", table(SINK_CASCODES))
-    block.row("pmos", table(SOURCE_LOGIC))
-    block.row("pmos", table(CODE_CASCODES))
-    block.row("pmos", table(CODE_SWITCHES))
-    block.array("pmos", unit_rows(COPY_PATTERN, COPY_LEGS, COPY_UNIT, "pcode", "vdd", "vdd"), COPY_UNIT)
-    block.row("pmos", table(FIXED_CASCODES))
-    block.row("pmos", table(FIXED_SWITCHES))
-
-    # Draw the source array
-    block.array("pmos", unit_rows(SOURCE_PATTERN, SOURCE_LEGS, SOURCE_UNIT, "pfixed", "vdd", "vdd"), SOURCE_UNIT)
-
+# Draw one block from its steps
+def draw(layout, name, steps, ports, exit_side, dummy=False):
+    print(f"drawing {name}")
+    block = Block(layout, name, ports, exit_side, dummy)
+    for step, kind, devices, *unit in steps:
+        if step == "array":
+            block.array(kind, devices, *unit)
+        else:
+            block.row(kind, devices)
     block.route()
-    return block.cell
+    return block
 
 
-def gm_cell(layout):
-    print("drawing gm_cell")
-    block = Block(layout, "gm_cell", GM_CELL_PORTS)
-    block.array("nmos", unit_rows(TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT, None, None, "vss"), TAIL_UNIT)
-    block.row("nmos", table(CELL_SWITCHES))
-    block.array("nmos", unit_rows(INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, None, None, "vss"), INPUT_UNIT)
-    block.row("nmos", table(CELL_MIRROR))
-    block.row("pmos", table(CELL_FOLD))
-    block.row("pmos", table(CELL_BIAS))
-    block.row("passive", table(CELL_PASSIVES))
-    block.route()
-    return block.cell
+# Assemble gm_core from the cell array, the bank and the wiring between them
+def gm_core(layout, blocks, ports, instances):
+    print("drawing gm_core")
+    top = layout.create_cell("gm_core")
 
+    def box(name, x0, y0, x1, y1):
+        top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-# Place the cells and the bank without wiring, to show the floorplan
-def gm_core_floorplan(layout, cells):
-    print("placing the gm_core floorplan")
-    top = layout.create_cell("gm_core_floorplan")
-    cell = cells["gm_cell"]
-    box = cell.dbbox()
-    step_x, step_y = box.width() + CELL_SPACING, box.height() + CELL_SPACING
-    names = {letter: iter(instances) for letter, instances in GM_CORE_CELLS.items()}
-    for row, line in enumerate(GM_CORE_PATTERN.split()):
+    def via2(x, y):
+        box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # Assign every cell of the pattern its instance and nets
+    names = {letter: iter(group) for letter, group in GM_CORE_CELLS.items()}
+    width = max(block.cell.dbbox().right for block in blocks.values() if block.exit_side == "up")
+    pitch = 2 * SPINE_PITCH * math.ceil((width + CELL_SPACING) / (2 * SPINE_PITCH))
+    placed = []
+    for line_number, line in enumerate(GM_CORE_PATTERN.split()):
         for column, letter in enumerate(line):
-            x, y = column * step_x - box.left, row * step_y - box.bottom
-            top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-            center = db.DTrans(x + box.center().x, y + box.center().y)
-            top.shapes(layout.layer(*LAYERS["text"])).insert(db.DText(next(names[letter]), center))
+            if letter == "D":
+                block, nets = blocks["dummy"], {"vdd": "vdd", "vss": "vss"}
+            else:
+                kind, connections = instances.pop(next(names[letter]))
+                block, nets = blocks[kind], dict(zip(ports[kind], connections))
+            placed.append((line_number, column * pitch + line_number * SPINE_PITCH, block, nets))
+    bank_kind, bank_connections = instances.pop(GM_CORE_BANK)
+    if instances:
+        raise RuntimeError(f"instances not in the pattern: {' '.join(instances)}")
 
-    bank = cells["tune_bank"]
-    x = len(GM_CORE_PATTERN.split()[0]) * step_x - bank.dbbox().left
-    top.insert(db.DCellInstArray(bank.cell_index(), db.DTrans(x, -bank.dbbox().bottom)))
+    # Give each net one track in the channel between the two rows.
+    # Every signal track lies between two static tracks (supplies and enables) and further from them,
+    # so that the filter nodes couple neither to each other nor to the bias lines.
+    channel = list(dict.fromkeys(net for *_, nets in placed for net in nets.values()))
+    static = [net for net in channel if net in ports["gm_core"] and net not in GM_CORE_SIGNALS]
+    signals = [net for net in GM_CORE_SIGNALS if net in channel]
+    order = [net for pair in zip(static, signals) for net in pair] + static[len(signals):]
+    order += [net for net in channel if net not in order]
+    if len(static) <= len(signals):
+        raise RuntimeError("too few static tracks to shield the signal tracks")
+    track, y = {}, CHANNEL_MARGIN
+    for net, following in zip(order, order[1:] + [None]):
+        track[net] = y
+        y += SIGNAL_GAP + 0.3 if net in signals or following in signals else TRACK_PITCH
+    height = track[order[-1]] + CHANNEL_MARGIN
+    spans = {net: [] for net in channel}
+
+    # Place the lower row upright and the upper row mirrored, exits facing the channel
+    for line_number, x, block, nets in placed:
+        exit_y = block.exits["vdd"][1]
+        if line_number == 0:
+            transform, edge = db.DTrans(x, -exit_y), 0.0
+        else:
+            transform, edge = db.DTrans(0, True, x, height + exit_y), height
+        top.insert(db.DCellInstArray(block.cell.cell_index(), transform))
+        for port, net in nets.items():
+            exit_x = x + block.exits[port][0]
+            box("metal3", exit_x - 0.15, edge, exit_x + 0.15, track[net] + (0.15 if edge == 0 else -0.15))
+            via2(exit_x, track[net])
+            spans[net].append(exit_x)
+
+    # Place the bank beyond a column of buses, its exits clear of the channel
+    bank = blocks[bank_kind]
+    bank_nets = dict(zip(ports[bank_kind], bank_connections))
+    bused = [port for port in ports[bank_kind] if bank_nets[port] in track]
+    right = max(x + block.cell.dbbox().right for _, x, block, _ in placed)
+    bus_x = {port: right + BUS_MARGIN + SPINE_PITCH * number for number, port in enumerate(bused)}
+    bank_x = right + 2 * BUS_MARGIN + SPINE_PITCH * len(bused) - EXIT_LEFT
+    middle = height / 2 - bank.cell.dbbox().center().y
+    for step in range(1000):
+        bank_y = round(middle + (step + 1) // 2 * (0.1 if step % 2 else -0.1), 3)
+        if all(not -1.0 < bank_y + bank.exits[port][1] < height + 1.0 for port in bused):
+            break
+    else:
+        raise RuntimeError("no bank position keeps its exits clear of the channel")
+    top.insert(db.DCellInstArray(bank.cell.cell_index(), db.DTrans(bank_x, bank_y)))
+
+    # Join each bank output to its track with a bus
+    for port, x in bus_x.items():
+        exit_x, exit_y = bank_x + bank.exits[port][0], bank_y + bank.exits[port][1]
+        net = bank_nets[port]
+        box("metal2", x - 0.15, exit_y - 0.15, exit_x + 0.3, exit_y + 0.15)
+        via2(x, exit_y)
+        box("metal3", x - 0.15, min(exit_y, track[net]) - 0.15, x + 0.15, max(exit_y, track[net]) + 0.15)
+        via2(x, track[net])
+        spans[net].append(x)
+
+    # Draw the channel tracks, a lone exit's one as long as the Metal2 minimum area needs
+    for net, xs in spans.items():
+        x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+        if x1 - x0 < 0.6:
+            x0, x1 = x0 - 0.15, x1 + 0.15
+        box("metal2", x0, track[net] - 0.15, x1, track[net] + 0.15)
+    print(f"gm_core: {len(placed)} cells, {len(channel)} tracks in a {height:.1f} um channel, {len(bused)} buses")
+
+    # Label the ports in the top cell
+    labels = {net: (min(xs), track[net]) for net, xs in spans.items()}
+    for port, net in bank_nets.items():
+        labels.setdefault(net, (bank_x + bank.exits[port][0] + 0.15, bank_y + bank.exits[port][1]))
+    for port in ports["gm_core"]:
+        top.shapes(layout.layer(*LAYERS["metal2_label"])).insert(db.DText(port, db.DTrans(*labels[port])))
     return top
+
+
+# Write one cell with everything under it
+def write(layout, cell, out):
+    path = os.path.join(out, f"{cell.name}.gds")
+    print(f"writing {path}")
+    options = db.SaveLayoutOptions()
+    options.add_cell(cell.cell_index())
+    layout.write(path, options)
 
 
 def main():
@@ -557,19 +701,19 @@ def main():
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
+    ports, instances = read_netlists(NETLISTS)
 
-    cells = {}
-    for draw in (tune_bank, gm_cell):
-        cell = draw(layout)
-        cells[cell.name] = cell
-    cells["gm_core_floorplan"] = gm_core_floorplan(layout, cells)
+    # Draw the bank and each cell type on its own
+    blocks = {"tune_bank": draw(layout, "tune_bank", TUNE_BANK, ports["tune_bank"], "left")}
+    for kind, steps in CELL_TYPES.items():
+        blocks[kind] = draw(layout, kind, steps, ports[kind], "up")
+    for block in blocks.values():
+        write(layout, block.cell, out)
+    blocks["dummy"] = draw(layout, "gm_dummy", CELL_TYPES[GM_CORE_DUMMY], ["vdd", "vss"], "up", dummy=True)
 
-    for cell in cells.values():
-        path = os.path.join(out, f"{cell.name}.gds")
-        print(f"writing {path}")
-        options = db.SaveLayoutOptions()
-        options.add_cell(cell.cell_index())
-        layout.write(path, options)
+    # Drop the block labels, which would name nets inside gm_core
+    layout.clear_layer(layout.layer(*LAYERS["metal2_label"]))
+    write(layout, gm_core(layout, blocks, ports, instances), out)
 
 
 main()

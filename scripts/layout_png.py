@@ -5,6 +5,8 @@ import klayout.lay as lay
 
 gds = globals().get("gds", "build/layout/tune_bank.gds")
 png = globals().get("png", "doc/tune_bank.png")
+width = int(globals().get("width", 800))
+height = int(globals().get("height", 800))
 layer_file = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 # Show every level so that the PCells' own shapes are drawn
@@ -15,4 +17,4 @@ view.max_hier()
 view.zoom_fit()
 
 print(f"writing {png}")
-view.save_image(png, 800, 800)
+view.save_image(png, width, height)

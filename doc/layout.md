@@ -1,8 +1,8 @@
 # Layout
 
-The gm_core layout is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. The tune_bank is drawn completely and signed off on its own configuration. One gm_cell is drawn from the current schematic, and a floorplan places fourteen of them beside the bank without wiring between the cells.
+gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its 14 gm_cell instances stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2 and Metal3 wires placed by the script join the cells and the bank through a channel between the two rows. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
 
-![tune_bank layout](tune_bank.png)
+![gm_core layout](gm_core.png)
 
 ## Building
 
@@ -12,16 +12,55 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds` and `gm_core_floorplan.gds`. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+The script writes `tune_bank.gds`, `gm_cell.gds` and `gm_core.gds`, and the target also writes `build/spice/gm_core_lvs.spice`, a copy of gm_core without its four `cparasitic` wire loads. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with that copy. The wire loads stay in `spice/gm_core.spice` for the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
 
 Other targets:
 
 | Target | Result |
 |---|---|
-| `make layout-signoff` | `signoff run signoff/tune_bank.toml`, with DRC, LVS, extraction and the bench on the extracted netlist |
-| `make layout-image` | `doc/tune_bank.png`, drawn with KLayout's LayoutView |
+| `make layout-signoff` | `signoff run` on `signoff/tune_bank.toml` and `signoff/gm_core.toml`, with DRC, LVS, extraction and the bench on the extracted netlist |
+| `make layout-image` | `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
 
-After a change to the script, rebuild and run `signoff extract signoff/tune_bank.toml tune_bank`, which takes seconds. The gm_cell drawing is checked by hand with `signoff run layout/gm_cell.toml --only drc,lvs`. That configuration is kept out of `signoff/` until the gm_cell sizes settle.
+After a change to the script, rebuild and run `signoff extract signoff/gm_core.toml gm_core`, which takes seconds and reports the match. The gm_cell drawing on its own is checked by hand with `signoff run layout/gm_cell.toml --only drc,lvs`. That configuration is kept out of `signoff/` until the gm_cell sizes settle.
+
+## gm_core
+
+The cell array is one pattern string, one letter a cell and D a dummy cell:
+
+```
+DABCGL0KD
+DF1LGCBAD
+```
+
+| Letter | Instances |
+|---|---|
+| A | xota1a, xota1b (OTA1) |
+| B | xota2a, xota2b (OTA2) |
+| C | xota3a, xota3b (OTA3) |
+| G | xvgain_a, xvgain_b (VGA input) |
+| L | xvload2a, xvload2b (VGA load, segment 2) |
+| 0, 1 | xvload0, xvload1 (VGA load, segments 0 and 1) |
+| F | xvfrac (VGA fractional load) |
+| K | xkeep (direct-transfer keeper) |
+| D | dummy gm_cell |
+
+The pattern is point-symmetric, so both halves of every OTA, of the VGA input and of the two-cell load segment share the centroid of the array. The single cells sit on mirrored places (0 against 1, F against K). A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
+
+The lower row is placed upright and the upper row is mirrored, so that the ports of both rows face the channel. Each port of a cell leaves it on a Metal3 spine that runs from its lowest track to the cell's channel edge. These exit spines take even spine columns only, and the upper row is placed one spine pitch (0.7 um) along, so that no exit of the lower row meets one of the upper row. The channel holds one Metal2 track for each net, joined to every exit of that net by a Via2.
+
+The filter nodes n1, n2, n3, n4 and vcm each lie between two static tracks (supplies and enables), with a 1.2 um gap on both sides. This keeps the nodes from coupling to each other or to the bias lines. The bias lines from the bank follow after the static tracks.
+
+The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the 14 cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel, so that the exits and the channel tracks never meet. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and ibuf end at the bank edge.
+
+| Item | Value |
+|---|---|
+| Cell pitch | 151.2 um (the cell width with 5 um of spacing, on a 1.4 um grid) |
+| Channel height | 29.4 um for 30 tracks |
+| Gap beside a filter-node track | 1.2 um |
+| Bus pitch | 0.7 um |
+| Space on each side of the buses | 3 um |
+
+Every port of gm_core is labelled in the top cell on Metal2 (datatype 25), on its channel track or at its bank exit. The labels of the bank and the cells are removed from gm_core, because in the flattened layout they would name nets inside the block.
 
 ## How a block is drawn
 
@@ -39,11 +78,23 @@ Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a conta
 | Run of a row before a new tap | 36 um |
 | Taps | ptap1 and ntap1, 1 um by 1 um |
 
-Ports are labelled on their lowest Metal2 track (datatype 25) in the top cell.
-
 A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved, and the taps sit at places mirrored about the middle of the row, so that every leg keeps the centroid of its pattern.
 
 Every other device is one line of a table: name, width, length, fingers, drain, gate and source. A resistor or MIM line gives width, length, `rppd` or `cmim`, and its two nets, with the MIM's top plate first. Both MIM plates are brought down to Metal1 through via stacks.
+
+A block is a list of steps, each an array or a row of a table, and `CELL_TYPES` maps each cell type of gm_core to its list.
+
+## Adding a cell type or a bank leg
+
+A new cell type (for example gm_frac, keeper or hold) needs:
+
+1. Its `.subckt` in a file of `NETLISTS` in the script. A new file must also be added to the `schematic` list of `signoff/gm_core.toml` and to the prerequisites of the GDS in the Makefile.
+2. Its device tables and a list of steps, entered in `CELL_TYPES` under the subcircuit's name. The ports come from the `.subckt` line.
+3. A letter in `GM_CORE_CELLS` for its instances and the letter in `GM_CORE_PATTERN`, on places mirrored about the middle of the array.
+
+Every instance in gm_core except the wire loads must appear in the pattern, or the script stops. The column pitch follows the widest cell type, and cells of different heights are aligned on the channel. The dummy cells are drawn from the type named in `GM_CORE_DUMMY`.
+
+A new tune_bank output leg needs its units in `SOURCE_PATTERN` or `SINK_PATTERN` under a new letter in `SOURCE_LEGS` or `SINK_LEGS`, and its switch and cascode lines in the tables. Note that the patterns must stay point-symmetric, so the counts of the other legs and dummies may have to move. The output port comes from the `.subckt` line of tune_bank. If a cell of gm_core uses it, the script gives it a bus and a channel track by itself.
 
 ## tune_bank
 
@@ -60,23 +111,44 @@ The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric abou
 
 The 176 fixed-current source units (2/4 pmos) form an array of eight rows with the same symmetry. The six VGA legs have 24 units each, ibuf 16, the fixed reference 8, ik 4, ivf 2, and the two keeper legs one each, placed on mirrored places. The code-current copies are drawn as 10/4 fingers in one row, `DABCEFGRRGFECBAD`, with the reference in the middle. Switches, cascodes and the enable gates follow in rows of their own.
 
+![tune_bank layout](tune_bank.png)
+
+## gm_cell
+
+The gm_cell is drawn from the current `spice/gm_cell.spice`. The tail mirror is a unit array of 0.5/10 nmos (five units each for the diode and both tails, one each for the two bias sinks), and the input pair is one row of 6/1.5 fingers, `DACBEEBCAD`, so that in1, in2 and both dump halves share a centroid. The MIM and the rppd share the top row.
+
 ## Results
 
-These results are from `signoff run signoff/tune_bank.toml` on the drawn tune_bank, where the bench is simulated on the extracted netlist (Magic, capacitance only).
+These results are from `signoff run signoff/gm_core.toml -j 1` and `signoff run signoff/tune_bank.toml -j 1` on the current drawing, where each bench is simulated on the extracted netlist (Magic, capacitance only).
 
-| Check | Result |
-|---|---|
-| DRC, the kit's KLayout deck | 0 errors (antenna and density rules not run) |
-| LVS against `spice/tune_bank.spice` | match |
-| Area | 60,786 um2 |
-| Extracted wiring capacitance | 4,079 fF in total |
+| Check | gm_core | tune_bank |
+|---|---|---|
+| DRC, the kit's KLayout deck (antenna and density rules not run) | 0 errors | 0 errors |
+| LVS | match against `spice/gm_core.spice` without its wire loads | match against `spice/tune_bank.spice` |
+| Area | 482,306 um2 (1,577 by 306 um) | 61,205 um2 |
+| Extracted wiring capacitance | 13,884 fF in total | 4,173 fF in total |
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| i1a code current at word 64, extracted | 1.9 to 2.1 uA | 2.011 uA | 1.999 uA | 2.024 uA |
-| same, schematic | | 2.011 uA | 1.999 uA | 2.024 uA |
+| OTA1 Gm (both cells) at bank word 33 (code 8), extracted gm_core | 15 to 30 uS | 20.92 uS | 23.93 uS | 19.03 uS |
+| same, schematic | | 21.07 uS | 24.13 uS | 19.15 uS |
+| i1a code current at word 64, extracted tune_bank | 1.9 to 2.1 uA | 2.011 uA | 1.999 uA | 2.024 uA |
 
-The block testbench `benches/tune_bank.sp` was also run at typical under plain ngspice, once on the schematic and once with the extracted netlist in its place.
+The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm.
+
+The wiring on the filter nodes of the extracted gm_core is listed below. It includes the wiring inside the cells on each node. The part outside the cells is estimated by subtracting the port wiring of the drawn gm_cell (inp 27.3 fF, inn 27.5 fF, out 15.0 fF, from `signoff extract layout/gm_cell.toml gm_cell`) once for each cell port on the node.
+
+| Node | Cell ports | Wiring, extracted | Inside the cells | Channel and exits | Estimate in `spice/gm_core.spice` |
+|---|---|---|---|---|---|
+| n1 | 5 | 202 fF | 137 fF | 66 fF | 30 fF |
+| n2 | 4 | 177 fF | 85 fF | 92 fF | 20 fF |
+| n3 | 10 | 312 fF | 213 fF | 99 fF | 30 fF |
+| n4 | 14 | 384 fF | 297 fF | 87 fF | 15 fF |
+| vcm | 9 | 320 fF | 246 fF | 74 fF | none |
+
+Note that the drawn wiring exceeds the estimate on every node, by 6 to 25 times. The filter benches have not been run with the extracted gm_core.
+
+The block testbench `benches/tune_bank.sp` was run at typical under plain ngspice, once on the schematic and once with the extracted bank of the current drawing in its place.
 
 | Figure at typical | Schematic | Extracted |
 |---|---|---|
@@ -92,19 +164,15 @@ The block testbench `benches/tune_bank.sp` was also run at typical under plain n
 
 The disabled current differs most likely through the drawn junction areas, which differ from the estimates in the schematic.
 
-## gm_cell
-
-The gm_cell is drawn from the current `spice/gm_cell.spice`. The tail mirror is a unit array of 0.5/10 nmos (five units each for the diode and both tails, one each for the two bias sinks), and the input pair is one row of 6/1.5 fingers, `DACBEEBCAD`, so that in1, in2 and both dump halves share a centroid. The MIM and the rppd share the top row.
-
-The drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,lvs` (area 18,312 um2). The testbench `gm_cell` was run with `signoff sim layout/gm_cell.toml gm_cell` on the extracted netlist and with `--schematic`, at the code-8 bias of 1 uA.
+The gm_cell drawing passed DRC and LVS with `signoff run layout/gm_cell.toml --only drc,lvs` (area 18,436 um2). The testbench `gm_cell` was run with `signoff sim layout/gm_cell.toml gm_cell` on the extracted netlist and with `--schematic`, at the code-8 bias of 1 uA.
 
 | Corner | gm, schematic | gm, extracted | gm/go, schematic | gm/go, extracted | Excess phase at 450 kHz, schematic | Excess phase, extracted |
 |---|---|---|---|---|---|---|
-| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.43 deg |
-| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | +0.24 deg |
-| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -0.93 deg |
+| typ | 10.26 uS | 10.18 uS | 640 | 633 | -0.20 deg | -0.42 deg |
+| slow_cold | 11.82 uS | 11.72 uS | 678 | 669 | +0.43 deg | +0.25 deg |
+| fast_hot | 9.26 uS | 9.19 uS | 627 | 621 | -0.67 deg | -0.92 deg |
 
-Note that the drawn cell lags 0.19 to 0.26 degrees more than its schematic. The extracted netlist was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time.
+Note that the drawn cell lags 0.18 to 0.25 degrees more than its schematic. An earlier drawing of the cell, without the exit spines, was also run in plain ngspice at typical with the wiring capacitors of one group of nodes left out at a time.
 
 | Wiring left out | Excess phase at typical |
 |---|---|
@@ -115,10 +183,11 @@ Note that the drawn cell lags 0.19 to 0.26 degrees more than its schematic. The 
 | on s1 and s2 | -0.46 deg |
 | all | -0.09 deg |
 
-The fold nodes are the main cause. They carry 20 fF (f1) and 17 fF (f2) of wiring, of which about 5 fF couples f1 to inp and 4 fF couples f2 to inn. The lead capacitor should be retuned against the extracted cell before the cell is used in the drawn core.
+The fold nodes are the main cause. They carried 20 fF (f1) and 17 fF (f2) of wiring, of which about 5 fF coupled f1 to inp and 4 fF coupled f2 to inn. The capacitor clead should be retuned against the extracted cell.
 
 ## Open items
 
-- The cells of the floorplan are not wired to each other or to the bank, and the floorplan has no dummy cells at its ends. It is not checked.
+- The filter benches (notch, all-pass, VGA phase margin and the others) have not been run with the extracted gm_core, and the wire loads of `spice/gm_core.spice` have not been updated from the drawn wiring.
+- Mismatch was not simulated on the extracted bank or core.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
-- Mismatch was not simulated on the extracted bank.
+- The array is long and flat (1,577 by 306 um), so the channel tracks of the filter nodes run up to 1.2 mm.
