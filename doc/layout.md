@@ -146,7 +146,18 @@ The wiring on the filter nodes of the extracted gm_core is listed below. It incl
 | n4 | 14 | 384 fF | 297 fF | 87 fF | 15 fF |
 | vcm | 9 | 320 fF | 246 fF | 74 fF | none |
 
-Note that the drawn wiring exceeds the estimate on every node, by 6 to 25 times. The filter benches have not been run with the extracted gm_core.
+Note that the drawn wiring exceeds the estimate on every node, by 6 to 25 times.
+
+The bench `notch` was run once with `signoff sim` at the typical corner on the extracted gm_core, in a scratch copy of the project whose configuration lists gm_core with its layout. The mode decoder and the buffer stayed on their schematics. Two more runs at 85 C used the extracted netlist with the wiring capacitors of some nodes taken out (`extracted` in the cell's entry). The schematic figures are those of the project's results table.
+
+| Netlist of gm_core, typical corner | Depth at -40 C | Depth at 27 C | Depth at 85 C | Notch error at 85 C |
+|---|---|---|---|---|
+| schematic, estimated wire loads | | 48.9 dB | 31.6 dB | |
+| extracted | 49.9 dB | 34.8 dB | 26.2 dB | +2.8% |
+| extracted, without the wiring on n4 | | | 29.9 dB | +3.0% |
+| extracted, without the wiring on n1 to n4 and vcm | | | 31.1 dB | +0.6% |
+
+The 30 samples of the same run put the notch position at +4.57% (3 sigma), against a limit of 4%, with a mean error of +1.6% at 27 C. The drawn core therefore misses the notch depth at typical and 85 C by 3.8 dB. About 3.7 dB of it comes from the wiring on n4, which adds lag to the VGA load loop, and the wiring on n1, n2, n3 and vcm moves the notch up by about 2.4%.
 
 The block testbench `benches/tune_bank.sp` was run at typical under plain ngspice, once on the schematic and once with the extracted bank of the current drawing in its place.
 
@@ -187,7 +198,7 @@ The fold nodes are the main cause. They carried 20 fF (f1) and 17 fF (f2) of wir
 
 ## Open items
 
-- The filter benches (notch, all-pass, VGA phase margin and the others) have not been run with the extracted gm_core, and the wire loads of `spice/gm_core.spice` have not been updated from the drawn wiring.
+- The notch depth at typical and 85 C is 26.2 dB on the extracted gm_core (limit 30 dB), and the notch position reaches +4.57% (limit 4%). The other filter benches (all-pass, VGA phase margin and the rest) have not been run with the extracted core, and the wire loads of `spice/gm_core.spice` have not been updated from the drawn wiring.
 - Mismatch was not simulated on the extracted bank or core.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
 - The array is long and flat (1,577 by 306 um), so the channel tracks of the filter nodes run up to 1.2 mm.
