@@ -157,7 +157,7 @@ The bench `notch` was run once with `signoff sim` at the typical corner on the e
 | extracted, without the wiring on n4 | | | 29.9 dB | +3.0% |
 | extracted, without the wiring on n1 to n4 and vcm | | | 31.1 dB | +0.6% |
 
-The 30 samples of the same run put the notch position at +4.57% (3 sigma), against a limit of 4%, with a mean error of +1.6% at 27 C. The drawn core therefore misses the notch depth at typical and 85 C by 3.8 dB. About 3.7 dB of it comes from the wiring on n4, which adds lag to the VGA load loop, and the wiring on n1, n2, n3 and vcm moves the notch up by about 2.4%.
+The 30 samples of the same run put the notch position at +4.57% (3 sigma), against a limit of 4%, with a mean error of +1.6% at 27 C. The drawn core therefore misses the notch depth at typical and 85 C by 3.8 dB. About 3.7 dB of it comes from the wiring on n4, which adds lag to the VGA load loop, and the wiring on n1, n2, n3 and vcm moves the notch about 2.4% further above f0.
 
 The block testbench `benches/tune_bank.sp` was run at typical under plain ngspice, once on the schematic and once with the extracted bank of the current drawing in its place.
 
