@@ -32,11 +32,11 @@ build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spic
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
-LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_core.gds)
+LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
 
 layout: $(LAYOUT_GDS) build/spice/gm_core_lvs.spice
 
-$(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/tune_bank.spice
+$(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
 
@@ -46,12 +46,11 @@ build/spice/gm_core_lvs.spice: spice/gm_core.spice
 	grep -v -i cparasitic $< > $@
 
 layout-signoff: layout
-	signoff run signoff/tune_bank.toml
 	signoff run signoff/gm_core.toml
 
 layout-image: build/layout/tune_bank.gds build/layout/gm_core.gds scripts/layout_png.py
 	$(KLAYOUT) -rd gds=build/layout/tune_bank.gds -rd png=doc/tune_bank.png -r scripts/layout_png.py
-	$(KLAYOUT) -rd gds=build/layout/gm_core.gds -rd png=doc/gm_core.png -rd width=1000 -rd height=260 -r scripts/layout_png.py
+	$(KLAYOUT) -rd gds=build/layout/gm_core.gds -rd png=doc/gm_core.png -rd width=800 -rd height=520 -r scripts/layout_png.py
 
 test: venv decoder
 	$(PYTHON) -m pytest -ra model/tests tests

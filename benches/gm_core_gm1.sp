@@ -4,6 +4,8 @@ gm_core OTA1 transconductance at the code-8 bank word
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/gm_cell.spice
+.include ../spice/keeper.spice
+.include ../spice/hold.spice
 .include ../spice/tune_bank.spice
 .include ../spice/gm_core.spice
 
@@ -31,11 +33,10 @@ vota_en1 ota_en1 0 {vdd}
 vota_en2 ota_en2 0 {vdd}
 vota2_keep ota2_keep 0 0
 vdt_keep dt_keep 0 {vdd}
-vvga_in vga_in 0 {vdd}
+vvga_load vga_load 0 {vdd}
 vvga_seg0 vga_seg0 0 {vdd}
 vvga_seg1 vga_seg1 0 {vdd}
 vvga_seg2 vga_seg2 0 {vdd}
-vvga_frac vga_frac 0 {vdd}
 
 * Hold the filter nodes at vcm, drive n2 and sense n3
 * Only OTA1 sees the drive, so the AC current into n3 is its own.
@@ -45,9 +46,10 @@ vn2 n2 0 dc {vcm} ac 1
 vn3 n3 0 {vcm}
 vn4 n4 0 {vcm}
 xload_ibuf ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ilead ilead ilead 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-xcore n1 n2 n3 n4 vcm iref ibuf bias_en ota_en2 ota_en1 ota_en0 ota2_keep dt_keep vga_in
-+ vga_seg2 vga_seg1 vga_seg0 vga_frac w6 w5 w4 w3 w2 w1 w0 vdd 0 gm_core
+xcore n1 n2 n3 n4 vcm iref ibuf ilead bias_en ota_en2 ota_en1 ota_en0 ota2_keep dt_keep vga_load
++ vga_seg2 vga_seg1 vga_seg0 w6 w5 w4 w3 w2 w1 w0 vdd 0 gm_core
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ ven en 0 {vdd}
 vkeep ota2_keep 0 0
 
 xbank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik
-+ iv0 iv1 iv2 iv3 iv4 iv5 ivf ibuf vdd 0 tune_bank
++ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ilead vdd 0 tune_bank
 
 * Load every output with a cell input diode, and sense i1a
 vsense_i1a i1a load_i1a 0
@@ -37,13 +37,13 @@ xload_i2b i2b i2b 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i3a i3a i3a 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i3b i3b i3b 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ik ik ik 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_iv0 iv0 iv0 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_iv1 iv1 iv1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_iv2 iv2 iv2 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_iv3 iv3 iv3 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_iv4 iv4 iv4 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_iv5 iv5 iv5 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xload_ivf ivf ivf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc0 ivc0 ivc0 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc1 ivc1 ivc1 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc2 ivc2 ivc2 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc3 ivc3 ivc3 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc4 ivc4 ivc4 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc5 ivc5 ivc5 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ilead ilead ilead 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ibuf ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control

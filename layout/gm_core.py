@@ -11,23 +11,29 @@ COPY_UNIT = (10.0, 4.0)
 
 # Drawing rules, um
 DEVICE_GAP = 1.0
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 SPINE_PITCH = 0.7
 TAP_SPACING = 36.0
 WELL_MARGIN = 0.6
 EXIT_RISE = 1.0
 EXIT_LEFT = -2.0
 
+# Cell ports that carry the filter nodes
+QUIET_PORTS = ("inp", "inn", "out")
+
 # gm_core assembly, um
 CELL_SPACING = 5.0
 CHANNEL_MARGIN = 1.5
-SIGNAL_GAP = 1.2
+SIGNAL_GAP = 1.6
+CHANNEL_PITCH = 0.6
 BUS_MARGIN = 3.0
+CAP_SIZE = 8.2
+CAP_COLUMN = 3
 
 LAYERS = {
     "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
     "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0), "topmetal1": (126, 0), "nwell": (31, 0),
-    "metal2_label": (10, 25),
+    "via3": (49, 0), "metal4": (50, 0), "metal2_label": (10, 25), "metal4_label": (50, 25),
 }
 PCELLS = {}
 
@@ -51,24 +57,19 @@ SINK_LEGS = {
 
 # Fixed-current source array
 SOURCE_PATTERN = """
-D012345B012345RB012345KD
-D012345B012345RB012345VD
-D012345B012345RB012345KD
-D012345B012a345RB012345D
-D543210BR543b210B543210D
-DK543210BR543210B543210D
-DV543210BR543210B543210D
-DK543210BR543210B543210D
+DBRBKBRBBRBKBRBD
+DBRBKBRBBRBKBRBD
 """
-SOURCE_LEGS = {
-    "R": "pfref_top", "B": "ibuf_top", "V": "ivf_top", "K": "ik_top", "a": "keep2a_top", "b": "keep2b_top",
-    "0": "iv0_top", "1": "iv1_top", "2": "iv2_top", "3": "iv3_top", "4": "iv4_top", "5": "iv5_top",
-}
+SOURCE_LEGS = {"R": "pfref_top", "B": "ibuf_top", "K": "ik_top"}
 
 # Code-current copies, two fingers each
-COPY_PATTERN = "DABCEFGRRGFECBAD"
+COPY_PATTERN = """
+DABCEFGR012345LD
+DL543210RGFECBAD
+"""
 COPY_LEGS = {
     "R": "pref_top", "A": "i1a_top", "B": "i1b_top", "C": "i2a_top", "E": "i2b_top", "F": "i3a_top", "G": "i3b_top",
+    "0": "ivc0_top", "1": "ivc1_top", "2": "ivc2_top", "3": "ivc3_top", "4": "ivc4_top", "5": "ivc5_top", "L": "ilead_top",
 }
 
 # Remaining devices: name, width, length, fingers, drain, gate, source
@@ -120,6 +121,8 @@ pass_iref         2     1     1  ncas          en_b       iref
 pass_follower     2     0.5   1  follower      en_b       vdd
 park_pcode        0.5   1     1  pcode         en         vdd
 copy_bias         5     4     1  nbias         pcode      vdd
+copy_keep2a       2.5   4     1  keep2a_top    pcode      vdd
+copy_keep2b       2.5   4     1  keep2b_top    pcode      vdd
 diode_pcas        2     4     1  pcas          pcas       vdd
 park_pcas         0.5   1     1  pcas          en         vdd
 park_pfixed       0.5   1     1  pfixed        en         vdd
@@ -134,6 +137,15 @@ sw_i2a            4     0.5   1  i2a_mid       code2_b    i2a_top
 sw_i2b            4     0.5   1  i2b_mid       code2_b    i2b_top
 sw_i3a            4     0.5   1  i3a_mid       en_b       i3a_top
 sw_i3b            4     0.5   1  i3b_mid       en_b       i3b_top
+sw_ivc0           4     0.5   1  ivc0_mid      en_b       ivc0_top
+sw_ivc1           4     0.5   1  ivc1_mid      en_b       ivc1_top
+sw_ivc2           4     0.5   1  ivc2_mid      en_b       ivc2_top
+sw_ivc3           4     0.5   1  ivc3_mid      en_b       ivc3_top
+sw_ivc4           4     0.5   1  ivc4_mid      en_b       ivc4_top
+sw_ivc5           4     0.5   1  ivc5_mid      en_b       ivc5_top
+sw_ilead          4     0.5   1  ilead_mid     en_b       ilead_top
+sw_keep2a         0.5   0.5   1  keep2a_mid    keeper_b   keep2a_top
+sw_keep2b         0.5   0.5   1  keep2b_mid    keeper_b   keep2b_top
 """
 CODE_CASCODES = """
 cas_ref_p         20    1     2  pcode         pcas       pref_mid
@@ -143,49 +155,56 @@ cas_i2a           20    1     2  i2a           pcas       i2a_mid
 cas_i2b           20    1     2  i2b           pcas       i2b_mid
 cas_i3a           20    1     2  i3a           pcas       i3a_mid
 cas_i3b           20    1     2  i3b           pcas       i3b_mid
+cas_ivc0          20    1     2  ivc0          pcas       ivc0_mid
+cas_ivc1          20    1     2  ivc1          pcas       ivc1_mid
+cas_ivc2          20    1     2  ivc2          pcas       ivc2_mid
+cas_ivc3          20    1     2  ivc3          pcas       ivc3_mid
+cas_ivc4          20    1     2  ivc4          pcas       ivc4_mid
+cas_ivc5          20    1     2  ivc5          pcas       ivc5_mid
+cas_ilead         20    1     2  ilead         pcas       ilead_mid
+cas_keep2a        2.5   1     1  i2a           pcas       keep2a_mid
+cas_keep2b        2.5   1     1  i2b           pcas       keep2b_mid
 """
 FIXED_SWITCHES = """
 swf_ref           1     0.5   1  pfref_mid     en_b       pfref_top
-swf_iv0           3     0.5   1  iv0_mid       en_b       iv0_top
-swf_iv1           3     0.5   1  iv1_mid       en_b       iv1_top
-swf_iv2           3     0.5   1  iv2_mid       en_b       iv2_top
-swf_iv3           3     0.5   1  iv3_mid       en_b       iv3_top
-swf_iv4           3     0.5   1  iv4_mid       en_b       iv4_top
-swf_iv5           3     0.5   1  iv5_mid       en_b       iv5_top
 swf_ibuf          2     0.5   1  ibuf_mid      en_b       ibuf_top
-swf_ivf           0.5   1     1  ivf_mid       en_b       ivf_top
 swf_ik            1     1     1  ik_mid        en_b       ik_top
-swf_keep2a        0.5   2     1  keep2a_mid    keeper_b   keep2a_top
-swf_keep2b        0.5   2     1  keep2b_mid    keeper_b   keep2b_top
 """
 FIXED_CASCODES = """
 casf_ref          8     1     1  pfixed        pfcas      pfref_mid
-casf_iv0          24    1     3  iv0           pfcas      iv0_mid
-casf_iv1          24    1     3  iv1           pfcas      iv1_mid
-casf_iv2          24    1     3  iv2           pfcas      iv2_mid
-casf_iv3          24    1     3  iv3           pfcas      iv3_mid
-casf_iv4          24    1     3  iv4           pfcas      iv4_mid
-casf_iv5          24    1     3  iv5           pfcas      iv5_mid
 casf_ibuf         16    1     2  ibuf          pfcas      ibuf_mid
-casf_ivf          2     1     1  ivf           pfcas      ivf_mid
 casf_ik           4     1     1  ik            pfcas      ik_mid
-casf_keep2a       1     1     1  i2a           pfcas      keep2a_mid
-casf_keep2b       1     1     1  i2b           pfcas      keep2b_mid
 """
 
-# gm_cell input pair, two fingers each: A in1, B dump1, C in2, E dump2
-INPUT_UNIT = (6.0, 1.5)
-INPUT_PATTERN = "DACBEEBCAD"
-INPUT_LEGS = {"A": ("f1", "inp", "s1"), "B": ("dump", "inp", "s1"), "C": ("f2", "inn", "s2"), "E": ("dump", "inn", "s2")}
+# gm_cell input pair, one finger a unit: A in1, C in2
+INPUT_UNIT = (1.0, 1.0)
+INPUT_PATTERN = "DACCAACCAD"
+INPUT_LEGS = {"A": ("f1", "inp", "s1"), "C": ("f2", "inn", "s2")}
 
 # gm_cell tail mirror: I diode, P tail1, Q tail2, b pbs, c pcs
 TAIL_UNIT = (0.5, 10.0)
 TAIL_PATTERN = """
-DIPQQPID
-DPbIDcQD
-DQPIIPQD
+IP
+QI
+PQ
+bI
+QP
+Ic
+PQ
+QI
+PD
 """
 TAIL_LEGS = {"I": ("ib", "ib", "sd"), "P": ("s1", "ib", "t1"), "Q": ("s2", "ib", "t2"), "b": ("pb", "ib", "t3"), "c": ("pcas", "ib", "t4")}
+
+# gm_cell fold sources, one xpbd unit each: A src1, B src2
+FOLD_UNIT = (1.5, 2.0)
+FOLD_PATTERN = """
+DABABAD
+DBABABD
+DBABABD
+DABABAD
+"""
+FOLD_LEGS = {"A": ("f1", "pb", "a1"), "B": ("f2", "pb", "a2")}
 
 CELL_SWITCHES = """
 sd                4     0.5   1  sd            en         vss
@@ -204,43 +223,104 @@ mir2              1.5   3     1  m2            m1         q2
 sm2               4     0.5   1  q2            en         vss
 """
 CELL_FOLD = """
-sp1               4     1     1  a1            enb        vdd
-src1              7.5   2     5  f1            pb         a1
+sp1               8     1     1  a1            enb        vdd
 pc1               4     0.5   1  o1            pcas       f1
-sp2               4     1     1  a2            enb        vdd
-src2              7.5   2     5  f2            pb         a2
 pc2               4     0.5   1  out           pcas       f2
+sp2               8     1     1  a2            enb        vdd
 """
 CELL_BIAS = """
 invp              0.3   1     1  enb           en         vdd
-spd               4     1     1  dump          enb        vdd
 sp3               4     1     1  a3            enb        vdd
 pbd               1.5   2     1  pb            pb         a3
 sp4               4     1     1  a4            enb        vdd
-pct               1     4     1  y4            pcas       a4
-pcd               4     0.5   1  pcas          pcas       y4
+pct               1     8     1  y4            pcas       a4
+pcd               0.8   0.5   1  pcas          pcas       y4
 pcoff             0.3   2     1  pcas          en         vdd
 """
-# Passives: name, width, length, kind, then the nets (a MIM's top plate first)
+# Passives: name, width, length, kind, then the nets (a MIM's top plate first).
+# The 120 um rppd is drawn as six pieces in series, which LVS merges, to keep the cell low.
 CELL_PASSIVES = """
-rdeg              0.5   34    rppd  s1         s2
-clead             32    32    cmim  s1         s2
+rdeg1             0.5   20    rppd  s1         r1
+rdeg2             0.5   20    rppd  r2         r1
+rdeg3             0.5   20    rppd  r2         r3
+rdeg4             0.5   20    rppd  r4         r3
+rdeg5             0.5   20    rppd  r4         r5
+rdeg6             0.5   20    rppd  s2         r5
+"""
+
+# Keeper pair, cascodes and output mirror, one finger a unit: A the x1 side, B the x2 side
+KEEPER_PATTERN = "DABBAABBAD"
+KEEPER_MIRROR_PATTERN = """
+DABBAD
+DABBAD
+"""
+KEEPER_PAIR = {"A": ("x1", "inp", "t"), "B": ("x2", "inn", "t")}
+KEEPER_CASCODE = {"A": ("pm", "vcasn", "x1"), "B": ("out", "vcasn", "x2")}
+KEEPER_MIRROR = {"A": ("pm", "pm", "vdd"), "B": ("out", "pm", "vdd")}
+KEEPER_SINKS = """
+tail              100   1     10 t             bias       st
+st                20    0.13  10 st            en         vss
+"""
+KEEPER_INPUT = """
+invn              0.5   10    1  enb           en         vss
+sref              1     0.13  1  ib            en         bias
+sbias             0.3   0.13  1  bias          enb        vss
+diode             2     1     1  bias          bias       sd
+sd                0.4   0.13  1  sd            en         vss
+"""
+KEEPER_SWITCHES = """
+pbs               2     1     1  pb            bias       spb
+spb               0.4   0.13  1  spb           en         vss
+casb              0.3   4     1  vcasn         vcasn      t
+casoff            0.3   0.13  1  vcasn         enb        vss
+"""
+KEEPER_PULLUPS = """
+invp              0.3   1     1  enb           en         vdd
+tup               0.5   0.5   1  t             en         vdd
+pbd               1     2     1  pb            pb         vdd
+pbsrc             1     2     1  vcasn         pb         vdd
+pbup              0.3   0.5   1  pb            en         vdd
+pmup              0.3   0.5   1  pm            en         vdd
+"""
+
+# n2 hold
+HOLD_SWITCHES = """
+invn              0.5   10    1  enb           en         vss
+sref              0.3   0.13  1  ib            en         bias
+sbias             0.3   0.13  1  bias          enb        vss
+diode             1     2     1  bias          bias       sd
+sd                0.3   0.13  1  sd            en         vss
+tail              1     2     1  t             bias       st
+st                0.3   0.13  1  st            en         vss
+"""
+HOLD_PULLUPS = """
+invp              0.3   1     1  enb           en         vdd
+tup               0.3   1     1  t             en         vdd
+pmup              0.3   1     1  pm            en         vdd
+md                2     4     1  pm            pm         vdd
+mo                2     4     1  out           pm         vdd
+"""
+HOLD_PAIR = """
+in1               0.5   8     1  pm            inp        t
+in2               0.5   8     1  out           inn        t
 """
 
 # gm_core cell array, point-symmetric, one letter a cell and D a dummy cell
 GM_CORE_PATTERN = """
-DABCGL0KD
-DF1LGCBAD
+DABC2L0KD
+DH1L2CBAD
 """
 GM_CORE_CELLS = {
     "A": ["xota1a", "xota1b"], "B": ["xota2a", "xota2b"], "C": ["xota3a", "xota3b"],
-    "G": ["xvgain_a", "xvgain_b"], "L": ["xvload2a", "xvload2b"],
-    "0": ["xvload0"], "1": ["xvload1"], "F": ["xvfrac"], "K": ["xkeep"],
+    "0": ["xvgain0"], "1": ["xvgain1"], "2": ["xvgain2a", "xvgain2b"], "L": ["xvload_a", "xvload_b"],
+    "K": ["xkeep"], "H": ["xhold"],
 }
 GM_CORE_BANK = "xbank"
-GM_CORE_SIGNALS = ["n1", "n2", "n3", "n4", "vcm"]
+GM_CORE_CAP = "xcn4"
+# Filter nodes from the lower row up, n3 first because most of its exits leave the lower row
+GM_CORE_SIGNALS = ["n3", "vcm", "n4", "n1", "n2"]
 GM_CORE_DUMMY = "gm_cell"
-NETLISTS = ["spice/gm_core.spice", "spice/gm_cell.spice", "spice/tune_bank.spice"]
+NETLISTS = ["spice/gm_core.spice", "spice/gm_cell.spice", "spice/keeper.spice", "spice/hold.spice", "spice/tune_bank.spice"]
 
 
 # Read a device table into tuples
@@ -304,13 +384,28 @@ TUNE_BANK = [
 GM_CELL = [
     array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
     row("nmos", CELL_SWITCHES),
-    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT),
-    row("nmos", CELL_MIRROR),
-    row("pmos", CELL_FOLD),
-    row("pmos", CELL_BIAS),
     row("passive", CELL_PASSIVES),
+    row("pmos", CELL_BIAS),
+    array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
+    row("pmos", CELL_FOLD),
+    row("nmos", CELL_MIRROR),
+    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT),
 ]
-CELL_TYPES = {"gm_cell": GM_CELL}
+KEEPER = [
+    row("nmos", KEEPER_SINKS),
+    row("nmos", KEEPER_INPUT),
+    row("nmos", KEEPER_SWITCHES),
+    row("pmos", KEEPER_PULLUPS),
+    array("pmos", KEEPER_MIRROR_PATTERN, KEEPER_MIRROR, (9.0, 2.0), supply="vdd"),
+    array("nmos", KEEPER_PATTERN, KEEPER_CASCODE, (6.0, 0.5)),
+    array("nmos", KEEPER_PATTERN, KEEPER_PAIR, (6.0, 0.5)),
+]
+HOLD = [
+    row("nmos", HOLD_SWITCHES),
+    row("pmos", HOLD_PULLUPS),
+    row("nmos", HOLD_PAIR),
+]
+CELL_TYPES = {"gm_cell": GM_CELL, "keeper": KEEPER, "hold": HOLD}
 
 
 class Block:
@@ -437,7 +532,7 @@ class Block:
         if flip:
             shared = (index - 1, "up")
             nets = {net for net, *_ in self.pins[shared]} | up
-            y = self.channel_base[shared] + TRACK_PITCH * (len(nets) - 1) + 0.9
+            y = self.channel_base[shared] + TRACK_PITCH * max(len(nets) - 1, 1) + 0.9
             self.cell.insert(db.DCellInstArray(row_cell.cell_index(), db.DTrans(0, True, offset, y + height)))
             for side, net, pin_x, pin_y in self.row_pins:
                 channel = shared if side == "up" else (index, "up")
@@ -462,6 +557,10 @@ class Block:
     # stay interleaved and every leg keeps the centroid of its pattern.
     def array(self, kind, rows, unit):
         pitch = 0.65 + unit[1] + 0.68 + DEVICE_GAP
+
+        # Refuse paired rows of short units, whose interleaved Via1 pads would touch
+        if len(rows) > 1 and unit[1] < 1.3:
+            raise RuntimeError(f"{self.name}: units {unit[1]:g} um long need a single row")
         count = len(rows[0])
         runs = -(-count // int((TAP_SPACING - 1.0) // pitch))
         taps = set()
@@ -501,12 +600,12 @@ class Block:
 
         # Put each spine in the free column nearest the middle of its pins.
         # Ports leaving upwards are placed first and take even columns only, because the cells of the
-        # upper gm_core row sit one column along and their exits must not meet.
+        # upper gm_core row sit an odd number of columns along and their exits must not meet.
         rising = self.ports if self.exit_side == "up" else []
         exit_y = self.top + EXIT_RISE
         spines = [net for net in nets if len(nets[net]) > 1 or net in rising]
         spine_x = {}
-        for net in sorted(spines, key=lambda net: (net not in rising, min(nets[net]))):
+        for net in sorted(spines, key=lambda net: (net not in rising, net not in QUIET_PORTS, min(nets[net]))):
             low, high = min(nets[net]) - 1.0, exit_y if net in rising else max(nets[net]) + 1.0
             ends = [x for (other, _), span in tracks.items() if other == net for x in span]
             home = round(sum(ends) / len(ends) / SPINE_PITCH)
@@ -520,6 +619,11 @@ class Block:
                 raise RuntimeError(f"no free spine column for {net}")
             columns.setdefault(column, []).append((low, high))
             spine_x[net] = SPINE_PITCH * column
+
+            # Keep three columns on each side of a filter-node exit empty
+            if net in rising and net in QUIET_PORTS:
+                for side in (-3, -2, -1, 1, 2, 3):
+                    columns.setdefault(column + side, []).append((low, high))
             if net in rising:
                 self.exits[net] = (spine_x[net], exit_y)
         print(f"{self.name}: {len(tracks)} tracks, {len(spines)} spines")
@@ -592,8 +696,9 @@ def gm_core(layout, blocks, ports, instances):
     def box(name, x0, y0, x1, y1):
         top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def via2(x, y):
-        box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    # Land an exit on its track, a filter node's on Metal4
+    def via2(x, y, net=None):
+        box("via3" if net in GM_CORE_SIGNALS else "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     # Assign every cell of the pattern its instance and nets
     names = {letter: iter(group) for letter, group in GM_CORE_CELLS.items()}
@@ -607,25 +712,51 @@ def gm_core(layout, blocks, ports, instances):
             else:
                 kind, connections = instances.pop(next(names[letter]))
                 block, nets = blocks[kind], dict(zip(ports[kind], connections))
-            placed.append((line_number, column * pitch + line_number * SPINE_PITCH, block, nets))
+            placed.append((line_number, column * pitch, block, nets))
+
+    # Move each upper cell an odd number of spine columns along, choosing the shift that keeps its
+    # exits furthest from the filter-node exits of the cell below. Exits of the two rows cross the
+    # channel side by side, so one column apart they would couple the filter nodes.
+    def quiet(nets):
+        return {port for port, net in nets.items() if port in QUIET_PORTS and net in GM_CORE_SIGNALS}
+
+    columns = len(GM_CORE_PATTERN.split()[0])
+    for number in range(columns, len(placed)):
+        _, x, block, nets = placed[number]
+        _, _, lower, lower_nets = placed[number - columns]
+        below = [(lower.exits[port][0], port in quiet(lower_nets)) for port in lower_nets]
+        above = [(block.exits[port][0], port in quiet(nets)) for port in nets]
+
+        def crowding(shift):
+            return sum(abs(low_x - high_x - shift) < 1.0 for low_x, low_quiet in below
+                       for high_x, high_quiet in above if low_quiet or high_quiet)
+
+        shifts = [SPINE_PITCH * odd for odd in (1, -1, 3, -3, 5, -5)]
+        placed[number] = (1, x + min(shifts, key=crowding), block, nets)
     bank_kind, bank_connections = instances.pop(GM_CORE_BANK)
+    cap_nets = instances.pop(GM_CORE_CAP)[1]
     if instances:
         raise RuntimeError(f"instances not in the pattern: {' '.join(instances)}")
 
     # Give each net one track in the channel between the two rows.
     # Every signal track lies between two static tracks (supplies and enables) and further from them,
-    # so that the filter nodes couple neither to each other nor to the bias lines.
+    # and the bias lines are spread between these groups, so that no filter node runs beside another or
+    # beside a bias line.
     channel = list(dict.fromkeys(net for *_, nets in placed for net in nets.values()))
     static = [net for net in channel if net in ports["gm_core"] and net not in GM_CORE_SIGNALS]
     signals = [net for net in GM_CORE_SIGNALS if net in channel]
-    order = [net for pair in zip(static, signals) for net in pair] + static[len(signals):]
-    order += [net for net in channel if net not in order]
-    if len(static) <= len(signals):
+    bias = [net for net in channel if net not in static and net not in signals]
+    if len(static) < 2 * len(signals):
         raise RuntimeError("too few static tracks to shield the signal tracks")
+    order, share = [], len(bias) / (len(signals) - 1)
+    for number, net in enumerate(signals):
+        order += [static[2 * number], net, static[2 * number + 1]]
+        order += bias[round(number * share):round((number + 1) * share)]
+    order += static[2 * len(signals):] + [net for net in bias if net not in order]
     track, y = {}, CHANNEL_MARGIN
     for net, following in zip(order, order[1:] + [None]):
         track[net] = y
-        y += SIGNAL_GAP + 0.3 if net in signals or following in signals else TRACK_PITCH
+        y += SIGNAL_GAP + 0.3 if net in signals or following in signals else CHANNEL_PITCH
     height = track[order[-1]] + CHANNEL_MARGIN
     spans = {net: [] for net in channel}
 
@@ -640,7 +771,7 @@ def gm_core(layout, blocks, ports, instances):
         for port, net in nets.items():
             exit_x = x + block.exits[port][0]
             box("metal3", exit_x - 0.15, edge, exit_x + 0.15, track[net] + (0.15 if edge == 0 else -0.15))
-            via2(exit_x, track[net])
+            via2(exit_x, track[net], net)
             spans[net].append(exit_x)
 
     # Place the bank beyond a column of buses, its exits clear of the channel
@@ -669,12 +800,44 @@ def gm_core(layout, blocks, ports, instances):
         via2(x, track[net])
         spans[net].append(x)
 
+    # Put the n4 MIM over the channel, in the gap after the cap column, its plates taken to their tracks on Metal3.
+    # The Metal4 pads of its via stacks must stay off the Metal4 signal tracks.
+    cap_x = max(x + block.cell.dbbox().right for number, (_, x, block, _) in enumerate(placed)
+                if number % columns == CAP_COLUMN) + 0.2
+    gap = min(x + block.cell.dbbox().left for number, (_, x, block, _) in enumerate(placed)
+              if number % columns == CAP_COLUMN + 1) - cap_x
+    if gap < 3.6:
+        raise RuntimeError(f"the gap for the n4 MIM via stacks is {gap:.1f} um")
+    middle = height / 2 - CAP_SIZE / 2
+    for step in range(1000):
+        cap_y = round(middle + (step + 1) // 2 * (0.1 if step % 2 else -0.1), 3)
+        pads = (cap_y - 1.15, cap_y + CAP_SIZE + 1.3)
+        if all(abs(pad - track[net]) > 1.0 for pad in pads for net in signals):
+            break
+    else:
+        raise RuntimeError("no place for the n4 MIM clear of the signal tracks")
+    top.insert(db.DCellInstArray(
+        layout.create_cell("cmim", "SG13_dev", {"w": f"{CAP_SIZE:g}u", "l": f"{CAP_SIZE:g}u"}).cell_index(),
+        db.DTrans(cap_x, cap_y)))
+    plates = [
+        (cap_x + 1.5, cap_y - 1.15, "Metal5", cap_nets[1]),
+        (cap_x + 2.9, cap_y + CAP_SIZE + 1.3, "TopMetal1", cap_nets[0]),
+    ]
+    box("metal5", cap_x + 1.0, cap_y - 1.15, cap_x + 2.0, cap_y)
+    box("topmetal1", cap_x + 1.9, cap_y + CAP_SIZE - 1.0, cap_x + 3.9, cap_y + CAP_SIZE + 1.3)
+    for x, y, layer, net in plates:
+        stack = layout.create_cell("via_stack", "SG13_dev", {"b_layer": "Metal3", "t_layer": layer})
+        top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(x, y)))
+        box("metal3", x - 0.15, y, x + 0.15, track[net] + (0.15 if track[net] > y else -0.15))
+        via2(x, track[net], net)
+        spans[net].append(x)
+
     # Draw the channel tracks, a lone exit's one as long as the Metal2 minimum area needs
     for net, xs in spans.items():
         x0, x1 = min(xs) - 0.15, max(xs) + 0.15
         if x1 - x0 < 0.6:
             x0, x1 = x0 - 0.15, x1 + 0.15
-        box("metal2", x0, track[net] - 0.15, x1, track[net] + 0.15)
+        box("metal4" if net in GM_CORE_SIGNALS else "metal2", x0, track[net] - 0.15, x1, track[net] + 0.15)
     print(f"gm_core: {len(placed)} cells, {len(channel)} tracks in a {height:.1f} um channel, {len(bused)} buses")
 
     # Label the ports in the top cell
@@ -682,7 +845,8 @@ def gm_core(layout, blocks, ports, instances):
     for port, net in bank_nets.items():
         labels.setdefault(net, (bank_x + bank.exits[port][0] + 0.15, bank_y + bank.exits[port][1]))
     for port in ports["gm_core"]:
-        top.shapes(layout.layer(*LAYERS["metal2_label"])).insert(db.DText(port, db.DTrans(*labels[port])))
+        layer = "metal4_label" if port in GM_CORE_SIGNALS else "metal2_label"
+        top.shapes(layout.layer(*LAYERS[layer])).insert(db.DText(port, db.DTrans(*labels[port])))
     return top
 
 

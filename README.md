@@ -103,7 +103,7 @@ The gm_cell excess-phase row misses by design. The cell carries no lead of its o
 
 The f0 code table, generated at typical from a sweep of the bank word, puts code 0 at 193.6 kHz (word 6), code 8 at 454.8 kHz (word 20) and code 15 at 879.2 kHz (word 115) on the schematic. The sweep bench `codes` reads code 8 at 454.9 kHz and steps between adjacent codes from 7.1% to 18.1%, so the stretch row on the largest step (15%) is missed at the low codes, where one bank word is already a step of 10 to 17%. A gm_cell at the code-8 bias (625 nA) gives 10.1 uS, gm/go of 539 and -0.84 degrees of excess phase at 450 kHz at typical (bench `gm_cell`). Over 30 mismatch samples its Gm has a sigma of 1.9% (plain ngspice with the kit's mismatch models, 750 nA, typical).In direct transfer the keeper corner is at 283 kHz with 0.71 degrees at typical and 1.47 degrees at fast_hot (bench `dt`).
 
-The model, the decoder's bench and flow, the drawn core and the datasheet are not built yet. Their rows stand in `signoff/pending`, which CI prints.
+The model, the decoder's bench and flow, the filter benches on the drawn core and the datasheet are not built yet. Their rows stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -122,7 +122,7 @@ Run the project's tests:
 make test
 ```
 
-Other targets: `make layout` draws the tune_bank, one gm_cell and the gm_core floorplan into `build/layout/`, `make layout-signoff` signs off the drawn tune_bank as the Layout guide describes, `make signoff` runs the whole sign-off (about 25 minutes on 8 cores), `make sim BENCH=notch CORNER=slow_cold` runs one bench at one corner, `make budget` prints the error budget, and `make code-table` regenerates the code table from a typical-corner sweep.
+Other targets: `make layout` draws gm_core with its cells and the tune_bank into `build/layout/`, `make layout-signoff` signs off the drawn gm_core as the Layout guide describes, `make signoff` runs the whole sign-off (about 25 minutes on 8 cores), `make sim BENCH=notch CORNER=slow_cold` runs one bench at one corner, `make budget` prints the error budget, and `make code-table` regenerates the code table from a typical-corner sweep.
 
 ## Layout of the repository
 
@@ -132,7 +132,7 @@ Other targets: `make layout` draws the tune_bank, one gm_cell and the gm_core fl
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
 | benches/ | ngspice decks, one for each row of the specification and the design review, plus three block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`, `lag_budget.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
 | model/ | the error budget in Python and its tests |
-| layout/ | the klayout.db drawing script of gm_core and the gm_cell drawing check |
+| layout/ | the klayout.db drawing script of gm_core and the drawing checks of gm_cell and tune_bank |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | doc/ | design review table, design notes and the layout guide |
 | tests/ | tests of the project's own measurements and scripts, with their cases |
