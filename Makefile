@@ -6,10 +6,11 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON := build/venv/bin/python
 CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder test budget signoff sim bandstop code-table crossings clean
+.PHONY: all venv decoder layout layout-signoff layout-image test budget signoff sim bandstop code-table crossings clean
 
-all: decoder
+all: decoder layout
 
 venv: build/venv/.done
 
@@ -29,6 +30,27 @@ build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
 
 build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
+LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
+
+layout: $(LAYOUT_GDS) build/spice/gm_core_lvs.spice
+
+$(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
+	mkdir -p build/layout/tmp
+	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
+
+# LVS refuses ideal elements, so gm_core is compared without its estimated wire loads.
+build/spice/gm_core_lvs.spice: spice/gm_core.spice
+	mkdir -p build/spice
+	grep -v -i cparasitic $< > $@
+
+layout-signoff: layout
+	signoff run signoff/gm_core.toml
+
+layout-image: build/layout/tune_bank.gds build/layout/gm_core.gds scripts/layout_png.py
+	$(KLAYOUT) -rd gds=build/layout/tune_bank.gds -rd png=doc/tune_bank.png -r scripts/layout_png.py
+	$(KLAYOUT) -rd gds=build/layout/gm_core.gds -rd png=doc/gm_core.png -rd width=800 -rd height=520 -r scripts/layout_png.py
 
 test: venv decoder
 	$(PYTHON) -m pytest -ra model/tests tests

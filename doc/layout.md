@@ -1,0 +1,177 @@
+# Layout
+
+gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its twelve gm_cell instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
+
+![gm_core layout](gm_core.png)
+
+## Building
+
+You build every GDS from source into `build/layout/` with:
+
+```
+make layout
+```
+
+The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes `build/spice/gm_core_lvs.spice`, a copy of gm_core without its four `cparasitic` wire loads. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with that copy, and the wire loads stay in `spice/gm_core.spice` for the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+
+| Target or command | Result |
+|---|---|
+| `make layout-signoff` | `signoff run signoff/gm_core.toml`: DRC, LVS, extraction, the bench rows on the extracted netlist and the planted fault |
+| `make layout-image` | `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
+| `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of the script |
+| `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell drawing on its own |
+| `signoff run layout/tune_bank.toml` | the tune_bank drawing on its own, with the code-current row of `benches/tune_bank_code.sp` |
+
+The bank and the cells are checked inside gm_core, so `signoff/` holds only `gm_core.toml` for the layout, and CI runs it after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
+
+## gm_core
+
+The cell array is one pattern string, one letter a cell and D a dummy cell:
+
+```
+DABC2L0KD
+DH1L2CBAD
+```
+
+| Letter | Instances |
+|---|---|
+| A | xota1a, xota1b (OTA1) |
+| B | xota2a, xota2b (OTA2) |
+| C | xota3a, xota3b (OTA3) |
+| 0, 1 | xvgain0, xvgain1 (VGA input, segments 0 and 1) |
+| 2 | xvgain2a, xvgain2b (VGA input, segment 2) |
+| L | xvload_a, xvload_b (VGA load) |
+| K | xkeep (direct-transfer keeper) |
+| H | xhold (n2 hold) |
+| D | dummy gm_cell |
+
+The pattern is point-symmetric, so both halves of every OTA, of segment 2 and of the VGA load share the centroid of the array, and so do segments 0 and 1 together. The keeper and the hold sit on mirrored places. A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
+
+The lower row is placed upright and the upper row is mirrored, so that the ports of both rows face the channel. Each port of a cell leaves it on a Metal3 exit that runs from its lowest track to the cell's channel edge and on across the channel to the port's track. Exits take even spine columns in their cell. Every upper cell is placed an odd number of spine columns along from the cell below, so that no two exits meet, and of the shifts of one, three and five columns each way the script takes the one that puts the fewest exits within 1 um of a filter-node exit of the other row.
+
+Each net has one track in the channel. The filter nodes n1, n2, n3, n4 and vcm run on Metal4, each between two static Metal2 tracks (supplies and enables) and 1.6 um from them, with the bias lines from the bank spread between these groups. No filter node therefore runs beside another filter node or beside a bias line. Their order from the lower row is n3, vcm, n4, n1 and n2, because n3 has more exits in the lower row than in the upper one. Inside a cell, the three columns on each side of an exit of inp, inn or out are kept free over the length of that exit.
+
+The MIM xcn4 (8.2 by 8.2 um) lies over the channel in the gap after column 3. Its plates come down through via stacks to Metal3 and on to the vss and n4 tracks. The stacks are moved up or down in 0.1 um steps until their Metal4 pads lie more than 1 um from every Metal4 track.
+
+The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the thirteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
+
+| Item | Value |
+|---|---|
+| Cell pitch | 42.0 um (the widest cell with 5 um of spacing, on a 1.4 um grid) |
+| Channel height | 32.2 um for 28 tracks |
+| Static and bias track pitch in the channel | 0.6 um |
+| Gap beside a filter-node track | 1.6 um |
+| Bus pitch | 0.7 um |
+| Space on each side of the buses | 3 um |
+
+Every port of gm_core is labelled in the top cell, on Metal4 (datatype 25) for the filter nodes and on Metal2 (datatype 25) for the others, on its channel track or at its bank exit. The labels of the bank and the cells are removed from gm_core, because in the flattened layout they would name nets inside the block.
+
+## How a block is drawn
+
+A block is a stack of rows. Every row holds devices of one kind (nmos, pmos or passives) side by side, with a tap at each end. A further tap is placed before any device that would end more than 36 um past the previous tap, which keeps every Activ within the 20 um of rule LU.b. A pmos row sits in one n-well that covers its devices and its ntap1 taps.
+
+Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a vertical Metal3 spine, placed in the free column nearest the middle of its pins so that its tracks stay short. The ports of a cell are placed first, inp, inn and out before the others.
+
+| Item | Value |
+|---|---|
+| Metal2 track and Metal3 spine width | 0.30 um |
+| Track pitch inside a block | 0.80 um |
+| Spine pitch | 0.70 um |
+| Metal1 stub width | 0.16 um, with a 0.30 um pad at each Via1 |
+| Gap between devices | 1.0 um |
+| Run of a row before a new tap | 36 um |
+| Taps | ptap1 and ntap1, 1 um by 1 um |
+
+A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved, and the taps sit at places mirrored about the middle of the row, so that every leg keeps the centroid of its pattern. Note that units shorter than 1.3 um must stay in a single row, because the interleaved Via1 pads of the two rows would touch, and the script stops on such an array.
+
+Every other device is one line of a table: name, width, length, fingers, drain, gate and source. A resistor or MIM line gives width, length, `rppd` or `cmim`, and its two nets, with the MIM's top plate first. A resistor is drawn upright, so a long one is split into pieces in series, which LVS merges into one device.
+
+A block is a list of steps, each an array or a row of a table, and `CELL_TYPES` maps each cell type of gm_core to its list.
+
+## Adding a cell type or a bank leg
+
+A new cell type needs:
+
+1. Its `.subckt` in a file of `NETLISTS` in the script. A new file must also be added to the `schematic` list of `signoff/gm_core.toml` and to the prerequisites of the GDS in the Makefile.
+2. Its device tables and a list of steps, entered in `CELL_TYPES` under the subcircuit's name. The ports come from the `.subckt` line.
+3. A letter in `GM_CORE_CELLS` for its instances and the letter in `GM_CORE_PATTERN`, on places mirrored about the middle of the array.
+
+Every instance in gm_core except the wire loads, the bank and the n4 MIM must appear in the pattern, or the script stops. The column pitch follows the widest cell type, and cells of different heights are aligned on the channel. The dummy cells are drawn from the type named in `GM_CORE_DUMMY`.
+
+A new tune_bank output leg needs its units in `COPY_PATTERN`, `SOURCE_PATTERN` or `SINK_PATTERN` under a new letter of the matching legs table, and its switch and cascode lines in the tables. Note that the patterns must stay point-symmetric, so the counts of the other legs and dummies may have to move. The output port comes from the `.subckt` line of tune_bank. If a cell of gm_core uses it, the script gives it a bus and a channel track by itself.
+
+## tune_bank
+
+The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric about its center, so that the reference, every code leg, the fixed and the follower legs share one centroid. The bit 0 unit sits next to the center and its mirror place holds a dummy. Each row ends in a dummy.
+
+| Letter | Net | Units |
+|---|---|---|
+| R | nref | 64 |
+| 6 to 0 | nsink6 to nsink0 | 64, 32, 16, 8, 4, 2, 1 |
+| X | nfixed | 32 |
+| F | nmirror | 8 |
+| C | nfcas | 4 |
+| D | vss | 25 |
+
+The code-current reference and its thirteen copies (i1a to i3b, ivc0 to ivc5 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
+
+```
+DABCEFGR012345LD
+DL543210RGFECBAD
+```
+
+The 28 fixed-current source units (2/4 pmos) form two rows of the same pattern, `DBRBKBRBBRBKBRBD`, with 16 units for ibuf, 8 for the fixed reference and 4 for ik. The HP1 keeper copies keep2a and keep2b are an eighth of a code copy and are drawn as single devices in the row of the enable gates. Switches, cascodes and the enable gates follow in rows of their own.
+
+![tune_bank layout](tune_bank.png)
+
+## gm_cell, keeper and hold
+
+The gm_cell is 36.9 by 177.2 um. Its rows are stacked so that the filter-node ports end at the channel edge. The input pair (4/1, four fingers each) is the top row, `DACCAACCAD`, and the output mirror and the fold cascodes, which carry out, lie directly below it. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The tail mirror is a unit array of 0.5/10 nmos in nine rows of two units, with five units each for the diode and both tails and one each for the two bias sinks. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
+
+The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows of 6/0.5 fingers, `DABBAABBAD`, and its output mirror as two rows of 9/2 pmos fingers, `DABBAD`. The tail and the tail switch are one row with ten fingers each. The hold (34.5 by 26.6 um) is three rows of single devices.
+
+## Results
+
+These results are from `signoff run signoff/gm_core.toml -j 2` on the current drawing, which ended in SIGNOFF PASS, where each bench is simulated on the netlist extracted by Magic (capacitance only).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck (antenna and density rules not run) | 0 errors |
+| LVS | match against `spice/gm_core.spice` without its wire loads, with `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice` |
+| Area (bounding box) | 229,819 um2 (594.6 by 386.5 um) |
+| Extracted wiring capacitance (`gm_core.wiring_fF`) | 8,492 fF |
+
+| Row | Netlist | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| ota1_gm_code8 | extracted | 15 to 30 uS | 26.03 uS | 27.44 uS | 25.10 uS |
+| ota1_gm_code8 | schematic | | 26.17 uS | 27.61 uS | 25.22 uS |
+| vga_gain_half | extracted | 0.45 to 0.55 | 0.4985 | 0.4985 | 0.4985 |
+| vga_gain_half | schematic | | 0.4985 | 0.4985 | 0.4985 |
+| vga_gain_one | extracted | 0.9 to 1.1 | 0.9960 | 0.9960 | 0.9961 |
+| vga_gain_one | schematic | | 0.9960 | 0.9960 | 0.9961 |
+
+The schematic figures are from `signoff sim signoff/gm_core.toml BENCH --schematic --corner CORNER`. Every row uses bank word 33 (code 8) with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1).
+
+The wiring on each filter node was summed from the capacitors of the extracted netlist that touch it. It includes the wiring inside the cells on that node.
+
+| Node | Cell ports | Wiring, extracted | Estimate in `spice/gm_core.spice` |
+|---|---|---|---|
+| n1 | 7 | 78.7 fF | 30 fF |
+| n2 | 6 | 53.4 fF | 20 fF |
+| n3 | 10 | 100.8 fF | 30 fF |
+| n4 | 10 | 88.6 fF | 15 fF |
+| vcm | 9 | 90.4 fF | none |
+
+For comparison, `signoff extract` of the gm_cell and the keeper on their own gives 8.1 fF on inp, 7.4 fF on inn and 4.7 fF on out of a gm_cell, and 8.6 fF on inp, 8.1 fF on inn and 15.5 fF on out of the keeper. About 72 fF of the wiring on n3 is therefore inside its cells, and the channel and the exits carry the rest. The largest share on every node is the lumped capacitance to vss (37 to 42 fF on n3 and n4).
+
+## Planted fault
+
+`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone, which must fail. In the last run the row read 0.498 to 0.504 at the three corners and the fault was caught.
+
+## Open items
+
+- The notch and the other filter benches have not been run with the extracted core of this drawing, and the wire loads of `spice/gm_core.spice` have not been updated from the drawn wiring.
+- The wiring on n3 is 100.8 fF, just above the 100 fF aimed for on each filter node.
+- Mismatch was not simulated on the extracted core.
+- `layout/gm_cell.toml` and `layout/tune_bank.toml` were not rerun on this drawing. Both blocks are checked only inside gm_core.
+- The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
