@@ -34,15 +34,17 @@ build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spic
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
 
-layout: $(LAYOUT_GDS) build/spice/gm_core_lvs.spice
+LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice
+
+layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
 
 $(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
 
-# LVS refuses ideal elements, so gm_core is compared without its estimated wire loads.
-build/spice/gm_core_lvs.spice: spice/gm_core.spice
-	mkdir -p build/spice
+# LVS refuses ideal elements, so gm_core and gm_cell are compared without their estimated wire loads.
+build/spice/lvs/%.spice: spice/%.spice
+	mkdir -p build/spice/lvs
 	grep -v -i cparasitic $< > $@
 
 layout-signoff: layout

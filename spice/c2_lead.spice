@@ -8,7 +8,7 @@ xreplica ilead ilead vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.
 * Hold the bottom plate through the triode device
 * At Vds = 0 the device conducts about n times the replica gm for each replica width, so
 * the lead w C2 R follows the 1/gm part of 1/Gm. rppd in series follows the degeneration part.
-xtriode inner ilead vss vss sg13_lv_nmos w=128u l=1u ng=32 as=23.12p ad=21.76p ps=147.56u pd=138.88u $ 32 replicas, sets the net lag near zero at codes 0, 8 and 15
+xtriode inner ilead vss vss sg13_lv_nmos w=88u l=1u ng=22 as=16.32p ad=14.96p ps=104.16u pd=95.48u $ 22 replicas, sets the net lag near zero at codes 0, 8 and 15 with the drawn wiring
 xfixed bottom inner vss rppd w=4u l=10u b=0 $ about 650 Ohm, the same sheet as xrdeg
 
 .ends c2_lead

@@ -43,10 +43,12 @@ xkeep n1 n3 n3 ik dt_keep vdd vss keeper
 * Hold n2 at vcm in direct transfer, from the keeper's bias pin
 xhold vcm n2 n2 ik dt_keep vdd vss hold
 
-* estimated wiring inside the array
-xwire_n1 n1 vss cparasitic c=30f
-xwire_n2 n2 vss cparasitic c=20f
-xwire_n3 n3 vss cparasitic c=30f
-xwire_n4 n4 vss cparasitic c=15f
+* Load the filter nodes
+* Wiring from the extracted layout of gm_core (signoff extract), cells included
+xwire_n1 n1 vss cparasitic c=79f
+xwire_n2 n2 vss cparasitic c=53f
+xwire_n3 n3 vss cparasitic c=101f
+xwire_n4 n4 vss cparasitic c=89f
+xwire_vcm vcm vss cparasitic c=90f
 
 .ends gm_core

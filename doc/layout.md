@@ -12,7 +12,7 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes `build/spice/gm_core_lvs.spice`, a copy of gm_core without its four `cparasitic` wire loads. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with that copy, and the wire loads stay in `spice/gm_core.spice` for the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core and gm_cell without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
 
 | Target or command | Result |
 |---|---|
