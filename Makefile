@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder layout layout-signoff layout-image test budget signoff sim bandstop code-table crossings clean
+.PHONY: all venv decoder layout layout-signoff layout-image test budget signoff sim bandstop code-table crossings extracted clean
 
 all: decoder layout
 
@@ -77,6 +77,12 @@ crossings: decoder
 	$(CROSSING_SIM) --corner fast_hot --at vdd=1.08 --at temp=85 --out build/signoff/crossing_fast_low_supply
 	$(CROSSING_SIM) --corner ss_passives_fast --at temp=-40,85 --out build/signoff/crossing_ss_passives_fast
 	$(CROSSING_SIM) --corner ff_passives_slow --at temp=-40,85 --out build/signoff/crossing_ff_passives_slow
+
+# Every bench and row of the main configuration on the drawn core, with mismatch where a row asks
+EXTRACTED := -D core_layout=build/layout/gm_core.gds -D core_netlists=build/spice/lvs
+
+extracted: decoder layout
+	signoff sim $(CONFIG) $(shell sed -n 's/^deck = "benches\/\(.*\)\.sp"/\1/p' $(CONFIG)) $(EXTRACTED) -j $(shell nproc) --out build/signoff/extracted
 
 code-table: venv decoder
 	$(PYTHON) rtl/gen_code_table.py

@@ -34,13 +34,17 @@ def run_deck(deck, folder):
     return done.returncode, done.stdout + done.stderr
 
 
-def run_bench_on_stub(bench, stub, folder):
+def run_on_stub(bench, stub, folder):
     """Run a product bench unchanged, with the stub in place of the whole circuit."""
     shutil.copytree(ROOT / "benches", folder / "benches")
     (folder / "spice").mkdir()
     shutil.copy(CASES / "stubs" / stub, folder / "spice" / "doorway_biquad.spice")
     (folder / "run").mkdir()
-    code, text = run_deck(folder / "benches" / bench, folder / "run")
+    return run_deck(folder / "benches" / bench, folder / "run")
+
+
+def run_bench_on_stub(bench, stub, folder):
+    code, text = run_on_stub(bench, stub, folder)
     assert code == 0, text[-2000:]
     return figures(text)
 
@@ -149,11 +153,7 @@ def test_modes_bench_reads_shifted_zeros_and_a_low_output(tmp_path):
 
 @pytest.mark.parametrize("bench", ["modes.sp", "hd3.sp"])
 def test_benches_fail_without_the_filter_node(bench, tmp_path):
-    shutil.copytree(ROOT / "benches", tmp_path / "benches")
-    (tmp_path / "spice").mkdir()
-    shutil.copy(CASES / "stubs" / "no_filter_node.spice", tmp_path / "spice" / "doorway_biquad.spice")
-    (tmp_path / "run").mkdir()
-    code, text = run_deck(tmp_path / "benches" / bench, tmp_path / "run")
+    code, text = run_on_stub(bench, "no_filter_node.spice", tmp_path)
     found = figures(text)
     assert code != 0 or "error" in text.lower()
     for name in ("hpz_zero_error_pct", "pass_hp2_db", "hd3_40mvpp_dbc"):
@@ -162,12 +162,7 @@ def test_benches_fail_without_the_filter_node(bench, tmp_path):
 
 def run_bench_on_stub_unchecked(bench, stub, folder):
     """Run a product bench on a stub and return its figures, whatever the exit code."""
-    shutil.copytree(ROOT / "benches", folder / "benches")
-    (folder / "spice").mkdir()
-    shutil.copy(CASES / "stubs" / stub, folder / "spice" / "doorway_biquad.spice")
-    (folder / "run").mkdir()
-    _, text = run_deck(folder / "benches" / bench, folder / "run")
-    return figures(text)
+    return figures(run_on_stub(bench, stub, folder)[1])
 
 
 def test_dt_leave_bench_reads_a_known_relaxation(tmp_path):

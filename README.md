@@ -42,7 +42,7 @@ K(s) = (s^2 C1 C2 - s C2 gm3 + A gm1 gm2) / (s^2 C1 C2 + s C2 gm1 + gm1 gm2), wi
 | 110 | all-pass (AP) | on | on | on | off | 1 |
 | 111 | reserved, decoded as DT | | | | | |
 
-With en low every block is off and every decoder output is 0. In direct transfer a dedicated keeper cell drives gk (v1 - v3) into n3, so v3 follows v1 at every frequency. The keeper runs at 20 uA, so its corner lies near 10 f0 at code 8 and the gain depends little on Cp3. A small hold cell keeps n2 at vcm in direct transfer, so that a filter mode selected afterwards starts near its operating point. Both cells share the 500 nA keeper leg of the bank and are off in every other mode. In HP1 the OTA2 cells run at an eighth of the code current, so the second pole stays a fixed ratio below the corner at every code.
+With en low every block is off and every decoder output is 0. In direct transfer a dedicated keeper cell drives gk (v1 - v3) into n3, so v3 follows v1 at every frequency. The keeper runs at 20 uA, so its corner lies near 10 f0 at code 8 and the gain depends little on Cp3. A small hold cell keeps n2 at vcm in direct transfer, so that a filter mode selected afterwards starts near its operating point. Both cells share the 500 nA keeper leg of the bank and are off in every other mode. In HP1 the OTA2 cells run at a fortieth of the code current, so the second pole stays a fixed ratio below the corner at every code.
 
 ## VGA and notch compensation
 
@@ -52,9 +52,11 @@ The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C
 
 | Code | f0 | One cell | VGA | C2 lead | Net |
 |---|---|---|---|---|---|
-| 0 | 193.6 kHz | -12.3 mrad | -28.3 mrad | +55.3 mrad | +2.5 mrad |
-| 8 | 454.8 kHz | -14.8 mrad | -29.0 mrad | +58.6 mrad | 0.0 mrad |
-| 15 | 879.2 kHz | -12.2 mrad | -30.4 mrad | +57.4 mrad | +2.6 mrad |
+| 0 | 193.6 kHz | -18.6 mrad | -38.2 mrad | +76.6 mrad | +1.2 mrad |
+| 8 | 454.8 kHz | -20.4 mrad | -38.4 mrad | +76.5 mrad | -2.6 mrad |
+| 15 | 879.2 kHz | -13.5 mrad | -38.9 mrad | +66.8 mrad | +1.0 mrad |
+
+These figures come from the schematic with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 22 triode replicas.
 
 OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks `lag_budget.sp` and `vga_pm.sp` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
 
@@ -70,6 +72,12 @@ OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 ca
 | mode[2:0] | in | function, static |
 | code[3:0] | in | f0 code, static |
 | vdd, vss | supply | 1.08 to 1.32 V |
+
+## Layout
+
+gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 594.6 by 386.5 um and carries 79, 53, 101 and 89 fF of wiring on n1 to n4. C1, C2, c2_lead, the buffer and the decoder are not drawn yet. The layout guide (`doc/layout.md`) describes the drawing, and the schematic carries the drawn wiring as wire loads.
+
+![gm_core layout](doc/gm_core.png)
 
 ## Results
 
@@ -122,7 +130,18 @@ Run the project's tests:
 make test
 ```
 
-Other targets: `make layout` draws gm_core with its cells and the tune_bank into `build/layout/`, `make layout-signoff` signs off the drawn gm_core as the Layout guide describes, `make signoff` runs the whole sign-off (about 25 minutes on 8 cores), `make sim BENCH=notch CORNER=slow_cold` runs one bench at one corner, `make budget` prints the error budget, and `make code-table` regenerates the code table from a typical-corner sweep.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws gm_core with its cells and the tune_bank into `build/layout/` and writes the netlists that the layout is matched against |
+| `make layout-signoff` | signs off the drawn gm_core on `signoff/gm_core.toml` (DRC, LVS, extraction and its block rows) |
+| `make signoff` | runs the sign-off of the main configuration |
+| `make sim BENCH=notch CORNER=slow_cold` | runs one bench at one corner |
+| `make extracted` | runs every bench of the main configuration on the extracted core, with its mismatch samples (about 30 minutes on 8 cores) |
+| `make crossings` | runs each block's shortest bench at the crossings of process, supply, temperature and passives |
+| `make budget` | prints the error budget |
+| `make code-table` | regenerates the code table from a typical-corner sweep |
 
 ## Layout of the repository
 

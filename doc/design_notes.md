@@ -127,3 +127,11 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 | ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 42.1 to 43.7 / 43.0 / 41.2 to 46.0 dB | +0.6 to +0.8% | 69.1 deg | 68.4 deg | -0.15 dB | +0.64 to +1.39 mV |
 
 The notch position is read on a 0.2% grid, which sets the steps of that column.
+
+## Drawn core lagged more than its schematic
+
+The first simulation of the drawn gm_core (extracted by Magic, capacitance only) gave a worst notch of 35.7 dB at fast_hot, 85 C and code 8, where the schematic gave 43.3 dB. The extraction put 35 and 28 fF of wiring on the fold nodes f1 and f2 of each cell, 39 and 24 fF on the degeneration nodes, and 79 to 101 fF on n1 to n4, none of which the schematic carried. The schematic now carries these figures as wire loads in gm_cell and gm_core, read from the extraction (`signoff extract signoff/gm_core.toml gm_core`), and gives 35.4 dB worst with the old lead, close to the extracted figure. The lead was then set to 22 triode replicas instead of 32, which gives a worst case of 44.4 dB on the schematic (typical, -40 C, code 15) over codes 0, 8 and 15, the three corners and both temperature ends (`signoff sim` of the bench `notch`). The lead needs setting again whenever the drawing changes the wiring of f1, f2, s1, s2 or n4.
+
+## Extracted core too slow for every row in CI
+
+Magic extracts one device a finger, so the drawn gm_core holds 1,780 transistors and 5,033 capacitors against about 730 transistors in the schematic. An operating point then takes about 7.5 s and loading the netlist about 6 s, and a notch run takes 42 s of CPU against 15 s on the schematic. Every row of the main configuration on the extracted core would cost about 225 CPU-minutes, estimated from the CPU time of single runs of each bench. The main configuration therefore runs on the schematic with the drawn wiring as wire loads, `signoff/drawn_core.toml` holds the rows of the main function on the extracted core, and `make extracted` runs every row of the main configuration on it outside CI.
