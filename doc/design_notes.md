@@ -135,3 +135,16 @@ The first simulation of the drawn gm_core (extracted by Magic, capacitance only)
 ## Extracted core too slow for every row in CI
 
 Magic extracts one device a finger, so the drawn gm_core holds 1,780 transistors and 5,033 capacitors against about 730 transistors in the schematic. An operating point then takes about 7.5 s and loading the netlist about 6 s, and a notch run takes 42 s of CPU against 15 s on the schematic. Every row of the main configuration on the extracted core would cost about 225 CPU-minutes, estimated from the CPU time of single runs of each bench. The main configuration therefore runs on the schematic with the drawn wiring as wire loads, `signoff/drawn_core.toml` holds the rows of the main function on the extracted core, and `make extracted` runs every row of the main configuration on it outside CI.
+
+## Notch position after the drawing
+
+The locked notch-position row (3 sigma of 30 fixed-seed samples about the mean, within 4%) was met by every earlier design and is missed now at slow_cold. The attempts, each from `signoff sim` of the bench `notch` with its 30 samples:
+
+| Attempt | Design | Worst 3 sigma edge | Where |
+|---|---|---|---|
+| 1 | first circuit, dump-half cells, fractional VGA load at 250 nA | +3.7% | fast_hot, schematic |
+| 2 | cells without the dump half, no fractional load, wire loads of 15 to 30 fF | -2.75% (about +-2.4% at fast_hot) | typical, schematic, slow_cold not run |
+| 3 | as 2 with the drawn wiring as loads and 22 triode replicas | +4.16% (mean +1.2%, sigma 0.99%) | slow_cold, schematic |
+| 3 | the same on the extracted core | +5.04% (mean near +0.9%, sigma 1.37%) | slow_cold, extracted (`make extracted`) |
+
+The drawn wiring raises Cp3, so the notch sits 0.8 to 1.6% above f0 in every sample, and the VGA's A carries the Gm mismatch of its cells (sigma 1.9%, mostly the 4.5 um2 nmos mirror). A correction of A by a ratio of identical units at the same current (for example a load of two cells and one cell split into many identical input devices of which one carries signal) and a larger mirror in the VGA cells are the next steps. The row stands in `signoff/pending` with these figures.
