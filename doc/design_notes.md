@@ -114,6 +114,9 @@ The first drawing of tune_bank and gm_cell met these faults, each fixed in `layo
 - Metal3 buses that ended at a Via2 centre broke M3.c1. They extend 0.15 um past each via.
 - LVS refused the ideal wire-load capacitors of the schematic. The layout is matched against a copy of gm_core without them, which `make layout` writes.
 - On the first drawing of the whole core n2 and n3 ran on adjacent tracks with 143 fF between them. Static tracks and 1.2 um gaps now separate the filter nodes.
+- The first drawing of the whole core was a single flat array 1,577 um long and carried 177 to 384 fF on n1 to n4, with which the old notch fell to 26 dB. The redrawn core has two rows of denser cells, the filter nodes on Metal4 in a shorter channel and free columns beside each filter-node exit, which brought n1 to n4 to 79, 53, 101 and 89 fF in ten steps.
+- A mirrored array row over a shared channel with one track put the n-wells of dummy cells 0.3 um apart (NW.b). A mirrored row now sits at least two track pitches above the shared channel.
+- Input-pair units of 1 um length in two interleaved rows brought the Via1 pads of the rows 0.37 um apart, and LVS found n1, n3 and vss shorted. Units shorter than 1.3 um stay in one row, and the script stops on such an array.
 
 ## Crossings
 

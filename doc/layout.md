@@ -150,7 +150,7 @@ These results are from `signoff run signoff/gm_core.toml -j 2` on the current dr
 | vga_gain_one | extracted | 0.9 to 1.1 | 0.9960 | 0.9960 | 0.9961 |
 | vga_gain_one | schematic | | 0.9960 | 0.9960 | 0.9961 |
 
-The schematic figures are from `signoff sim signoff/gm_core.toml BENCH --schematic --corner CORNER`. Every row uses bank word 33 (code 8) with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1).
+The schematic figures are from `signoff sim signoff/gm_core.toml BENCH --schematic --corner CORNER`. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1).
 
 The wiring on each filter node was summed from the capacitors of the extracted netlist that touch it. It includes the wiring inside the cells on that node.
 
