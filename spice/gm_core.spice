@@ -27,8 +27,8 @@ xvgain2b n1 vcm n4 ivc3 vga_seg2 vdd vss gm_cell
 
 * VGA load of two diode-connected cells
 * The load is the same in every gain, so the n4 pole is too. It stays on in every mode to hold
-* the OTA2 input at vcm. No fractional load is placed, because the notch already sits within
-* 0.6% of f0 with A = 1 and a sixteenth of a cell moved it 1.6% low.
+* the OTA2 input at vcm. No fractional load is placed, because a sixteenth of a cell moved the notch
+* 1.6% low. With the drawn wiring the notch sits 0.8 to 1.6% high, which a finer ratio must correct.
 xvload_a vcm n4 n4 ivc4 vga_load vdd vss gm_cell
 xvload_b vcm n4 n4 ivc5 vga_load vdd vss gm_cell
 
