@@ -81,7 +81,7 @@ gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells
 
 ## Results
 
-The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. In CI it runs on the schematic, which carries junction areas and the wiring of the drawn gm_core as wire loads. The same benches and rows were run once on the extracted core with `make extracted`, outside CI. The column "Schematic with the drawn wiring (CI)" is from `.ci/run` on a clean clone of this revision, which took 19.8 minutes on 8 cores, and whose three sign-off runs used 125 CPU-minutes (685 s, 290 s and 189 s of wall time). "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells, so they read the same in both columns.
+The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. In CI it runs on the schematic, which carries junction areas and the wiring of the drawn gm_core as wire loads. The same benches and rows were run once on the extracted core with `make extracted`, outside CI. The column "Schematic with the drawn wiring (CI)" is from `.ci/run` on a clean clone of this revision, which took 21.0 minutes on 8 cores, and whose three sign-off runs used 130 CPU-minutes (709 s, 310 s and 223 s of wall time). "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells, so they read the same in both columns.
 
 | Row | Limit | Schematic with the drawn wiring (CI) | Extracted core (`make extracted`) | Status |
 |---|---|---|---|---|
