@@ -73,13 +73,13 @@ ireplica_b vdd replica_ib_b {word*31.25n}
 xreplica_a vcm n4 replica_out replica_ib_a bias_en vdd 0 gm_cell
 xreplica_b vcm n4 replica_out replica_ib_b bias_en vdd 0 gm_cell
 
-* n4 load: OTA2 input gates, the load-loop capacitor and the estimated wiring
+* n4 load: OTA2 input gates, the load-loop capacitor and the wiring of the drawn core
 vn3 n3 0 {vcm}
 vn2 n2 0 {vcm}
 xota2a n4 n3 n2 i2a bias_en vdd 0 gm_cell
 xota2b n4 n3 n2 i2b bias_en vdd 0 gm_cell
 xcn4 n4 0 cap_cmim w=8.2u l=8.2u
-xwire_n4 n4 0 cparasitic c=15f
+xwire_n4 n4 0 cparasitic c=89f
 
 .control
 set num_threads=1

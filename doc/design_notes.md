@@ -120,14 +120,16 @@ The first drawing of tune_bank and gm_cell met these faults, each fixed in `layo
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (schematic, no mismatch samples). The target writes nothing to the project; it runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors. No block stopped working and no row was missed, except the stretch row on the excess phase of one gm_cell, which misses by design at every corner because the cell carries no lead of its own.
+Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (schematic, no mismatch samples). The target writes nothing to the project. It runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors. No block stopped working and no row was missed, except the stretch row on the excess phase of one gm_cell, which misses by design at every corner because the cell carries no lead of its own.
 
 | Crossing | Command options | Notch depth, codes 0 / 8 / 15 | Notch position, codes 0 and 15 | Buffer PM | VGA PM | DT gain, least | DT offset, nominal |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 56.1 / 61.1 / 43.1 dB | +0.6 to +0.8% | 73.7 deg | 69.3 deg | -0.14 dB | -0.95 mV |
-| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 58.0 / 49.5 / 46.8 dB | +0.6 to +0.8% | 64.6 deg | 65.4 deg | -0.11 dB | +0.35 mV |
-| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 44.2 to 50.1 / 44.6 / 46.9 to 56.3 dB | +0.8 to +1.0% | 64.9 deg | 65.9 deg | -0.08 dB | -0.11 to +0.25 mV |
-| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 42.1 to 43.7 / 43.0 / 41.2 to 46.0 dB | +0.6 to +0.8% | 69.1 deg | 68.4 deg | -0.15 dB | +0.64 to +1.39 mV |
+| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 46.1 / 53.7 / 49.1 dB | +1.0% | 73.7 deg | 68.6 deg | -0.12 dB | -0.95 mV |
+| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 60.1 / 47.4 / 45.5 dB | +1.0 to +1.2% | 64.6 deg | 64.8 deg | -0.14 dB | +0.35 mV |
+| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 40.3 to 45.5 / 41.3 to 41.5 / 43.3 to 61.6 dB | +1.0 to +1.6% | 64.9 deg | 65.2 deg | -0.10 dB | -0.11 to +0.25 mV |
+| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 41.2 to 43.4 / 42.4 to 46.0 / 39.3 to 44.8 dB | +1.0 to +1.4% | 69.1 deg | 67.5 deg | -0.13 dB | +0.64 to +1.39 mV |
+
+These figures are from the final circuit, with the drawn wiring as wire loads and 22 triode replicas in the C2 lead. The VGA column is from a rerun of `vga_pm` alone after its n4 load was raised from 15 to 89 fF to match gm_core, with the same options. A first pass of the crossings on the circuit before the drawn wiring gave the same verdicts.
 
 The notch position is read on a 0.2% grid, which sets the steps of that column.
 
