@@ -153,3 +153,11 @@ The locked notch-position row (3 sigma of 30 fixed-seed samples about the mean, 
 | 3 | the same on the extracted core | +5.04% (mean near +0.9%, sigma 1.37%) | slow_cold, extracted (`make extracted`) |
 
 The drawn wiring raises Cp3, so the notch sits 0.8 to 1.6% above f0 in every sample, and the VGA's A carries the Gm mismatch of its cells (sigma 1.9%, mostly the 4.5 um2 nmos mirror). A correction of A by a ratio of identical units at the same current (for example a load of two cells and one cell split into many identical input devices of which one carries signal) and a larger mirror in the VGA cells are the next steps. The row stands in `signoff/pending` with these figures.
+
+## HP1 fell 5 dB under a first-order section
+
+With OTA2 at an eighth of the code current in HP1, the per-mode bench read HP1 5.2 dB under a first-order section at f0/10 at slow_cold (bench `modes`, schematic). At a small current the degenerated pair works nearer its undegenerated gm, so OTA2's Gm share was about 0.2 rather than 0.125, and the second pole sat close to f0/10. OTA2 now runs at a fortieth of the code current in HP1, which gives -0.70 dB at fast_hot and -0.27 to -0.39 dB elsewhere.
+
+## VGA loop bench kept an old n4 load
+
+The bench `vga_pm` rebuilds the n4 node of gm_core from cells, and it kept the 15 fF wiring estimate after gm_core took 89 fF from the drawing. The bench now carries the same 89 fF, and the worst margin moved from 61.4 to 65.3 degrees at fast_hot and 85 C.
