@@ -156,7 +156,7 @@ The drawn wiring raises Cp3, so the notch sits 0.8 to 1.6% above f0 in every sam
 
 ## HP1 fell 5 dB under a first-order section
 
-With OTA2 at an eighth of the code current in HP1, the per-mode bench read HP1 5.2 dB under a first-order section at f0/10 at slow_cold (bench `modes`, schematic). At a small current the degenerated pair works nearer its undegenerated gm, so OTA2's Gm share was about 0.2 rather than 0.125, and the second pole sat close to f0/10. OTA2 now runs at a fortieth of the code current in HP1, which gives -0.70 dB at fast_hot, -0.38 dB at typical and -0.28 dB at slow_cold in the CI run.
+With OTA2 at an eighth of the code current in HP1, the per-mode bench read HP1 5.2 dB under a first-order section at f0/10 at slow_cold (bench `modes`, schematic). At a small current the degenerated pair works nearer its undegenerated gm, so OTA2's Gm share was about 0.2 rather than 0.125, and the second pole sat close to f0/10. OTA2 now runs at a fortieth of the code current in HP1, which gives -0.70 dB at fast_hot, -0.33 dB at typical and -0.27 dB at slow_cold in the CI run.
 
 ## VGA loop bench kept an old n4 load
 
