@@ -81,7 +81,7 @@ gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells
 
 ## Results
 
-The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. In CI it runs on the schematic, which carries junction areas and the wiring of the drawn gm_core as wire loads. The same benches and rows were run once on the extracted core with `make extracted`, outside CI. The column "Schematic with the drawn wiring (CI)" is from `.ci/run` on a clean clone of this revision, which took 21.0 minutes on 8 cores, and whose three sign-off runs used 130 CPU-minutes (709 s, 310 s and 223 s of wall time). "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells, so they read the same in both columns.
+The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. In CI it runs on the schematic, which carries junction areas and the wiring of the drawn gm_core as wire loads. The same benches and rows were run once on the extracted core with `make extracted`, outside CI, before the VGA loop bench took the drawn n4 wiring, so its VGA margin reads the older 15 fF load. The column "Schematic with the drawn wiring (CI)" is from `.ci/run` on a clean clone of this revision, which took 20.2 minutes on 8 cores, and whose three sign-off runs used 128 CPU-minutes (699 s, 293 s and 198 s of wall time). "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells, so they read the same in both columns.
 
 | Row | Limit | Schematic with the drawn wiring (CI) | Extracted core (`make extracted`) | Status |
 |---|---|---|---|---|
@@ -96,7 +96,7 @@ The main configuration, `signoff/doorway_biquad.toml`, holds every locked row an
 | hd3_40mvpp | at most -40 dBc | -68.31 dBc (slow_cold) | -67.21 dBc (slow_cold) | met |
 | hd3_100mvpp | at most -40 dBc | -56.86 dBc (slow_cold) | -59.13 dBc (slow_cold) | stretch, met |
 | buffer_phase_margin | at least 55 deg | 62.97 deg (fast_hot temp=-40) | block bench on schematic cells | met |
-| vga_phase_margin | at least 55 deg | 61.43 deg (fast_hot temp=85) | block bench on schematic cells | met |
+| vga_phase_margin | at least 55 deg | 65.31 deg (fast_hot temp=85) | block bench on schematic cells | met |
 | startup | at most 100 us | 2.982 us (slow_cold temp=-40) | 2.964 us (slow_cold temp=-40) | met |
 | power | at most 500 uW | 301.8 uW (typ) | 301.8 uW (typ) | met |
 | function_typ | at least 30 dB | 53.3 dB (typ) | 51.46 dB (typ) | met |
