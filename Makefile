@@ -8,9 +8,9 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder layout layout-signoff layout-image test budget signoff sim bandstop code-table crossings extracted clean
+.PHONY: all venv decoder layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings extracted clean
 
-all: decoder layout
+all: decoder layout pex
 
 venv: build/venv/.done
 
@@ -47,7 +47,16 @@ build/spice/lvs/%.spice: spice/%.spice
 	mkdir -p build/spice/lvs
 	grep -v -i cparasitic $< > $@
 
-layout-signoff: layout
+# The project's extraction of gm_core: Magic's netlist (signoff extract) with its fingers merged,
+# which signoff simulates in place of Magic's through the cell's `extracted` key.
+pex: build/spice/pex/gm_core.spice
+
+build/spice/pex/gm_core.spice: $(LAYOUT_GDS) $(LVS_NETLISTS) scripts/merge_fingers.py signoff/gm_core.toml
+	mkdir -p build/spice/pex build/extracted/magic
+	signoff extract signoff/gm_core.toml gm_core -D pex= --to build/extracted/magic
+	python3 scripts/merge_fingers.py build/extracted/magic/gm_core.spice $@
+
+layout-signoff: layout pex
 	signoff run signoff/gm_core.toml
 
 layout-image: build/layout/tune_bank.gds build/layout/gm_core.gds scripts/layout_png.py

@@ -20,7 +20,7 @@ vinn sinn 0 dc {vcm} ac -0.5
 rinp sinp inp 1k
 rinn sinn inn 1k
 vout out 0 {vcm}
-xcell inp inn out ib vdd vdd 0 gm_cell
+xcell inp inn inn out ib vdd vdd 0 gm_cell
 
 * Drive a copy at its output for go
 ibank2 bank ib2 {ibias}
@@ -29,7 +29,7 @@ rinp2 scm2 inp2 1k
 rinn2 scm2 inn2 1k
 vout2 out2 0 dc {vcm} ac 1
 vdd2 vdd2 0 {vdd}
-xcell2 inp2 inn2 out2 ib2 vdd2 vdd2 0 gm_cell
+xcell2 inp2 inn2 inn2 out2 ib2 vdd2 vdd2 0 gm_cell
 
 .options method=gear reltol=1e-4
 

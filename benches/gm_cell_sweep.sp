@@ -19,7 +19,7 @@ vinn sinn 0 dc {vcm} ac -0.5
 rinp sinp inp 1k
 rinn sinn inn 1k
 vout out 0 {vcm}
-xcell inp inn out ib vdd vdd 0 gm_cell
+xcell inp inn inn out ib vdd vdd 0 gm_cell
 
 * Drive a copy at its output for go
 ibank2 bank ib2 1u
@@ -27,7 +27,7 @@ vcm2 scm2 0 {vcm}
 rinp2 scm2 inp2 1k
 rinn2 scm2 inn2 1k
 vout2 out2 0 dc {vcm} ac 1
-xcell2 inp2 inn2 out2 ib2 vdd vdd 0 gm_cell
+xcell2 inp2 inn2 inn2 out2 ib2 vdd vdd 0 gm_cell
 
 * Add lead capacitance across the internal degeneration nodes
 ibank3 bank ib3 1u
@@ -36,7 +36,7 @@ vinn3 sinn3 0 dc {vcm} ac -0.5
 rinp3 sinp3 inp3 1k
 rinn3 sinn3 inn3 1k
 vout3 out3 0 {vcm}
-xcell3 inp3 inn3 out3 ib3 vdd vdd 0 gm_cell
+xcell3 inp3 inn3 inn3 out3 ib3 vdd vdd 0 gm_cell
 xextra xcell3.s1 xcell3.s2 cap_cmim w=20u l=20u
 
 * Disable a copy, its bias source cut as in the bank
@@ -46,7 +46,7 @@ vcm4 scm4 0 {vcm}
 rinp4 scm4 inp4 1k
 rinn4 scm4 inn4 1k
 vout4 out4 0 {vcm}
-xcell4 inp4 inn4 out4 ib4 0 vdd4 0 gm_cell
+xcell4 inp4 inn4 inn4 out4 ib4 0 vdd4 0 gm_cell
 
 .options method=gear reltol=1e-4
 

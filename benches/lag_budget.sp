@@ -20,25 +20,27 @@ vinn sinn 0 dc {vcm} ac -0.5
 rinp sinp inp 1k
 rinn sinn inn 1k
 vout out 0 {vcm}
-xota inp inn out ib_ota vdd vdd 0 gm_cell
+xota inp inn inn out ib_ota vdd vdd 0 gm_cell
 
 * VGA at A = 1, with its off segments, its load and the OTA2 gates on n4
 vn1 n1 0 dc {vcm} ac 1
 iin_a vdd ib_in_a {word*31.25n}
 iin_b vdd ib_in_b {word*31.25n}
-xvin_a n1 vcm n4 ib_in_a vdd vdd 0 gm_cell
-xvin_b n1 vcm n4 ib_in_b vdd vdd 0 gm_cell
-xvin_off_a n1 vcm n4 ib_off 0 vdd 0 gm_cell
-xvin_off_b n1 vcm n4 ib_off 0 vdd 0 gm_cell
+xvin_a n1 vcm vcm n4 ib_in_a vdd vdd 0 gm_cell
+xvin_b n1 vcm vcm n4 ib_in_b vdd vdd 0 gm_cell
+xvin_off_a n1 vcm vcm n4 ib_off 0 vdd 0 gm_cell
+xvin_off_b n1 vcm vcm n4 ib_off 0 vdd 0 gm_cell
 iload_a vdd ib_load_a {word*31.25n}
 iload_b vdd ib_load_b {word*31.25n}
-xvload_a vcm n4 n4 ib_load_a vdd vdd 0 gm_cell
-xvload_b vcm n4 n4 ib_load_b vdd vdd 0 gm_cell
+xvload_a vcm n4 n4 n4 ib_load_a vdd vdd 0 gm_cell
+xvload_b vcm n4 n4 n4 ib_load_b vdd vdd 0 gm_cell
+ifrac vdd ib_frac {word*31.25n}
+xvfrac vcm n4 vcm n4 ib_frac vdd vdd 0 gm_cell
 vn2 n2 0 {vcm}
 iota2_a vdd ib_ota2_a {word*31.25n}
 iota2_b vdd ib_ota2_b {word*31.25n}
-xota2_a n4 vcm n2 ib_ota2_a vdd vdd 0 gm_cell
-xota2_b n4 vcm n2 ib_ota2_b vdd vdd 0 gm_cell
+xota2_a n4 vcm vcm n2 ib_ota2_a vdd vdd 0 gm_cell
+xota2_b n4 vcm vcm n2 ib_ota2_b vdd vdd 0 gm_cell
 xcn4 n4 0 cap_cmim w=8.2u l=8.2u
 cwire_n4 n4 0 89f
 

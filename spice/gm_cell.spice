@@ -1,6 +1,6 @@
 * gm_cell transconductor
 
-.subckt gm_cell inp inn out ib en vdd vss
+.subckt gm_cell inp inn inq out ib en vdd vss
 
 * Invert the enable
 xinvp enb en vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ static load only
@@ -17,10 +17,13 @@ xtail2 s2 ib t2 vss sg13_lv_nmos w=2.5u l=10u ng=5 as=0.85p ad=0.85p ps=8.4u pd=
 xst2 t2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 mV drop at 4 uA
 
 * Input pair
+* The inn side is 20 identical fingers: one on inn and 19 on inq. Every cell ties inq to inn except
+* the VGA's fractional load, which ties inq to vcm and so conducts a twentieth of a cell.
 * The whole tail current is signal current. Gm is held near 10 uS at 0.6 uA by the degeneration,
 * so the fold and mirror nodes run at the full tail current.
-xin1 f1 inp s1 vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ 4 um2 sets only offset, small Cgs on n3 and n4, same fingers as the C2 lead replica
-xin2 f2 inn s2 vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ equal to xin1
+xin1 f1 inp s1 vss sg13_lv_nmos w=4u l=1u ng=20 as=0.82p ad=0.76p ps=12.6u pd=11.6u $ 4 um2 sets only offset, small Cgs on n3 and n4, 0.2 um fingers to match the inn side
+xin2 f2 inn s2 vss sg13_lv_nmos w=0.2u l=1u as=0.068p ad=0.068p ps=1.08u pd=1.08u $ one finger of the 20, the unit of the fractional load
+xin2q f2 inq s2 vss sg13_lv_nmos w=3.8u l=1u ng=19 as=0.752p ad=0.752p ps=11.52u pd=11.52u $ the other 19 fingers
 
 * Degenerate between the sources
 xrdeg s1 s2 vss rppd w=0.5u l=120u b=0 $ about 63 kOhm, Gm 10.8 uS at 0.7 uA and 20 uS at 4 uA
@@ -36,10 +39,10 @@ xpc2 out pcas f2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * Mirror into the output
 * The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the low output limit at slow_cold.
 xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.87 V at 4 uA and slow_cold
-xmir1 m1 m1 q1 vss sg13_lv_nmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 4.5 um2, balances offset against mirror pole
+xmir1 m1 m1 q1 vss sg13_lv_nmos w=2.1u l=4.2u as=0.714p ad=0.714p ps=4.88u pd=4.88u $ 8.8 um2, sets the VGA gain sigma; 4 times the area lags the OTAs too much
 xsm1 q1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsm2
 xnc2 out o1 m2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xnc1
-xmir2 m2 m1 q2 vss sg13_lv_nmos w=1.5u l=3u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ equal to xmir1
+xmir2 m2 m1 q2 vss sg13_lv_nmos w=2.1u l=4.2u as=0.714p ad=0.714p ps=4.88u pd=4.88u $ equal to xmir1
 xsm2 q2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cuts the output branch when off
 
 * Bias the fold sources
