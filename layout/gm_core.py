@@ -17,9 +17,16 @@ TAP_SPACING = 36.0
 WELL_MARGIN = 0.6
 EXIT_RISE = 1.0
 EXIT_LEFT = -2.0
+PAD_CLEARANCE = 0.5
+
+# Fingers narrower than a contact get dogbone pads of this height from the PCell
+DOGBONE = 0.3
+
+# Units of the gm_cell input pair stand closer, so that twelve fit in the width of the other rows
+NARROW_GAP = 0.25
 
 # Cell ports that carry the filter nodes
-QUIET_PORTS = ("inp", "inn", "out")
+QUIET_PORTS = ("inp", "inn", "inq", "out")
 
 # gm_core assembly, um
 CELL_SPACING = 5.0
@@ -64,12 +71,13 @@ SOURCE_LEGS = {"R": "pfref_top", "B": "ibuf_top", "K": "ik_top"}
 
 # Code-current copies, two fingers each
 COPY_PATTERN = """
-DABCEFGR012345LD
-DL543210RGFECBAD
+DABCEFGR0123456LD
+DL6543210RGFECBAD
 """
 COPY_LEGS = {
     "R": "pref_top", "A": "i1a_top", "B": "i1b_top", "C": "i2a_top", "E": "i2b_top", "F": "i3a_top", "G": "i3b_top",
-    "0": "ivc0_top", "1": "ivc1_top", "2": "ivc2_top", "3": "ivc3_top", "4": "ivc4_top", "5": "ivc5_top", "L": "ilead_top",
+    "0": "ivc0_top", "1": "ivc1_top", "2": "ivc2_top", "3": "ivc3_top", "4": "ivc4_top", "5": "ivc5_top", "6": "ivc6_top",
+    "L": "ilead_top",
 }
 
 # Remaining devices: name, width, length, fingers, drain, gate, source
@@ -143,6 +151,7 @@ sw_ivc2           4     0.5   1  ivc2_mid      en_b       ivc2_top
 sw_ivc3           4     0.5   1  ivc3_mid      en_b       ivc3_top
 sw_ivc4           4     0.5   1  ivc4_mid      en_b       ivc4_top
 sw_ivc5           4     0.5   1  ivc5_mid      en_b       ivc5_top
+sw_ivc6           4     0.5   1  ivc6_mid      en_b       ivc6_top
 sw_ilead          4     0.5   1  ilead_mid     en_b       ilead_top
 sw_keep2a         0.3   1.5   1  keep2a_mid    keeper_b   keep2a_top
 sw_keep2b         0.3   1.5   1  keep2b_mid    keeper_b   keep2b_top
@@ -161,6 +170,7 @@ cas_ivc2          20    1     2  ivc2          pcas       ivc2_mid
 cas_ivc3          20    1     2  ivc3          pcas       ivc3_mid
 cas_ivc4          20    1     2  ivc4          pcas       ivc4_mid
 cas_ivc5          20    1     2  ivc5          pcas       ivc5_mid
+cas_ivc6          20    1     2  ivc6          pcas       ivc6_mid
 cas_ilead         20    1     2  ilead         pcas       ilead_mid
 cas_keep2a        0.5   1     1  i2a           pcas       keep2a_mid
 cas_keep2b        0.5   1     1  i2b           pcas       keep2b_mid
@@ -176,10 +186,16 @@ casf_ibuf         16    1     2  ibuf          pfcas      ibuf_mid
 casf_ik           4     1     1  ik            pfcas      ik_mid
 """
 
-# gm_cell input pair, one finger a unit: A in1, C in2
-INPUT_UNIT = (1.0, 1.0)
-INPUT_PATTERN = "DACCAACCAD"
-INPUT_LEGS = {"A": ("f1", "inp", "s1"), "C": ("f2", "inn", "s2")}
+# gm_cell input pair, one 0.2 um finger a unit: A in1, N in2 (inn), C in2q (inq).
+# Every row holds five units of each side, and the lone inn unit sits beside the centre.
+INPUT_UNIT = (0.2, 1.0)
+INPUT_PATTERN = """
+DACCAACCAACD
+DCAACNAACCAD
+DACCAACCAACD
+DCAACCAACCAD
+"""
+INPUT_LEGS = {"A": ("f1", "inp", "s1"), "N": ("f2", "inn", "s2"), "C": ("f2", "inq", "s2")}
 
 # gm_cell tail mirror: I diode, P tail1, Q tail2, b pbs, c pcs
 TAIL_UNIT = (0.5, 10.0)
@@ -216,10 +232,10 @@ invn              0.5   10    1  enb           en         vss
 """
 CELL_MIRROR = """
 nc1               4     0.5   1  o1            o1         m1
-mir1              1.5   3     1  m1            m1         q1
+mir1              2.1   4.2   1  m1            m1         q1
 sm1               4     0.5   1  q1            en         vss
 nc2               4     0.5   1  out           o1         m2
-mir2              1.5   3     1  m2            m1         q2
+mir2              2.1   4.2   1  m2            m1         q2
 sm2               4     0.5   1  q2            en         vss
 """
 CELL_FOLD = """
@@ -307,13 +323,13 @@ in2               0.5   8     1  out           inn        t
 
 # gm_core cell array, point-symmetric, one letter a cell and D a dummy cell
 GM_CORE_PATTERN = """
-DABC2L0KD
-DH1L2CBAD
+DABC2LF0KD
+DH1DL2CBAD
 """
 GM_CORE_CELLS = {
     "A": ["xota1a", "xota1b"], "B": ["xota2a", "xota2b"], "C": ["xota3a", "xota3b"],
     "0": ["xvgain0"], "1": ["xvgain1"], "2": ["xvgain2a", "xvgain2b"], "L": ["xvload_a", "xvload_b"],
-    "K": ["xkeep"], "H": ["xhold"],
+    "F": ["xvfrac"], "K": ["xkeep"], "H": ["xhold"],
 }
 GM_CORE_BANK = "xbank"
 GM_CORE_CAP = "xcn4"
@@ -350,12 +366,19 @@ def unit_rows(pattern, legs, unit, gate, source, supply):
 
 
 # Steps of a block drawing
-def array(kind, pattern, legs, unit, gate=None, source=None, supply="vss"):
-    return "array", kind, unit_rows(pattern, legs, unit, gate, source, supply), unit
+def array(kind, pattern, legs, unit, gate=None, source=None, supply="vss", gap=DEVICE_GAP, drains="up"):
+    return "array", kind, unit_rows(pattern, legs, unit, gate, source, supply), unit, gap, drains
 
 
 def row(kind, text):
     return "row", kind, table(text)
+
+
+# Finger pitch, gate start, Activ top and strap bottom of a MOS
+def finger(width, length, fingers):
+    if width / fingers < DOGBONE:
+        return length + 0.44, 0.37, DOGBONE, DOGBONE + 0.1
+    return length + 0.38, 0.34, width / fingers, width / fingers + 0.14
 
 
 # Measure the width that a device takes in its row
@@ -365,7 +388,7 @@ def footprint(device):
     if device[0] == "cmim":
         return device[1] + 1.2
     width, length, fingers, *_ = device
-    return 0.65 + fingers * (length + 0.38) + 0.3
+    return 0.65 + fingers * finger(width, length, fingers)[0] + 0.3
 
 
 # Blocks as lists of steps
@@ -389,7 +412,7 @@ GM_CELL = [
     array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
     row("pmos", CELL_FOLD),
     row("nmos", CELL_MIRROR),
-    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT),
+    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, gap=NARROW_GAP, drains="down"),
 ]
 KEEPER = [
     row("nmos", KEEPER_SINKS),
@@ -441,26 +464,25 @@ class Block:
         self.row_pins.append((side, net, x, y))
 
     # Draw one MOS with its gate strap
-    def mos(self, kind, x, width, length, fingers, drain, gate, source):
+    def mos(self, kind, x, width, length, fingers, drain, gate, source, drains="up"):
         self.place(kind, x, 0.0, w=f"{width:g}u", l=f"{length:g}u", ng=fingers)
-        pitch = length + 0.38
-        height = width / fingers
+        pitch, gate_start, height, strap = finger(width, length, fingers)
 
         # Join the fingers above Activ and contact the strap on its left
-        strap_right = x + 0.34 + (fingers - 1) * pitch + length
-        self.box("poly", x - 0.65, height + 0.14, strap_right, height + 0.5)
-        self.box("cont", x - 0.58, height + 0.24, x - 0.42, height + 0.4)
-        self.box("metal1", x - 0.65, height + 0.17, x - 0.35, height + 0.47)
-        self.pin("up", gate, x - 0.5, height + 0.32)
+        strap_right = x + gate_start + (fingers - 1) * pitch + length
+        self.box("poly", x - 0.65, strap, strap_right, strap + 0.36)
+        self.box("cont", x - 0.58, strap + 0.1, x - 0.42, strap + 0.26)
+        self.box("metal1", x - 0.65, strap + 0.03, x - 0.35, strap + 0.33)
+        self.pin("up", gate, x - 0.5, strap + 0.18)
 
-        # Send drains up and sources down
+        # Send sources down and drains up, or down beside the sources
         for strip in range(fingers + 1):
             strip_x = x + 0.15 + strip * pitch
             if strip % 2:
-                self.pin("up", drain, strip_x, height - 0.1)
+                self.pin(drains, drain, strip_x, height - 0.1 if drains == "up" else 0.1)
             else:
                 self.pin("down", source, strip_x, 0.1)
-        return x + fingers * pitch + 0.3, height + 0.5
+        return x + fingers * pitch + 0.3, strap + 0.36
 
     # Draw an rppd upright, one end to each channel
     def resistor(self, x, width, length, end_a, end_b):
@@ -492,7 +514,8 @@ class Block:
         return x + 1.0
 
     # Place a row of devices with taps at its ends and along it
-    def row(self, kind, devices, flip=False, offset=0.0, tap_slot=0.0, taps_before=None):
+    def row(self, kind, devices, flip=False, offset=0.0, tap_slot=0.0, taps_before=None, gap=DEVICE_GAP,
+            drains="up"):
         index = self.rows
         self.rows += 1
         self.target = self.layout.create_cell(f"{self.name}_row{index}")
@@ -509,18 +532,19 @@ class Block:
                 wanted = x + footprint(device) - last_tap > TAP_SPACING
             else:
                 wanted = number in taps_before
+            # Keep the full device gap on both sides of a tap
             if wanted:
                 last_tap = x
-                x = max(self.tap(tap_kind, x, supply) + DEVICE_GAP, x + tap_slot)
+                x = max(self.tap(tap_kind, x - gap + DEVICE_GAP, supply) + DEVICE_GAP, x + tap_slot)
             if device[0] == "rppd":
                 x, top = self.resistor(x, *device[1:])
             elif device[0] == "cmim":
                 x, top = self.capacitor(x, *device[1:])
             else:
-                x, top = self.mos(kind, x + 0.65, *device)
+                x, top = self.mos(kind, x + 0.65, *device, drains)
             height = max(height, top)
-            x += DEVICE_GAP
-        x = self.tap(tap_kind, x, supply)
+            x += gap
+        x = self.tap(tap_kind, x - gap + DEVICE_GAP, supply)
         if kind == "pmos":
             self.box("nwell", -WELL_MARGIN, -WELL_MARGIN, x + WELL_MARGIN, height + WELL_MARGIN)
         row_cell = self.target
@@ -555,12 +579,15 @@ class Block:
     # Pair the rows of a unit array around shared channels, the upper one half a unit along.
     # Taps take whole unit slots at places mirrored about the middle, so that the two rows' pins
     # stay interleaved and every leg keeps the centroid of its pattern.
-    def array(self, kind, rows, unit):
-        pitch = 0.65 + unit[1] + 0.68 + DEVICE_GAP
+    def array(self, kind, rows, unit, gap, drains):
+        finger_pitch = finger(*unit, 1)[0]
+        pitch = 0.65 + finger_pitch + 0.3 + gap
 
-        # Refuse paired rows of short units, whose interleaved Via1 pads would touch
-        if len(rows) > 1 and unit[1] < 1.3:
-            raise RuntimeError(f"{self.name}: units {unit[1]:g} um long need a single row")
+        # Refuse paired rows whose interleaved gate and drain pads would come too close
+        pins = (0.15, 0.8 + finger_pitch) if drains == "up" else (0.15,)
+        spacings = [(upper + pitch / 2 - lower) % pitch for upper in pins for lower in pins]
+        if len(rows) > 1 and min(min(spacing, pitch - spacing) for spacing in spacings) < PAD_CLEARANCE:
+            raise RuntimeError(f"{self.name}: units {unit[1]:g} um long at a {gap:g} um gap need a single row")
         count = len(rows[0])
         runs = -(-count // int((TAP_SPACING - 1.0) // pitch))
         taps = set()
@@ -569,7 +596,7 @@ class Block:
             taps |= {place, count - place}
         for number, devices in enumerate(rows):
             upper = number % 2 == 1
-            self.row(kind, devices, upper, pitch / 2 if upper else 0.0, pitch, taps)
+            self.row(kind, devices, upper, pitch / 2 if upper else 0.0, pitch, taps, gap, drains)
 
     # Wire every pin to its net's track, and tracks to spines
     def route(self):

@@ -50,10 +50,10 @@ xhold vcm n2 n2 ik dt_keep vdd vss hold
 
 * Load the filter nodes
 * Wiring from the extracted layout of gm_core (signoff extract), cells included
-xwire_n1 n1 vss cparasitic c=79f
-xwire_n2 n2 vss cparasitic c=53f
-xwire_n3 n3 vss cparasitic c=101f
-xwire_n4 n4 vss cparasitic c=89f
-xwire_vcm vcm vss cparasitic c=90f
+xwire_n1 n1 vss cparasitic c=188f
+xwire_n2 n2 vss cparasitic c=94f
+xwire_n3 n3 vss cparasitic c=181f
+xwire_n4 n4 vss cparasitic c=183f
+xwire_vcm vcm vss cparasitic c=268f
 
 .ends gm_core

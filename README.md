@@ -75,7 +75,7 @@ OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 ca
 
 ## Layout
 
-gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 594.6 by 386.5 um and carries 79, 53, 101 and 89 fF of wiring on n1 to n4. C1, C2, c2_lead, the buffer and the decoder are not drawn yet. The layout guide (`doc/layout.md`) describes the drawing, and the schematic carries the drawn wiring as wire loads.
+gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 637.7 by 428.7 um and carries 188, 94, 181 and 183 fF of wiring on n1 to n4. C1, C2, c2_lead, the buffer and the decoder are not drawn yet. The layout guide (`doc/layout.md`) describes the drawing, and the schematic carries the drawn wiring as wire loads.
 
 ![gm_core layout](doc/gm_core.png)
 

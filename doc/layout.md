@@ -1,6 +1,6 @@
 # Layout
 
-gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its twelve gm_cell instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
+gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its thirteen gm_cell instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
 
 ![gm_core layout](gm_core.png)
 
@@ -17,6 +17,7 @@ The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `
 | Target or command | Result |
 |---|---|
 | `make layout-signoff` | `signoff run signoff/gm_core.toml`: DRC, LVS, extraction, the bench rows on the extracted netlist and the planted fault |
+| `make pex` | `build/spice/pex/gm_core.spice`, Magic's netlist of gm_core with its fingers merged |
 | `make layout-image` | `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
 | `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of the script |
 | `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell drawing on its own |
@@ -24,13 +25,15 @@ The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `
 
 The bank and the cells are checked inside gm_core, so `signoff/` holds only `gm_core.toml` for the layout, and CI runs it after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
 
+The rows of `signoff/gm_core.toml` simulate Magic's own netlist. signoff refuses a netlist of the project's own that does not match the schematic, and the planted fault never matches, so the merged netlist of `make pex` would hide it. You can still sign off the merged netlist with `-D pex=build/spice/pex/gm_core.spice` after `make pex`.
+
 ## gm_core
 
 The cell array is one pattern string, one letter a cell and D a dummy cell:
 
 ```
-DABC2L0KD
-DH1L2CBAD
+DABC2LF0KD
+DH1DL2CBAD
 ```
 
 | Letter | Instances |
@@ -41,24 +44,25 @@ DH1L2CBAD
 | 0, 1 | xvgain0, xvgain1 (VGA input, segments 0 and 1) |
 | 2 | xvgain2a, xvgain2b (VGA input, segment 2) |
 | L | xvload_a, xvload_b (VGA load) |
+| F | xvfrac (fractional VGA load) |
 | K | xkeep (direct-transfer keeper) |
 | H | xhold (n2 hold) |
 | D | dummy gm_cell |
 
-The pattern is point-symmetric, so both halves of every OTA, of segment 2 and of the VGA load share the centroid of the array, and so do segments 0 and 1 together. The keeper and the hold sit on mirrored places. A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
+The pattern is point-symmetric, so both halves of every OTA, of segment 2 and of the VGA load share the centroid of the array, and so do segments 0 and 1 together. The keeper and the hold sit on mirrored places. The fractional load sits beside the VGA load, and a dummy cell fills its mirrored place. A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
 
 The lower row is placed upright and the upper row is mirrored, so that the ports of both rows face the channel. Each port of a cell leaves it on a Metal3 exit that runs from its lowest track to the cell's channel edge and on across the channel to the port's track. Exits take even spine columns in their cell. Every upper cell is placed an odd number of spine columns along from the cell below, so that no two exits meet, and of the shifts of one, three and five columns each way the script takes the one that puts the fewest exits within 1 um of a filter-node exit of the other row.
 
-Each net has one track in the channel. The filter nodes n1, n2, n3, n4 and vcm run on Metal4, each between two static Metal2 tracks (supplies and enables) and 1.6 um from them, with the bias lines from the bank spread between these groups. No filter node therefore runs beside another filter node or beside a bias line. Their order from the lower row is n3, vcm, n4, n1 and n2, because n3 has more exits in the lower row than in the upper one. Inside a cell, the three columns on each side of an exit of inp, inn or out are kept free over the length of that exit.
+Each net has one track in the channel. The filter nodes n1, n2, n3, n4 and vcm run on Metal4, each between two static Metal2 tracks (supplies and enables) and 1.6 um from them, with the bias lines from the bank spread between these groups. No filter node therefore runs beside another filter node or beside a bias line. Their order from the lower row is n3, vcm, n4, n1 and n2, because n3 has more exits in the lower row than in the upper one. Inside a cell, the three columns on each side of an exit of inp, inn, inq or out are kept free over the length of that exit.
 
 The MIM xcn4 (8.2 by 8.2 um) lies over the channel in the gap after column 3. Its plates come down through via stacks to Metal3 and on to the vss and n4 tracks. The stacks are moved up or down in 0.1 um steps until their Metal4 pads lie more than 1 um from every Metal4 track.
 
-The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the thirteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
+The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the fourteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
 
 | Item | Value |
 |---|---|
 | Cell pitch | 42.0 um (the widest cell with 5 um of spacing, on a 1.4 um grid) |
-| Channel height | 32.2 um for 28 tracks |
+| Channel height | 32.8 um for 29 tracks |
 | Static and bias track pitch in the channel | 0.6 um |
 | Gap beside a filter-node track | 1.6 um |
 | Bus pitch | 0.7 um |
@@ -70,7 +74,7 @@ Every port of gm_core is labelled in the top cell, on Metal4 (datatype 25) for t
 
 A block is a stack of rows. Every row holds devices of one kind (nmos, pmos or passives) side by side, with a tap at each end. A further tap is placed before any device that would end more than 36 um past the previous tap, which keeps every Activ within the 20 um of rule LU.b. A pmos row sits in one n-well that covers its devices and its ntap1 taps.
 
-Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a vertical Metal3 spine, placed in the free column nearest the middle of its pins so that its tracks stay short. The ports of a cell are placed first, inp, inn and out before the others.
+Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a contact and a Metal1 pad on its left. The PCell gives fingers narrower than 0.3 um dogbone contact pads 0.3 um high and a finger pitch of l + 0.44 um, so their strap lies 0.1 um above the pads. Gates and drains leave the row upwards on Metal1 and sources leave it downwards. An array can send its drains down beside the sources instead, which the gm_cell input pair does, so that its shared channels carry only gates. Above and below every row lies a channel of Metal2 tracks, one track for each net in it. A net that uses more than one channel is joined by a vertical Metal3 spine, placed in the free column nearest the middle of its pins so that its tracks stay short. The ports of a cell are placed first, inp, inn, inq and out before the others.
 
 | Item | Value |
 |---|---|
@@ -79,10 +83,11 @@ Each MOS gets a poly strap across its fingers, 0.14 um above Activ, with a conta
 | Spine pitch | 0.70 um |
 | Metal1 stub width | 0.16 um, with a 0.30 um pad at each Via1 |
 | Gap between devices | 1.0 um |
+| Gap between the units of the gm_cell input pair | 0.25 um |
 | Run of a row before a new tap | 36 um |
 | Taps | ptap1 and ntap1, 1 um by 1 um |
 
-A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved, and the taps sit at places mirrored about the middle of the row, so that every leg keeps the centroid of its pattern. Note that units shorter than 1.3 um must stay in a single row, because the interleaved Via1 pads of the two rows would touch, and the script stops on such an array.
+A unit array is drawn from a pattern string, one letter for each unit and D for a dummy with every terminal on the supply. A table maps each letter to the unit's drain, or to its drain, gate and source. The rows of an array are drawn in pairs, with the upper row mirrored onto the channel of the lower one and moved half a unit along, so that both rows share one set of tracks. A tap inside an array row takes a whole unit slot, which keeps the pins of the two rows interleaved, and the taps sit at places mirrored about the middle of the row, so that every leg keeps the centroid of its pattern. The script stops on a paired array whose interleaved Via1 pads would come within 0.5 um of each other, which at the 1 um gap happens for units shorter than 1.3 um. The gate pads of the input pair clear each other by 1.32 um.
 
 Every other device is one line of a table: name, width, length, fingers, drain, gate and source. A resistor or MIM line gives width, length, `rppd` or `cmim`, and its two nets, with the MIM's top plate first. A resistor is drawn upright, so a long one is split into pieces in series, which LVS merges into one device.
 
@@ -113,11 +118,11 @@ The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric abou
 | C | nfcas | 4 |
 | D | vss | 25 |
 
-The code-current reference and its thirteen copies (i1a to i3b, ivc0 to ivc5 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
+The code-current reference and its fourteen copies (i1a to i3b, ivc0 to ivc6 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
 
 ```
-DABCEFGR012345LD
-DL543210RGFECBAD
+DABCEFGR0123456LD
+DL6543210RGFECBAD
 ```
 
 The 28 fixed-current source units (2/4 pmos) form two rows of the same pattern, `DBRBKBRBBRBKBRBD`, with 16 units for ibuf, 8 for the fixed reference and 4 for ik. The HP1 keeper copies keep2a and keep2b are an eighth of a code copy and are drawn as single devices in the row of the enable gates. Switches, cascodes and the enable gates follow in rows of their own.
@@ -126,52 +131,74 @@ The 28 fixed-current source units (2/4 pmos) form two rows of the same pattern, 
 
 ## gm_cell, keeper and hold
 
-The gm_cell is 36.9 by 177.2 um. Its rows are stacked so that the filter-node ports end at the channel edge. The input pair (4/1, four fingers each) is the top row, `DACCAACCAD`, and the output mirror and the fold cascodes, which carry out, lie directly below it. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The tail mirror is a unit array of 0.5/10 nmos in nine rows of two units, with five units each for the diode and both tails and one each for the two bias sinks. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
+The gm_cell is 37.4 by 198.0 um. Its rows are stacked so that the filter-node ports end at the channel edge. The input pair is the top array, forty 0.2/1 units in four rows of twelve slots, where A is an xin1 finger (inp), C an xin2q finger (inq) and N the single xin2 finger (inn):
+
+```
+DACCAACCAACD
+DCAACNAACCAD
+DACCAACCAACD
+DCAACCAACCAD
+```
+
+Every row holds five units of each side, so the two sides share their centroid in every row. The inn unit sits next to the centre of the array, and its mirrored place holds an inq unit. The output mirror (2.1/4.2) and the fold cascodes, which carry out, lie directly below the pair. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The tail mirror is a unit array of 0.5/10 nmos in nine rows of two units, with five units each for the diode and both tails and one each for the two bias sinks. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
 
 The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows of 6/0.5 fingers, `DABBAABBAD`, and its output mirror as two rows of 9/2 pmos fingers, `DABBAD`. The tail and the tail switch are one row with ten fingers each. The hold (34.5 by 26.6 um) is three rows of single devices.
 
 ## Results
 
-These results are from `signoff run signoff/gm_core.toml -j 2` on the current drawing, which ended in SIGNOFF PASS, where each bench is simulated on the netlist extracted by Magic (capacitance only).
+These results are from `signoff run signoff/gm_core.toml -j 3` on the current drawing, which ended in SIGNOFF PASS, where each bench is simulated on the netlist extracted by Magic (capacitance only).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck (antenna and density rules not run) | 0 errors |
 | LVS | match against `spice/gm_core.spice` without its wire loads, with `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice` |
-| Area (bounding box) | 229,819 um2 (594.6 by 386.5 um) |
-| Extracted wiring capacitance (`gm_core.wiring_fF`) | 8,492 fF |
+| Area (bounding box) | 273,410 um2 (637.7 by 428.7 um) |
+| Extracted wiring capacitance (`gm_core.wiring_fF`) | 10,585 fF |
 
 | Row | Netlist | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| ota1_gm_code8 | extracted | 15 to 30 uS | 26.03 uS | 27.44 uS | 25.10 uS |
-| ota1_gm_code8 | schematic | | 26.17 uS | 27.61 uS | 25.22 uS |
-| vga_gain_half | extracted | 0.45 to 0.55 | 0.4985 | 0.4985 | 0.4985 |
-| vga_gain_half | schematic | | 0.4985 | 0.4985 | 0.4985 |
-| vga_gain_one | extracted | 0.9 to 1.1 | 0.9960 | 0.9960 | 0.9961 |
-| vga_gain_one | schematic | | 0.9960 | 0.9960 | 0.9961 |
+| ota1_gm_code8 | extracted | 15 to 30 uS | 26.37 uS | 27.51 uS | 25.58 uS |
+| ota1_gm_code8 | schematic | | 26.51 uS | 27.67 uS | 25.71 uS |
+| vga_gain_half | extracted | 0.45 to 0.55 | 0.4861 | 0.4859 | 0.4864 |
+| vga_gain_half | schematic | | 0.4861 | 0.4859 | 0.4864 |
+| vga_gain_one | extracted | 0.9 to 1.1 | 0.9714 | 0.9709 | 0.9720 |
+| vga_gain_one | schematic | | 0.9714 | 0.9709 | 0.9720 |
 
-The schematic figures are from `signoff sim signoff/gm_core.toml BENCH --schematic --corner CORNER`. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1).
+The schematic figures are from `signoff sim signoff/gm_core.toml BENCH --schematic --corner CORNER`. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1). Both VGA rows read 2/2.05 of their nominal gain, because the fractional load adds a twentieth of a cell to the two load cells.
 
-The wiring on each filter node was summed from the capacitors of the extracted netlist that touch it. It includes the wiring inside the cells on that node.
+The wiring on each node was summed from the capacitors of the extracted netlist (`build/extracted/magic/gm_core.spice`, written by `make pex`) that touch it. On a filter node it includes the wiring inside the cells on that node. The schematic carries these sums, rounded to 1 fF, as wire loads to vss.
 
-| Node | Cell ports | Wiring, extracted | Estimate in `spice/gm_core.spice` |
-|---|---|---|---|
-| n1 | 7 | 78.7 fF | 30 fF |
-| n2 | 6 | 53.4 fF | 20 fF |
-| n3 | 10 | 100.8 fF | 30 fF |
-| n4 | 10 | 88.6 fF | 15 fF |
-| vcm | 9 | 90.4 fF | none |
+| Node | Cell ports | Wiring, extracted | Of it to vss | Wire load in `spice/gm_core.spice` |
+|---|---|---|---|---|
+| n1 | 9 | 188.2 fF | 110.2 fF | 188 fF |
+| n2 | 6 | 94.4 fF | 57.4 fF | 94 fF |
+| n3 | 14 | 180.8 fF | 89.7 fF | 181 fF |
+| n4 | 14 | 183.0 fF | 93.1 fF | 183 fF |
+| vcm | 15 | 268.2 fF | 167.0 fF | 268 fF |
 
-For comparison, `signoff extract` of the gm_cell and the keeper on their own gives 8.1 fF on inp, 7.4 fF on inn and 4.7 fF on out of a gm_cell, and 8.6 fF on inp, 8.1 fF on inn and 15.5 fF on out of the keeper. About 72 fF of the wiring on n3 is therefore inside its cells, and the channel and the exits carry the rest. The largest share on every node is the lumped capacitance to vss (37 to 42 fF on n3 and n4).
+The inner nodes were read on the VGA input cell xvgain1. xvgain0 and xvfrac give the same figures within 0.1 fF.
+
+| Node | Wiring, extracted | Wire load in `spice/gm_cell.spice` |
+|---|---|---|
+| s1 | 73.5 fF | 73 fF |
+| s2 | 61.4 fF | 61 fF |
+| f1 | 55.8 fF | 56 fF |
+| f2 | 49.9 fF | 50 fF |
+| o1 | 7.4 fF | 7 fF |
+| m1 | 9.8 fF | 10 fF |
+| m2 | 3.4 fF | 3 fF |
+
+For comparison, `signoff extract layout/gm_cell.toml gm_cell` of the gm_cell on its own gives 25.2 fF on inp, 3.2 fF on inn, 21.3 fF on inq and 6.8 fF on out. The keeper, whose drawing is unchanged, gave 8.6 fF on inp, 8.1 fF on inn and 15.5 fF on out in its own extraction. About 149 fF of the wiring on n3 is therefore inside its cells, and the channel and the exits carry the rest. Most of a gm_cell's input wiring comes from the twenty gate straps, contacts and stubs on each side of the pair, and from its gate tracks in two channels.
 
 ## Planted fault
 
-`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone, which must fail. In the last run the row read 0.498 to 0.504 at the three corners and the fault was caught.
+`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone on Magic's netlist of the patched drawing, which must fail. In the last run the row read 0.486 to 0.492 at the three corners and the fault was caught.
 
 ## Open items
 
-- The notch and the other filter benches have not been run with the extracted core of this drawing, and the wire loads of `spice/gm_core.spice` have not been updated from the drawn wiring.
-- The wiring on n3 is 100.8 fF, just above the 100 fF aimed for on each filter node.
+- The notch and the other filter benches have not been run with the extracted core of this drawing or with its wire loads, and the C2 lead has not been set again for them.
+- `benches/lag_budget.sp` and `benches/vga_pm.sp` still load n4 with the 89 fF of the earlier drawing, against 183 fF now.
+- The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node.
 - Mismatch was not simulated on the extracted core.
-- `layout/gm_cell.toml` and `layout/tune_bank.toml` were not rerun on this drawing. Both blocks are checked only inside gm_core.
+- `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match), and `layout/tune_bank.toml` was not rerun. Both blocks are checked in full only inside gm_core.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
