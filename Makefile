@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings extracted clean
+.PHONY: all venv decoder layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex
 
@@ -48,12 +48,12 @@ build/spice/lvs/%.spice: spice/%.spice
 	grep -v -i cparasitic $< > $@
 
 # The project's extraction of gm_core: Magic's netlist (signoff extract) with its fingers merged,
-# which signoff simulates in place of Magic's through the cell's `extracted` key.
+# which the main configuration simulates in place of Magic's through the cell's `extracted` key.
 pex: build/spice/pex/gm_core.spice
 
-build/spice/pex/gm_core.spice: $(LAYOUT_GDS) $(LVS_NETLISTS) scripts/merge_fingers.py signoff/gm_core.toml
+build/spice/pex/gm_core.spice: $(LAYOUT_GDS) $(LVS_NETLISTS) scripts/merge_fingers.py
 	mkdir -p build/spice/pex build/extracted/magic
-	signoff extract signoff/gm_core.toml gm_core -D pex= --to build/extracted/magic
+	signoff extract signoff/gm_core.toml gm_core --to build/extracted/magic
 	python3 scripts/merge_fingers.py build/extracted/magic/gm_core.spice $@
 
 layout-signoff: layout pex
@@ -69,29 +69,29 @@ test: venv decoder
 budget: venv
 	$(PYTHON) model/error_budget.py
 
-signoff: decoder
+signoff: decoder layout pex
 	signoff run $(CONFIG)
 
-sim: decoder
+sim: decoder layout pex
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-bandstop: decoder
+bandstop: decoder layout pex
 	signoff sim $(CONFIG) function --corner typ
 
 CROSSING_BENCHES := gm_cell buffer_pm vga_pm offset dt notch
 CROSSING_SIM := signoff sim scripts/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(shell nproc)
 
-crossings: decoder
+crossings: decoder layout pex
 	$(CROSSING_SIM) --corner slow_cold --at temp=-40 --out build/signoff/crossing_slow_cold
 	$(CROSSING_SIM) --corner fast_hot --at vdd=1.08 --at temp=85 --out build/signoff/crossing_fast_low_supply
 	$(CROSSING_SIM) --corner ss_passives_fast --at temp=-40,85 --out build/signoff/crossing_ss_passives_fast
 	$(CROSSING_SIM) --corner ff_passives_slow --at temp=-40,85 --out build/signoff/crossing_ff_passives_slow
 
-# Every bench and row of the main configuration on the drawn core, with mismatch where a row asks
-EXTRACTED := -D core_layout=build/layout/gm_core.gds -D core_netlists=build/spice/lvs
+# Every bench and row of the main configuration on Magic's own extraction, as a check of the merge
+MAGIC := -D core_extracted=
 
-extracted: decoder layout
-	signoff sim $(CONFIG) $(shell sed -n 's/^deck = "benches\/\(.*\)\.sp"/\1/p' $(CONFIG)) $(EXTRACTED) -j $(shell nproc) --out build/signoff/extracted
+magic-extracted: decoder layout pex
+	signoff sim $(CONFIG) $(shell sed -n 's/^deck = "benches\/\(.*\)\.sp"/\1/p' $(CONFIG)) $(MAGIC) -j $(shell nproc) --out build/signoff/magic_extracted
 
 code-table: venv decoder
 	$(PYTHON) rtl/gen_code_table.py

@@ -139,7 +139,7 @@ The first simulation of the drawn gm_core (extracted by Magic, capacitance only)
 
 ## Extracted core too slow for every row in CI
 
-Magic extracts one device a finger, so the drawn gm_core holds 1,780 transistors and 5,033 capacitors against about 730 transistors in the schematic. An operating point then takes about 7.5 s and loading the netlist about 6 s, and a notch run takes 42 s of CPU against 15 s on the schematic. Every row of the main configuration on the extracted core would cost about 225 CPU-minutes, estimated from the CPU time of single runs of each bench. The main configuration therefore runs on the schematic with the drawn wiring as wire loads, `signoff/drawn_core.toml` holds the rows of the main function on the extracted core, and `make extracted` runs every row of the main configuration on it outside CI.
+Magic extracts one device a finger, so the drawn gm_core held 1,780 transistors and 5,033 capacitors against about 730 transistors in the schematic. A notch run took 337 s of CPU on that netlist against 118 s on the schematic (`signoff sim` of the bench `notch` at typical, one process each), and every row of the main configuration would have cost about 225 CPU-minutes. The project now signs off on its own extraction, `scripts/merge_fingers.py` run by `make pex`, which merges the fingers of each device into one multi-finger device with their junction areas summed on the correct side, and drops the 489 dummies whose four terminals share one net. It keeps every capacitor of Magic's netlist. The same notch run took 118 s on it, and the main configuration runs every row on the drawn core in CI.
 
 ## Notch position after the drawing
 
