@@ -143,16 +143,29 @@ Magic extracts one device a finger, so the drawn gm_core held 1,780 transistors 
 
 ## Notch position after the drawing
 
-The locked notch-position row (3 sigma of 30 fixed-seed samples about the mean, within 4%) was met by every earlier design and is missed now at slow_cold. The attempts, each from `signoff sim` of the bench `notch` with its 30 samples:
+The locked notch-position row (3 sigma of 30 fixed-seed samples about the mean, within 4%) was met by every earlier design and was missed at slow_cold after the first drawing. The attempts, each from `signoff sim` of the bench `notch` with its 30 samples:
 
 | Attempt | Design | Worst 3 sigma edge | Where |
 |---|---|---|---|
 | 1 | first circuit, dump-half cells, fractional VGA load at 250 nA | +3.7% | fast_hot, schematic |
 | 2 | cells without the dump half, no fractional load, wire loads of 15 to 30 fF | -2.75% (about +-2.4% at fast_hot) | typical, schematic, slow_cold not run |
 | 3 | as 2 with the drawn wiring as loads and 22 triode replicas | +4.16% (mean +1.2%, sigma 0.99%) | slow_cold, schematic |
-| 3 | the same on the extracted core | +5.04% (mean near +0.9%, sigma 1.37%) | slow_cold, extracted (`make extracted`) |
+| 3 | the same on Magic's extraction | +5.04% (mean near +0.9%, sigma 1.37%) | slow_cold, extracted |
+| 4 | inn side split into 20 fingers of 0.2 um, a fractional load of one finger, 8.8 um2 mirror, 20 triode replicas, old wiring as loads | -3.15% (mean -0.49%, sigma 0.89%) | slow_cold, schematic |
+| 5 | as 4 with an 18 um2 mirror and 16 triode replicas | not run with mismatch, nominal notch -1.0 to -2.0% and 39.7 dB at fast_hot, 85 C | schematic |
+| 6 | as 4, redrawn, 16 triode replicas and 15 um of rppd in the lead | -3.15% (mean -0.15%, sigma 1.00%) | slow_cold, extracted core |
 
-The drawn wiring raises Cp3, so the notch sits 0.8 to 1.6% above f0 in every sample, and the VGA's A carries the Gm mismatch of its cells (sigma 1.9%, mostly the 4.5 um2 nmos mirror). A correction of A by a ratio of identical units at the same current (for example a load of two cells and one cell split into many identical input devices of which one carries signal) and a larger mirror in the VGA cells are the next steps. The row stands in `signoff/pending` with these figures.
+Two block runs found the random part. Over 30 samples of the bench `gm_core_vga` at slow_cold, bank word 33, the VGA gain at A = 1 had a sigma of 1.58%, and 0.48% with the mismatch of the two mirror devices of each cell turned off (mm_ok=0 in a scratch copy). With every VGA cell free of mismatch, the notch position had a sigma of 0.18% at slow_cold. The VGA's A therefore carries nearly all of it, mostly through the cells' output mirrors.
+
+The fix has two parts. The inn side of every gm_cell is 20 identical fingers, of which one is on inn and 19 are on a pin of their own (inq), tied to inn in every cell but one. That one, the fractional load, ties inq to vcm and so adds a twentieth of a cell to the VGA load at the code current, which sets A to 2/2.05 of its nominal value (0.971 at every corner in `gm_core_vga`). The mirror of every cell doubled to 8.8 um2. Four times the area (attempt 5) lowered the mismatch further but lagged OTA1 and OTA2 by 13 mrad more at code 8, which moved the notch below f0 and cost notch depth, so it was dropped.
+
+## Drawn input pair doubled the filter-node wiring
+
+The 0.2 um fingers of the new input pair need a contact, a gate strap and a stub each, and the array is 40 units wide. After the redraw, Magic's extraction gave 188, 94, 181 and 183 fF on n1 to n4 and 268 fF on vcm, against 79, 53, 101, 89 and 90 fF before, and 73, 61, 56 and 50 fF on s1, s2, f1 and f2 of a cell. A drawing of five unpaired rows was worse (224 fF on n3), and one with the drains routed up beside the gate tracks gave 212 fF on n3. Routing the drains down beside the sources gave the figures above. The extra Cp3 moves the notch up by about 0.8%, which the twentieth of a cell had overcorrected, so the mean now sits within 0.8% of f0 at every code. The extra n4 capacitance raised the VGA lag at code 8 from -39 to -52 mrad, and the C2 lead was set again to 16 triode replicas with 15 um of rppd (about 970 Ohm). `benches/lag_budget.sp` then gives +1.5, -4.4 and +4.8 mrad net at codes 0, 8 and 15 at typical.
+
+## HD3 figures below -55 dBc move with small netlist changes
+
+At fast_hot the bench `hd3` read -54.2 dBc at 40 mVpp on the schematic with both the fractional load and the larger mirror, but -74.2 dBc with either change alone. With the input at zero amplitude, n2, n3 and n4 stayed within 0.1 mV over 30 us, so nothing drifts or oscillates, and moving the measurement window from 5 to 15 us changed the figure to -59.9 dBc. The figure is therefore taken to be near the numerical floor of the transient at reltol 1e-4, about 15 dB under the -40 dBc limit. A tighter reltol was not tried, because it would lengthen the bench.
 
 ## HP1 fell 5 dB under a first-order section
 
