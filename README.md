@@ -48,15 +48,17 @@ With en low every block is off and every decoder output is 0. In direct transfer
 
 The VGA load is two diode-connected cells and stays on in every mode, so that n4 and the OTA2 input sit at vcm. The gain is set by the input cells alone, one, two or four of them for A = 0.5, 1 and 2, so the n4 pole and the Cp3 error are the same in every gain setting. Every VGA cell runs at the code current, and the n4 pole therefore keeps a fixed ratio to f0. A 100 fF cap_cmim on n4 holds the load-loop phase margin above 55 degrees.
 
+The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it about 1% high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the fractional load. That cell ties inq to vcm, so it adds a twentieth of a cell to the load, at the code current, and A is 2/2.05 of its nominal value in every gain and at every corner (0.971 at A = 1 in the gm_core rows).
+
 The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C2's bottom plate returns to vss through c2_lead, an nmos in triode at Vds = 0 in series with rppd. The triode device is biased from a diode-connected replica of the gm_cell input device that carries a copy of the code current, so the lead w C2 R follows the 1/gm part of a cell's 1/Gm, and the rppd follows the degeneration part. No lead is placed inside the cells. The block deck `benches/lag_budget.sp` prints each lag and the lead at codes 0, 8 and 15 at typical:
 
 | Code | f0 | One cell | VGA | C2 lead | Net |
 |---|---|---|---|---|---|
-| 0 | 193.6 kHz | -18.6 mrad | -38.2 mrad | +76.6 mrad | +1.2 mrad |
-| 8 | 454.8 kHz | -20.4 mrad | -38.4 mrad | +76.5 mrad | -2.6 mrad |
-| 15 | 879.2 kHz | -13.5 mrad | -38.9 mrad | +66.8 mrad | +1.0 mrad |
+| 0 | 193.6 kHz | -26.9 mrad | -50.8 mrad | +106.0 mrad | +1.5 mrad |
+| 8 | 454.8 kHz | -29.8 mrad | -51.9 mrad | +107.2 mrad | -4.4 mrad |
+| 15 | 879.2 kHz | -19.0 mrad | -53.0 mrad | +95.8 mrad | +4.8 mrad |
 
-These figures come from the schematic with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 22 triode replicas.
+These figures come from the schematic cells with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 16 triode replicas and 15 um of rppd.
 
 OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks `lag_budget.sp` and `vga_pm.sp` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
 
@@ -75,7 +77,7 @@ OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 ca
 
 ## Layout
 
-gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 637.7 by 428.7 um and carries 188, 94, 181 and 183 fF of wiring on n1 to n4. C1, C2, c2_lead, the buffer and the decoder are not drawn yet. The layout guide (`doc/layout.md`) describes the drawing, and the schematic carries the drawn wiring as wire loads.
+gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 637.7 by 428.7 um and carries 188, 94, 181 and 183 fF of wiring on n1 to n4. C1, C2, c2_lead, the buffer and the decoder are not drawn, and are simulated from their schematics. The layout guide (`doc/layout.md`) describes the drawing. The schematic of gm_core carries the drawn wiring as wire loads, for block decks and for runs without the layout.
 
 ![gm_core layout](doc/gm_core.png)
 
@@ -150,9 +152,9 @@ The model, the decoder's bench and flow, the datasheet and the drawing of C1, C2
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with `read_slang`, Python 3.11, and the sign-off command `signoff`, which the project needs and does not ship. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with `read_slang`, KLayout, Magic and Netgen, Python 3.11, and the sign-off command `signoff`, which the project needs and does not ship. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
-Set up the Python packages and build the decoder netlist, then run the main job, the whole-circuit band-stop transient at typical:
+Set up the Python packages and build the decoder netlist, then run the main job, the whole-circuit band-stop transient at typical. It draws and extracts gm_core first, because the main configuration simulates the drawn core.
 
 ```
 make venv decoder
@@ -173,7 +175,8 @@ Other targets:
 | `make layout-signoff` | signs off the drawn gm_core on `signoff/gm_core.toml` (DRC, LVS, extraction and its block rows) |
 | `make signoff` | runs the sign-off of the main configuration |
 | `make sim BENCH=notch CORNER=slow_cold` | runs one bench at one corner |
-| `make extracted` | runs every bench of the main configuration on the extracted core, with its mismatch samples (about 30 minutes on 8 cores) |
+| `make pex` | extracts the drawn gm_core with Magic (`signoff extract`) and merges its fingers into `build/spice/pex/gm_core.spice`, the netlist that the main configuration simulates |
+| `make magic-extracted` | runs every bench of the main configuration on Magic's own netlist instead, as a check of the merge (about 2.6 times the CPU) |
 | `make crossings` | runs each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make budget` | prints the error budget |
 | `make code-table` | regenerates the code table from a typical-corner sweep |

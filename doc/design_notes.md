@@ -120,16 +120,16 @@ The first drawing of tune_bank and gm_cell met these faults, each fixed in `layo
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (schematic, no mismatch samples). The target writes nothing to the project. It runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors. No block stopped working and no row was missed, except the stretch row on the excess phase of one gm_cell, which misses by design at every corner because the cell carries no lead of its own.
+Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (no mismatch samples). The target writes nothing to the project. It runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors. No block stopped working and no row was missed. Two stretch rows were, the excess phase of one gm_cell, which misses by design at every corner because the cell carries no lead of its own, and the 40 dB notch at code 8 with fast devices and slow passives (35.2 dB).
 
 | Crossing | Command options | Notch depth, codes 0 / 8 / 15 | Notch position, codes 0 and 15 | Buffer PM | VGA PM | DT gain, least | DT offset, nominal |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 46.1 / 53.7 / 49.1 dB | +1.0% | 73.7 deg | 68.6 deg | -0.12 dB | -0.95 mV |
-| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 60.1 / 47.4 / 45.5 dB | +1.0 to +1.2% | 64.6 deg | 64.8 deg | -0.14 dB | +0.35 mV |
-| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 40.3 to 45.5 / 41.3 to 41.5 / 43.3 to 61.6 dB | +1.0 to +1.6% | 64.9 deg | 65.2 deg | -0.10 dB | -0.11 to +0.25 mV |
-| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 41.2 to 43.4 / 42.4 to 46.0 / 39.3 to 44.8 dB | +1.0 to +1.4% | 69.1 deg | 67.5 deg | -0.13 dB | +0.64 to +1.39 mV |
+| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 56.4 / 46.4 / 37.7 dB | -0.4 to +0.2% | 73.7 deg | 68.5 deg | -0.13 dB | -0.95 mV |
+| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 50.5 / 49.9 / 54.2 dB | -0.2 to 0% | 64.6 deg | 64.6 deg | -0.14 dB | +0.34 mV |
+| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 40.4 to 47.0 / 40.4 to 41.3 / 43.5 to 45.3 dB | -0.2 to +1.0% | 64.9 deg | 65.3 deg | -0.11 dB | -0.11 to +0.25 mV |
+| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 34.1 to 35.4 / 35.2 to 37.4 / 32.8 to 35.9 dB | -0.2 to +0.4% | 69.1 deg | 67.3 deg | -0.17 dB | +0.64 to +1.38 mV |
 
-These figures are from the final circuit, with the drawn wiring as wire loads and 22 triode replicas in the C2 lead. The VGA column is from a rerun of `vga_pm` alone after its n4 load was raised from 15 to 89 fF to match gm_core, with the same options. A first pass of the crossings on the circuit before the drawn wiring gave the same verdicts.
+These figures are from the final circuit on the extracted core of gm_core (the crossings configuration includes the main one), in a run of 2 minutes 42 seconds on 8 cores. The VGA and buffer columns are block benches on schematic cells. Fast devices against slow passives give the thinnest notch, 32.8 dB at code 15 and -40 C. The likely cause is the rppd part of the C2 lead, which follows the resistor corner while the lag that it takes follows the transistors, and which grew from 650 to 970 Ohm in this circuit. A pass on the circuit before the fractional load, with 22 triode replicas and the older wiring, gave the same verdicts and 39.3 dB there.
 
 The notch position is read on a 0.2% grid, which sets the steps of that column.
 
