@@ -83,72 +83,66 @@ gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells
 
 ## Results
 
-The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. In CI it runs on the schematic, which carries junction areas and the wiring of the drawn gm_core as wire loads. The same benches and rows were run once on the extracted core with `make extracted`, outside CI, before the VGA loop bench took the drawn n4 wiring, so its VGA margin reads the older 15 fF load. The column "Schematic with the drawn wiring (CI)" is from `.ci/run` on a clean clone of this revision, which took 20.2 minutes on 8 cores, and whose three sign-off runs used 128 CPU-minutes (699 s, 293 s and 198 s of wall time). "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells, so they read the same in both columns.
+The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. It simulates gm_core from its extracted layout (Magic's capacitance extraction with the fingers merged, `make pex`), and C1, C2, c2_lead, the buffer and the decoder from their schematics, which carry junction areas. The figures below are from `.ci/run` on a clean clone of this revision with an empty HOME, which took 15.2 minutes on 8 cores. Its two sign-off runs used 91 CPU-minutes (doorway_biquad 655 s of wall time and 4,940 s of CPU, gm_core 232 s and 487 s), then 56 tests passed. "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells with the drawn wiring as wire loads.
 
-| Row | Limit | Schematic with the drawn wiring (CI) | Extracted core (`make extracted`) | Status |
-|---|---|---|---|---|
-| f0_code_low | at most 300 kHz | 261.2 kHz (fast_hot temp=-40) | 260.1 kHz (fast_hot temp=-40) | met |
-| f0_code_high | at least 600 kHz | 707.4 kHz (slow_cold temp=85) | 703.6 kHz (slow_cold temp=85) | met |
-| notch_depth | at least 30 dB | 53.66 dB (slow_cold temp=-40) | 54.3 dB (fast_hot temp=85) | met |
-| notch_depth_stretch | at least 40 dB | 53.66 dB (slow_cold) | 54.3 dB (fast_hot) | stretch, met |
-| notch_position | at least -4 and at most 4 % | 4.156 % (slow_cold, 3sigma of 30 samples) | 5.037 % (slow_cold, 3sigma of 30 samples) | missed, pending |
-| allpass_gain | at least -1 and at most 1 dB | -0.2805 dB (fast_hot temp=-40) | -0.2748 dB (typ temp=85) | met |
-| allpass_gain_mismatch | at least -1 and at most 1 dB | -0.6103 dB (typ, 3sigma of 30 samples) | -0.7067 dB (typ, 3sigma of 30 samples) | met |
-| direct_offset | at least -15 and at most 15 mV | 8.969 mV (fast_hot code=15, 3sigma of 30 samples) | 10.57 mV (fast_hot code=15, 3sigma of 30 samples) | met |
-| hd3_40mvpp | at most -40 dBc | -68.31 dBc (slow_cold) | -67.21 dBc (slow_cold) | met |
-| hd3_100mvpp | at most -40 dBc | -56.86 dBc (slow_cold) | -59.13 dBc (slow_cold) | stretch, met |
-| buffer_phase_margin | at least 55 deg | 62.97 deg (fast_hot temp=-40) | block bench on schematic cells | met |
-| vga_phase_margin | at least 55 deg | 65.31 deg (fast_hot temp=85) | block bench on schematic cells | met |
-| startup | at most 100 us | 2.982 us (slow_cold temp=-40) | 2.964 us (slow_cold temp=-40) | met |
-| power | at most 500 uW | 301.8 uW (typ) | 301.8 uW (typ) | met |
-| function_typ | at least 30 dB | 53.3 dB (typ) | 51.46 dB (typ) | met |
-| function | at least 30 dB | 46.39 dB (slow_cold) | 49.05 dB (slow_cold) | met |
-| model_f0 | at most 3 % | not built | not built | pending, not built |
-| logic_bench | at most 0 | not built | not built | pending, not built |
-| logic_reset | at most 0 | not built | not built | pending, not built |
-| flow_violations | at most 0 | not built | not built | pending, not built |
-| flow_setup_slack | at least 0 ns | not built | not built | pending, not built |
-| flow_hold_slack | at least 0 ns | not built | not built | pending, not built |
-| notch_depth_code_ends (project row) | at least 30 dB | 44.41 dB (typ code=15 temp=-40) | 42.63 dB (typ code=15 temp=-40) | met |
-| notch_position_code_ends (project row) | at least -4 and at most 4 % | 1.4 % (typ code=15 temp=-40) | 1.6 % (fast_hot code=15 temp=-40) | met |
-| gm_cell_gm_over_go (project row) | at least 100 | 437  (slow_cold temp=85) | block bench on schematic cells | met |
-| gm_cell_excess_phase (project row) | at least -0.5 and at most 0.5 deg | -1.283 deg (fast_hot) | block bench on schematic cells | stretch, missed |
-| code_steps_largest (project row) | at most 15 % | 18.11 % (typ) | 18.06 % (typ) | stretch, missed |
-| code_steps_smallest (project row) | at least 5 % | 7.029 % (typ) | 7.014 % (typ) | stretch, met |
-| direct_gain_flat (project row) | at least -1 dB | -0.1211 dB (slow_cold) | -0.1221 dB (slow_cold) | met |
-| direct_gain_peak (project row) | at least -1 and at most 0.5 dB | -0.05093 dB (fast_hot) | -0.04769 dB (fast_hot) | met |
-| direct_step (project row) | at least 0.8 | 0.9911  (slow_cold) | 0.9911  (slow_cold) | met |
-| hpz_zero_position (project row) | at least -4 and at most 4 % | 1 % (slow_cold) | 1 % (slow_cold) | met |
-| hpz_zero_depth (project row) | at least 30 dB | 59.89 dB (typ) | 56.9 dB (typ) | met |
-| hpzp_zero_position (project row) | at least -4 and at most 4 % | 1 % (typ) | 1.2 % (fast_hot) | met |
-| hpzp_zero_depth (project row) | at least 30 dB | 44.29 dB (slow_cold) | 43.08 dB (fast_hot) | met |
-| hp1_shape_low (project row) | at least -1 and at most 1 dB | -0.7006 dB (fast_hot) | -0.6889 dB (fast_hot) | met |
-| hp1_shape_f0 (project row) | at least -1 and at most 1 dB | 0.289 dB (fast_hot) | 0.2993 dB (fast_hot) | met |
-| passband_hp1 (project row) | at least -1 dB | -0.5392 dB (slow_cold) | -0.5336 dB (slow_cold) | met |
-| passband_hp2 (project row) | at least -1 dB | -0.4561 dB (slow_cold) | -0.4483 dB (slow_cold) | met |
-| passband_hpz (project row) | at least -1 dB | -0.5059 dB (slow_cold) | -0.4961 dB (slow_cold) | met |
-| passband_hpzp (project row) | at least -1 dB | -0.6556 dB (slow_cold) | -0.6394 dB (slow_cold) | met |
-| direct_leave (project row) | at most 20 us | 2.645 us (slow_cold code=0 temp=85) | 3.563 us (fast_hot code=0 temp=85) | met |
+| Row | Limit | Worst, extracted gm_core (CI) | Status |
+|---|---|---|---|
+| f0_code_low | at most 300 kHz | 266.3 kHz (fast_hot temp=-40) | met |
+| f0_code_high | at least 600 kHz | 725 kHz (slow_cold temp=85) | met |
+| notch_depth | at least 30 dB | 45.59 dB (typ temp=-40) | met |
+| notch_depth_stretch | at least 40 dB | 46.45 dB (slow_cold) | stretch, met |
+| notch_position | at least -4 and at most 4 % | -3.15 % (slow_cold, 3sigma of 30 samples) | met |
+| allpass_gain | at least -1 and at most 1 dB | -0.4664 dB (slow_cold temp=85) | met |
+| allpass_gain_mismatch | at least -1 and at most 1 dB | -0.8918 dB (typ, 3sigma of 30 samples) | met |
+| direct_offset | at least -15 and at most 15 mV | 8.344 mV (fast_hot code=15, 3sigma of 30 samples) | met |
+| hd3_40mvpp | at most -40 dBc | -61.82 dBc (typ) | met |
+| hd3_100mvpp | at most -40 dBc | -55.75 dBc (typ) | stretch, met |
+| buffer_phase_margin | at least 55 deg | 62.97 deg (fast_hot temp=-40) (block bench on schematic cells) | met |
+| vga_phase_margin | at least 55 deg | 65.33 deg (fast_hot temp=85) (block bench on schematic cells) | met |
+| startup | at most 100 us | 3.15 us (slow_cold temp=-40) | met |
+| power | at most 500 uW | 322.3 uW (typ) | met |
+| function_typ | at least 30 dB | 43.71 dB (typ) | met |
+| function | at least 30 dB | 43.71 dB (typ) | met |
+| model_f0 | at most 3 % | not built | pending, not built |
+| logic_bench | at most 0 | not built | pending, not built |
+| logic_reset | at most 0 | not built | pending, not built |
+| flow_violations | at most 0 | not built | pending, not built |
+| flow_setup_slack | at least 0 ns | not built | pending, not built |
+| flow_hold_slack | at least 0 ns | not built | pending, not built |
+| notch_depth_code_ends (project row) | at least 30 dB | 36.19 dB (typ code=15 temp=-40) | met |
+| notch_position_code_ends (project row) | at least -4 and at most 4 % | 0.8005 % (fast_hot code=15 temp=-40) | met |
+| gm_cell_gm_over_go (project row) | at least 100 | 491.2 (slow_cold temp=85) (block bench on schematic cells) | met |
+| gm_cell_excess_phase (project row) | at least -0.5 and at most 0.5 deg | -1.9 deg (fast_hot) (block bench on schematic cells) | stretch, missed |
+| code_steps_largest (project row) | at most 15 % | 17.86 % (typ) | stretch, missed |
+| code_steps_smallest (project row) | at least 5 % | 6.984 % (typ) | stretch, met |
+| direct_gain_flat (project row) | at least -1 dB | -0.1328 dB (slow_cold) | met |
+| direct_gain_peak (project row) | at least -1 and at most 0.5 dB | -0.05605 dB (fast_hot) | met |
+| direct_step (project row) | at least 0.8 | 0.9911 (slow_cold) | met |
+| hpz_zero_position (project row) | at least -4 and at most 4 % | -0.4002 % (fast_hot) | met |
+| hpz_zero_depth (project row) | at least 30 dB | 49.23 dB (slow_cold) | met |
+| hpzp_zero_position (project row) | at least -4 and at most 4 % | -0.4001 % (typ) | met |
+| hpzp_zero_depth (project row) | at least 30 dB | 46.86 dB (fast_hot) | met |
+| hp1_shape_low (project row) | at least -1 and at most 1 dB | -0.6599 dB (fast_hot) | met |
+| hp1_shape_f0 (project row) | at least -1 and at most 1 dB | 0.3478 dB (fast_hot) | met |
+| passband_hp1 (project row) | at least -1 dB | -0.5353 dB (slow_cold) | met |
+| passband_hp2 (project row) | at least -1 dB | -0.4462 dB (slow_cold) | met |
+| passband_hpz (project row) | at least -1 dB | -0.4887 dB (slow_cold) | met |
+| passband_hpzp (project row) | at least -1 dB | -0.6149 dB (slow_cold) | met |
+| direct_leave (project row) | at most 20 us | 4.105 us (typ code=0 temp=85) | met |
 
-`signoff/drawn_core.toml` runs the rows of the main function on the extracted core in CI, and `signoff/gm_core.toml` signs off the drawing itself (SIGNOFF PASS in the same CI run, zero DRC errors and an LVS match, 229,820 um2):
+`signoff/gm_core.toml` signs off the drawing itself on Magic's own extraction (SIGNOFF PASS in the same CI run, zero DRC errors, an LVS match, 273,410 um2 and 10,585 fF of wiring):
 
-| Configuration | Row | Limit | Worst, extracted core (CI) | Status |
-|---|---|---|---|---|
-| drawn_core | notch depth, codes 0, 8 and 15, -40 and 85 C | at least 30 dB | 42.6 dB (typ, code 15, -40 C) | met |
-| drawn_core | notch position, codes 0, 8 and 15, nominal | within 4% | +1.6% (fast_hot, code 15, -40 C) | met |
-| drawn_core | whole-circuit pilot rejection | at least 30 dB | 49.0 dB (slow_cold) | met |
-| drawn_core | direct-transfer gain, 1 kHz to 10 f0 | at least -1 dB | -0.12 dB (slow_cold) | met |
-| drawn_core | HPZ+ zero depth | at least 30 dB | 43.1 dB (fast_hot) | met |
-| drawn_core | HPZ+ gain at 10 f0, source to vout | at least -1 dB | -0.64 dB (slow_cold) | met |
-| gm_core | OTA1 Gm at bank word 33 | 15 to 30 uS | 27.4 uS (slow_cold) | met |
-| gm_core | VGA gain at A = 0.5 | 0.45 to 0.55 | 0.4985 | met |
-| gm_core | VGA gain at A = 1 | 0.9 to 1.1 | 0.996 | met |
+| Row | Limit | Worst, extracted layout (CI) | Status |
+|---|---|---|---|
+| ota1_gm_code8 | 15 to 30 uS | 25.58 uS (fast_hot) | met |
+| vga_gain_half | 0.45 to 0.55 | 0.4859 (slow_cold) | met |
+| vga_gain_one | 0.9 to 1.1 | 0.9709 (slow_cold) | met |
 
-The notch position is the open row. The drawn wiring raises Cp3, so the notch sits 0.8 to 1.6% above f0 in every sample, and the VGA's A carries the Gm mismatch of its cells. Its figures and attempts stand in `signoff/pending` and the design notes. The planted faults (a buffer zero resistor drawn at a tenth of its length, and a bank copy leg drawn on the wrong drain in the layout) were both caught in the same CI run.
+The VGA gains read 2/2.05 of their nominal values, which is the fractional load at work. The planted faults (a buffer zero resistor drawn at a tenth of its length, and a bank copy leg drawn on the wrong drain in the layout) were both caught in the same CI run.
 
-The code table, generated at typical from a sweep of the bank word, puts code 0 at 193.6 kHz (word 6), code 8 at 454.8 kHz (word 20) and code 15 at 879.2 kHz (word 115) on the schematic. Its largest step, 18.1% at the low codes, misses the 15% stretch row, because there one bank word is already a step of 10 to 17%. The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead. Over 30 mismatch samples the Gm of one cell has a sigma of 1.9% (plain ngspice with the kit's mismatch models, typical). The crossings of process, supply, temperature and passives are recorded in `doc/design_notes.md`.
+The notch position over the 30 mismatch samples at slow_cold has a sigma of 1.0% about a mean of -0.15% (`signoff sim` of the bench `notch`, with the seeds of CI), and the nominal notch lies within -0.6 and +0.8% of f0 at codes 0, 8 and 15 at every corner and temperature end. The code table, generated at typical from a sweep of the bank word on the cell before its input pair was split, puts code 0 at 193.6 kHz (word 6), code 8 at 454.8 kHz (word 20) and code 15 at 879.2 kHz (word 115). On the extracted core code 8 reads 454.0 kHz at typical. Its largest step, 17.9% at the low codes, misses the 15% stretch row, because there one bank word is already a step of 10 to 17%. The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead. The crossings of process, supply, temperature and passives are recorded in `doc/design_notes.md`.
 
-The model, the decoder's bench and flow, the datasheet and the drawing of C1, C2, c2_lead, the buffer and the decoder are not built yet. Their rows and items stand in `signoff/pending`, which CI prints.
+The model, the decoder's bench and flow and the datasheet are not built yet. Their rows and items stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
