@@ -196,9 +196,6 @@ For comparison, `signoff extract layout/gm_cell.toml gm_cell` of the gm_cell on 
 
 ## Open items
 
-- The notch and the other filter benches have not been run with the extracted core of this drawing or with its wire loads, and the C2 lead has not been set again for them.
-- `benches/lag_budget.sp` and `benches/vga_pm.sp` still load n4 with the 89 fF of the earlier drawing, against 183 fF now.
-- The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node.
-- Mismatch was not simulated on the extracted core.
+- The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node. The C2 lead and the fractional load were set with it, and every row of the main configuration, mismatch included, runs on this drawing in CI.
 - `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match), and `layout/tune_bank.toml` was not rerun. Both blocks are checked in full only inside gm_core.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
