@@ -9,7 +9,7 @@ The topology follows "Reconnection-less electronically reconfigurable filter bas
 ```
               +------------------- C1 5 pF -------------------+
               |                                               |
- vin --+-- n1 +--[VGA: inputs 1/1/2 cells, load 2 cells]-- n4 |
+ vin --+-- n1 +--[VGA: inputs 1/1/2, load 2 + 1/20 cells]- n4 |
        |      |                                         |     |
        |      +--[keeper gk (v1 - v3), DT only]-----+   |     |
        |                                            v   v     |
