@@ -51,7 +51,7 @@ build/spice/lvs/%.spice: spice/%.spice
 # which the main configuration simulates in place of Magic's through the cell's `extracted` key.
 pex: build/spice/pex/gm_core.spice
 
-build/spice/pex/gm_core.spice: $(LAYOUT_GDS) $(LVS_NETLISTS) scripts/merge_fingers.py
+build/spice/pex/gm_core.spice: $(LAYOUT_GDS) $(LVS_NETLISTS) scripts/merge_fingers.py signoff/gm_core.toml
 	mkdir -p build/spice/pex build/extracted/magic
 	signoff extract signoff/gm_core.toml gm_core --to build/extracted/magic
 	python3 scripts/merge_fingers.py build/extracted/magic/gm_core.spice $@
