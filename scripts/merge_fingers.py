@@ -21,6 +21,7 @@ from collections import OrderedDict
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 AREA_KEYS = ("as", "ad", "ps", "pd")
+SWAPPED = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
@@ -68,6 +69,8 @@ def parse_mos(line):
     for k in ("w", "l"):
         if k not in params:
             raise NetlistError(f"MOS device {name} has no {k}")
+    if "m" in params and value(params["m"]) != 1:
+        raise NetlistError(f"device {name} has m={params['m']}, which this merge does not read")
     return name, d, g, s, b, model, params
 
 
@@ -105,15 +108,10 @@ def merge(text):
             grp["ng"] += int(round(value(p.get("ng", "1"))))
             flip = d != grp["d"]
             for k in AREA_KEYS:
-                side = k
-                if flip:
-                    side = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[k]
-                grp["sums"][side] += value(p.get(k, "0"))
+                grp["sums"][SWAPPED[k] if flip else k] += value(p.get(k, "0"))
             for k, v in p.items():
                 if k not in AREA_KEYS + ("w", "l", "ng", "m"):
                     grp["rest"].setdefault(k, v)
-            if "m" in p and value(p["m"]) != 1:
-                raise NetlistError(f"device {name} has m={p['m']}, which this merge does not read")
         else:
             kept.append(line)
     devices = []
