@@ -8,9 +8,9 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
-all: decoder layout pex
+all: decoder layout pex model
 
 venv: build/venv/.done
 
@@ -30,6 +30,12 @@ build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
 
 build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+model: build/model/doorway_biquad.osdi
+
+build/model/doorway_biquad.osdi: model/doorway_biquad.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
@@ -69,10 +75,10 @@ test: venv decoder
 budget: venv
 	$(PYTHON) model/error_budget.py
 
-signoff: decoder layout pex
+signoff: decoder layout pex model
 	signoff run $(CONFIG)
 
-sim: decoder layout pex
+sim: decoder layout pex model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 bandstop: decoder layout pex
