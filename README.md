@@ -62,6 +62,31 @@ These figures come from the schematic cells with the wiring of the drawn core as
 
 OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks `lag_budget.sp` and `vga_pm.sp` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
 
+## Mode decoder
+
+The decoder (`rtl/mode_decoder.sv`) is combinational. Yosys maps it to sg13g2 standard cells (`make decoder`), and the whole circuit simulates the mapped netlist at transistor level. With en low every output is 0.
+
+| Output | Drives | High, with en high |
+|---|---|---|
+| bias_en | tune_bank and buffer | always |
+| ota_en[0], ota_en[1], ota_en[2] | the cells of OTA1, OTA2 and OTA3 | as in the mode table |
+| ota2_keep | tune_bank, which sets OTA2 to a fortieth of the code current | HP1 |
+| dt_keep | keeper and hold | DT and the reserved mode 111 |
+| vga_load | VGA load and fractional load | always |
+| vga_seg[0], vga_seg[1], vga_seg[2] | VGA input cells, 1, 1 and 2 of them | 001 for A = 0.5, 011 for A = 1, 111 for A = 2 |
+| word[6:0] | tune_bank | the bank word of the code table |
+
+`make logic` (the sign-off bench `logic`) runs two Icarus testbenches, each on the RTL and on the mapped netlist of `make decoder` with the kit's cell models, and adds the counts of the two netlists. The testbench drives all 256 combinations of en, mode and code and compares every output with a mode table of its own and with the words that it reads from the committed code table (`failures`). The reset test starts with every input unknown and counts the outputs that are still X or Z where they must be known (`unknown_outputs`):
+
+| Step | en | mode | code | Outputs that must be known |
+|---|---|---|---|---|
+| 1 | X | X | X | none |
+| 2 | 0 | X | X | every output |
+| 3 | 1 | 000 to 111 in turn | X | every output but word |
+| 4 | 1 | 000 to 111 in turn | 8 | every output |
+
+Note that the RTL sends an unknown mode to the default branch of its case statement, so an ungated output can look known there. The mapped netlist carries X through its gates and is the stricter of the two.
+
 ## Ports
 
 | Port | Direction | Description |
@@ -104,8 +129,8 @@ The main configuration, `signoff/doorway_biquad.toml`, holds every locked row an
 | function_typ | at least 30 dB | 43.71 dB (typ) | met |
 | function | at least 30 dB | 43.71 dB (typ) | met |
 | model_f0 | at most 3 % | not built | pending, not built |
-| logic_bench | at most 0 | not built | pending, not built |
-| logic_reset | at most 0 | not built | pending, not built |
+| logic_bench | at most 0 | 0 (RTL and mapped netlist, `signoff sim` of the bench logic, not yet in CI) | met |
+| logic_reset | at most 0 | 0 (RTL and mapped netlist, `signoff sim` of the bench logic, not yet in CI) | met |
 | flow_violations | at most 0 | not built | pending, not built |
 | flow_setup_slack | at least 0 ns | not built | pending, not built |
 | flow_hold_slack | at least 0 ns | not built | pending, not built |
@@ -142,11 +167,11 @@ The VGA gains read 2/2.05 of their nominal values, which is the fractional load 
 
 The notch position over the 30 mismatch samples at slow_cold has a sigma of 1.0% about a mean of -0.15% (`signoff sim` of the bench `notch`, with the seeds of CI), and the nominal notch lies within -0.6 and +0.8% of f0 at codes 0, 8 and 15 at every corner and temperature end. The code table, generated at typical from a sweep of the bank word on the cell before its input pair was split, puts code 0 at 193.6 kHz (word 6), code 8 at 454.8 kHz (word 20) and code 15 at 879.2 kHz (word 115). On the extracted core code 8 reads 454.0 kHz at typical. Its largest step, 17.9% at the low codes, misses the 15% stretch row, because there one bank word is already a step of 10 to 17%. The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead. The crossings of process, supply, temperature and passives are recorded in `doc/design_notes.md`.
 
-The model, the decoder's bench and flow and the datasheet are not built yet. Their rows and items stand in `signoff/pending`, which CI prints.
+The model, the decoder's flow and the datasheet are not built yet. Their rows and items stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
-You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with `read_slang`, KLayout, Magic and Netgen, Python 3.11, and the sign-off command `signoff`, which the project needs and does not ship. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with `read_slang`, Icarus Verilog 13, KLayout, Magic and Netgen, Python 3.11, and the sign-off command `signoff`, which the project needs and does not ship. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 Set up the Python packages and build the decoder netlist, then run the main job, the whole-circuit band-stop transient at typical. It draws and extracts gm_core first, because the main configuration simulates the drawn core.
 
@@ -174,6 +199,7 @@ Other targets:
 | `make crossings` | runs each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make budget` | prints the error budget |
 | `make code-table` | regenerates the code table from a typical-corner sweep |
+| `make logic` | runs the decoder's testbench and reset test in Icarus, on the RTL and on the mapped netlist |
 
 ## Layout of the repository
 
@@ -181,7 +207,7 @@ Other targets:
 |---|---|
 | spice/ | one block a file: gm_cell, keeper, hold, tune_bank, gm_core, c2_lead, biquad, buffer, doorway_biquad |
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
-| benches/ | ngspice decks, one for each row of the specification and the design review, plus three block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`, `lag_budget.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file |
+| benches/ | ngspice decks, one for each row of the specification and the design review, plus three block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`, `lag_budget.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file, and the decoder's two Icarus testbenches |
 | model/ | the error budget in Python and its tests |
 | layout/ | the klayout.db drawing script of gm_core and the drawing checks of gm_cell and tune_bank |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
