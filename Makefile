@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder model layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model logic layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex model
 
@@ -36,6 +36,10 @@ model: build/model/doorway_biquad.osdi
 build/model/doorway_biquad.osdi: model/doorway_biquad.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# The decoder's testbench and reset test in Icarus, on the RTL and on the mapped netlist
+logic: decoder
+	python3 scripts/logic_bench.py
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
