@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex
 
@@ -30,6 +30,12 @@ build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
 
 build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# The decoder through the stock flow, routed and timed at the slow and fast corners, in build/flow
+NUM_CORES ?= 2
+
+flow:
+	NUM_CORES=$(NUM_CORES) scripts/decoder_flow.sh build/flow
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)

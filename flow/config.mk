@@ -1,0 +1,26 @@
+# Mode decoder on the stock flow
+
+export DESIGN_NAME = mode_decoder
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/mode_decoder.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
+
+# Repair at both corners
+# The hold margin covers the 5% derate of the timing after the flow, which the flow itself does not apply.
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan
+# The power ring needs a core of 100 um or more, at least 20 um inside the die. The corners sit on the
+# site and row grid (0.48 um by 3.78 um), so that the floorplan keeps them as written.
+export DIE_AREA = 0 0 141.12 151.2
+export CORE_AREA = 20.16 22.68 120.96 128.52
+
+# Fill without decap cells, which break rule M1.b
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Fix the seed
+export OR_SEED = 1
