@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder model logic layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex model
 
@@ -40,6 +40,12 @@ build/model/doorway_biquad.osdi: model/doorway_biquad.va
 # The decoder's testbench and reset test in Icarus, on the RTL and on the mapped netlist
 logic: decoder
 	python3 scripts/logic_bench.py
+
+# The decoder through the stock flow, routed and timed at the slow and fast corners, in build/flow
+NUM_CORES ?= 2
+
+flow:
+	NUM_CORES=$(NUM_CORES) scripts/decoder_flow.sh build/flow
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
