@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder model logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model model-records logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex model
 
@@ -46,6 +46,16 @@ NUM_CORES ?= 2
 
 flow:
 	NUM_CORES=$(NUM_CORES) scripts/decoder_flow.sh build/flow
+
+# Long records on the model, from its parameters at typical over temperature and at both extreme
+# corners. About 35 CPU-minutes.
+RECORDS := build/signoff/records
+
+model-records: decoder layout pex model venv
+	signoff sim $(CONFIG) model --corner typ --at temp=-40,27,85 -j 3 --out $(RECORDS)/temperature
+	signoff sim $(CONFIG) model --corner slow_cold,fast_hot -j 2 --out $(RECORDS)/corners
+	$(PYTHON) model/records.py doc/records $(RECORDS)/temperature/spec/model $(RECORDS)/corners/spec/model \
+	  --commit $$(git rev-parse --short HEAD)
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)

@@ -74,12 +74,9 @@ def gain_db(frequency, response, f):
 
 def figures(frequency, responses, mode, code):
     """The figures that describe one mode at one code, with the HP2 f0 of that code."""
-    hp2 = responses[(2, code)]
-    f0 = crossing(frequency, -np.degrees(np.unwrap(np.angle(hp2))) * -1, 90.0)
-    if f0 is None:
-        # The phase of the second-order high-pass falls from 180 to 0 degrees
-        phase = np.degrees(np.unwrap(np.angle(hp2)))
-        f0 = crossing(frequency, -phase, -90.0)
+    # Read f0 where the second-order high-pass falls through +90 degrees
+    phase = np.degrees(np.unwrap(np.angle(responses[(2, code)])))
+    f0 = crossing(frequency, -phase, -90.0)
     if f0 is None:
         raise RecordError(f"no f0 at code {code}")
     response = responses[(mode, code)]
