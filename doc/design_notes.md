@@ -174,3 +174,21 @@ With OTA2 at an eighth of the code current in HP1, the per-mode bench read HP1 5
 ## VGA loop bench kept an old n4 load
 
 The bench `vga_pm` rebuilds the n4 node of gm_core from cells, and it kept the 15 fF wiring estimate after gm_core took 89 fF from the drawing. The bench now carries the same 89 fF, and the worst margin moved from 61.4 to 65.3 degrees at fast_hot and 85 C.
+
+## Every operating point took gmin stepping
+
+The model bench first ran twelve copies of the extracted gm_core, one for each mode and driven node, and reset the circuit at every code. One code took about 3.5 minutes at typical, so the bench would have cost near an hour a corner. The cause is the operating point: from a cold start ngspice's direct Newton iteration never converges on gm_core, with or without the decoder, and every operating point goes through dynamic gmin stepping (about 500 iterations, 3.4 s for one copy). An AC analysis repeats the operating point, and `alter` does not carry the previous solution over, so each driven node cost a full one. Raising itl1, skipping the direct iteration, source stepping and a transient operating point were all slower. A `.nodeset` of the exact solution converged in 4 iterations, but one taken at a neighbouring code or mode failed as often as not.
+
+The bench now runs one gm_core with a port on each filter node and reads the whole nodal admittance from one S-parameter analysis (`sp`), so a mode at a code costs one operating point. Five modes cover every parameter (AP, HPZ, HPZ+, DT and HP1), and the model bench takes about 6.5 CPU-minutes a corner.
+
+## Reset test passed an ungated output on the RTL
+
+A scratch copy of the decoder with dt_keep left ungated by en counted no unknown output in the RTL reset test, because the RTL sends an unknown mode to the default branch of its case statement. The mapped netlist counted one. The reset test therefore runs on the mapped netlist as well as on the RTL.
+
+## Garbled code-table words read as X
+
+Icarus's `$sscanf` with `%d` accepts x and z digits, so a word written `7'dx7` in a test table was read as X and only showed up as extra failures. The testbench's table reader now refuses unknown values and wants a semicolon right after the number.
+
+## Decoder core came out under 100 um
+
+A core given as 20 20 120 120 um was snapped by the floorplan to 99.84 by 94.5 um, too small for the kit's power ring. The die and core corners now sit on the 0.48 um site and 3.78 um row grid (core 100.8 by 105.84 um), so nothing is snapped. The flow's copy of the standard-cell Liberty is an older revision than the kit's, which reads up to 0.03 ns less slack, so the timing after the flow loads the kit's files.
