@@ -171,7 +171,7 @@ def main(argv=None):
     # A tone placed midway (in log frequency) between the notches of two adjacent codes at 27 C
     # keeps that frequency while temperature moves the notches.
     pilot_rows = []
-    reference = next((name for name in ("typ", "typ_temp_27") if name in curves), None)
+    reference = next((name for name in curves if name == "typ" or name.startswith("typ_temp_27")), None)
     if reference is None:
         print("error: no typical run at 27 C for the pilot record", file=sys.stderr)
         failures += 1
