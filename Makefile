@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder model model-records logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model model-records input-range logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex model
 
@@ -56,6 +56,16 @@ model-records: decoder layout pex model venv
 	signoff sim $(CONFIG) model --corner slow_cold,fast_hot -j 2 --out $(RECORDS)/corners
 	$(PYTHON) model/records.py doc/records $(RECORDS)/temperature/spec/model $(RECORDS)/corners/spec/model \
 	  --commit $$(git rev-parse --short HEAD)
+
+# Input range of every mode at four swings, at typical and slow_cold, on the extracted core.
+# About 30 CPU-minutes.
+INPUT_RANGE_SWEEP := --at play_mode=0,1,2,3,4,5,6 --at swing=25m,50m,75m,100m
+
+input-range: decoder layout pex venv
+	signoff sim scripts/records.toml input_range --corner typ,slow_cold $(INPUT_RANGE_SWEEP) \
+	  -j $(shell nproc) --out $(RECORDS)/input_range
+	$(PYTHON) scripts/input_range_records.py $(RECORDS)/input_range/spec/input_range doc/records/input_range.csv \
+	  doc/input_range_rows.rst --commit $$(git rev-parse --short HEAD)
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
