@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder model model-records input-range logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model model-records input-range responses notch-record datasheet-plots logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex model
 
@@ -16,7 +16,7 @@ venv: build/venv/.done
 
 build/venv/.done:
 	python3 -m venv build/venv
-	build/venv/bin/pip install --no-cache-dir -q numpy scipy pytest
+	build/venv/bin/pip install --no-cache-dir -q numpy scipy pytest matplotlib
 	touch $@
 
 decoder: build/spice/mode_decoder.spice
@@ -66,6 +66,23 @@ input-range: decoder layout pex venv
 	  -j $(shell nproc) --out $(RECORDS)/input_range
 	$(PYTHON) scripts/input_range_records.py $(RECORDS)/input_range/spec/input_range doc/records/input_range.csv \
 	  doc/input_range_rows.rst --commit $$(git rev-parse --short HEAD)
+
+# The datasheet's records and plots. make responses runs every mode at code 8 and typ;
+# make notch-record reads the Monte Carlo samples of a whole sign-off run (SIGNOFF_SPEC), whose
+# source and run RUN names in words; make datasheet-plots draws the PNGs from the records.
+SIGNOFF_SPEC ?= build/signoff/doorway_biquad/spec
+RUN ?= signoff run of commit $$(git rev-parse --short HEAD)
+
+responses: decoder layout pex venv
+	signoff sim scripts/records.toml responses --corner typ --out $(RECORDS)/responses
+	$(PYTHON) scripts/datasheet_plots.py responses $(RECORDS)/responses/spec/responses/typ \
+	  doc/records/responses_typ.csv --commit $$(git rev-parse --short HEAD)
+
+notch-record: venv
+	$(PYTHON) scripts/datasheet_plots.py notch $(SIGNOFF_SPEC) doc/records/notch_position_samples.csv --run "$(RUN)"
+
+datasheet-plots: venv
+	$(PYTHON) scripts/datasheet_plots.py plot doc/records doc
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
