@@ -54,7 +54,7 @@ def run_file(out_dir, code, mode):
     return f"{out_dir}/blocks_code{code}_{mode}.txt"
 
 
-def block_deck(header, netlist, out_dir, vdd):
+def block_deck(header, netlist, out_dir, vdd, codes=CODES):
     pins = " ".join(CONTROL_PINS)
     lines = ["* Model block benches", f".include {header}", f".include {netlist}", "",
              f".param vcm={VCM}", "vdd vdd 0 {vdd}", "vvcm vcm 0 {vcm}",
@@ -72,7 +72,7 @@ def block_deck(header, netlist, out_dir, vdd):
               f"xcap cap_top 0 cap_cmim w={C_UNIT_SIDE} l={C_UNIT_SIDE}", ""]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for code in CODES:
+    for code in codes:
         lines += [f"alter vcode{k} dc = {((code >> k) & 1)*vdd:g}" for k in range(4)]
         for mode in RUN_MODES:
             lines += [f"alter vmode{k} dc = {((MODES[mode] >> k) & 1)*vdd:g}" for k in range(3)]
@@ -101,13 +101,13 @@ def flatten(path, defined, seen=None):
     return "\n".join(out)
 
 
-def transistor_deck(header, netlist):
+def transistor_deck(header, netlist, codes=CODES):
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.M | re.I))
     lines = ["* f0 of the transistors at every code", f".include {header}", f".include {netlist}",
              flatten(FIXTURE, defined), "",
              ".param mode=2 code=0", "vdd vdd 0 {vdd}", "vsig sig 0 dc {vcm} ac 1", "rsig sig vin 1k",
              ".control", "set num_threads=1"]
-    for code in CODES:
+    for code in codes:
         lines += [f"alterparam code={code}", "reset", "ac dec 40 60k 3meg",
                   "let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))",
                   f"meas ac f0_code{code} when phase_deg=90",
@@ -127,9 +127,9 @@ def model_deck(cards, modes_codes, sweep="ac dec 40 60k 3meg"):
     return lines
 
 
-def model_f0_deck(cards):
-    lines = model_deck(cards, [(MODES["hp2"], code) for code in CODES])
-    for code in CODES:
+def model_f0_deck(cards, codes=CODES):
+    lines = model_deck(cards, [(MODES["hp2"], code) for code in codes])
+    for code in codes:
         lines += [f"let phase_deg = 180/pi*cph(v(n3_2_{code})/v(vin))",
                   f"meas ac f0_code{code} when phase_deg=90",
                   f'echo "model_f0 {code} $&f0_code{code}"']
@@ -279,7 +279,7 @@ def model_cards(parameters):
     return "\n".join(lines)
 
 
-def read_echoed(log, label):
+def read_echoed(log, label, codes=CODES):
     """Values echoed as 'label code value', one for each code."""
     found = {}
     for match in re.finditer(rf"^{label} (\d+) (\S+)\s*$", log, re.M):
@@ -289,7 +289,7 @@ def read_echoed(log, label):
         except ValueError as error:
             raise BenchError(f"{label} at code {code} is not a number: {text}") from error
         found[code] = value
-    missing = [code for code in CODES if code not in found]
+    missing = [code for code in codes if code not in found]
     if missing:
         raise BenchError(f"{label} missing at codes {missing}")
     return found
@@ -315,7 +315,10 @@ def run_ngspice(deck_path, log_path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--codes", type=int, nargs="+", choices=CODES, default=list(CODES),
+                        help="the codes to characterise and compare, all 16 unless given")
+    args = parser.parse_args(argv)
+    codes = sorted(set(args.codes))
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         out_dir = Path(os.environ["SIGNOFF_DIR"])
@@ -334,14 +337,14 @@ def main(argv=None):
         for old in out_dir.glob("blocks_code*.txt"):
             old.unlink()
         deck = out_dir / "blocks.sp"
-        deck.write_text(block_deck(header, netlist, out_dir, vdd))
+        deck.write_text(block_deck(header, netlist, out_dir, vdd, codes))
         run_ngspice(deck, out_dir / "blocks.log")
         parameters = {}
-        for code in CODES:
+        for code in codes:
             runs = {mode: read_wrdata(run_file(out_dir, code, mode)) for mode in RUN_MODES}
             parameters[code] = fit_code(runs)
         with open(out_dir / "model_parameters.csv", "w", newline="") as handle:
-            keys = ["code"] + sorted(parameters[0])
+            keys = ["code"] + sorted(parameters[codes[0]])
             writer = csv.DictWriter(handle, fieldnames=keys)
             writer.writeheader()
             for code, p in parameters.items():
@@ -351,17 +354,17 @@ def main(argv=None):
 
         # Read f0 on the transistors and on the model
         deck = out_dir / "transistors.sp"
-        deck.write_text(transistor_deck(header, netlist))
-        transistors = read_echoed(run_ngspice(deck, out_dir / "transistors.log"), "transistor_f0")
+        deck.write_text(transistor_deck(header, netlist, codes))
+        transistors = read_echoed(run_ngspice(deck, out_dir / "transistors.log"), "transistor_f0", codes)
         deck = out_dir / "model.sp"
-        deck.write_text(model_f0_deck(cards))
-        model = read_echoed(run_ngspice(deck, out_dir / "model.log"), "model_f0")
+        deck.write_text(model_f0_deck(cards, codes))
+        model = read_echoed(run_ngspice(deck, out_dir / "model.log"), "model_f0", codes)
         error, worst, errors = f0_error_pct(model, transistors)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for code in CODES:
+    for code in codes:
         print(f"code {code}: transistors {transistors[code]/1e3:.2f} kHz, model {model[code]/1e3:.2f} kHz, "
               f"{errors[code]:+.2f}%")
     print(f"f0_error_pct = {abs(error):.4g}")

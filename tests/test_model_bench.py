@@ -155,6 +155,27 @@ def test_echoed_values_must_be_whole_and_numeric():
         model_bench.read_echoed(log.replace(f"{450e3 + 3}", "$&f0_code3"), "model_f0")
 
 
+
+def test_echoed_values_of_one_code():
+    log = "model_f0 8 454000.0"
+    assert model_bench.read_echoed(log, "model_f0", [8]) == {8: 454000.0}
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_echoed(log, "model_f0", [8, 15])
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_echoed(log, "model_f0")
+
+
+def test_decks_hold_only_the_codes_asked_for():
+    deck = model_bench.block_deck("header.spice", "cells.spice", "out", 1.2, [8])
+    assert "blocks_code8_ap.txt" in deck and "blocks_code0_ap.txt" not in deck
+    assert deck.count(" sp dec") + deck.count("\nsp dec") == len(model_bench.RUN_MODES)
+    assert model_bench.model_f0_deck("* cards", [8]).count("meas ac f0_code") == 1
+
+
+def test_a_code_out_of_range_is_refused():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--codes", "16"])
+
 # The model's own equations
 IDEAL = {"c1": 5e-12, "c2": 10e-12, "rlead": 1e-3, "cp3": 0, "g3": 1e-12, "cp3_ap": 0, "g3_ap": 1e-12,
          "cp3_dt": 0, "g3_dt": 1e-12, "cp2": 0, "g2": 1e-12, "g2_keep": 1e-12, "gm1": 20e-6, "tau1": 0,
