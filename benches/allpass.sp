@@ -20,14 +20,20 @@ set f0_value = "$&f0_hz"
 set pass_value = "$&pass_hz"
 
 * Compare the all-pass gain at f0 with the 10 f0 passband
+* One linear sweep of three points, from f0 to 19 f0, lands on f0 and on 10 f0 exactly from one
+* operating point (ngspice gives a single point for a sweep of two).
+let sweep_stop = 2*pass_hz - f0_hz
+set stop_value = "$&sweep_stop"
 alterparam mode=6
 reset
-ac lin 1 $pass_value $pass_value
-let gain_pass = mag(v(xdut.n3)/v(vin))
-set gain_pass_value = "$&gain_pass"
-ac lin 1 $f0_value $f0_value
-let gain_f0 = mag(v(xdut.n3)/v(vin))
-let gain_at_f0_db = 20*log10(gain_f0/$gain_pass_value)
+ac lin 3 $f0_value $stop_value
+let grid_check = abs(real(frequency[0])/$f0_value - 1) + abs(real(frequency[1])/$pass_value - 1)
+if grid_check > 1e-6
+  echo "error: the sweep misses f0 or 10 f0"
+  quit 1
+end
+let gain = mag(v(xdut.n3)/v(vin))
+let gain_at_f0_db = 20*log10(gain[0]/gain[1])
 print gain_at_f0_db
 .endc
 .end

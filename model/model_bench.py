@@ -32,6 +32,12 @@ BUFFER_LOAD = "2.05p"
 # lead and one capacitor unit. An S-parameter analysis gives the whole nodal admittance from
 # one operating point, which costs far more than the small-signal solves.
 RUN_MODES = ("ap", "hpz", "hpzp", "dt", "hp1")
+# Direct transfer turns OTA1 to OTA3 and the VGA off and runs the keeper at a fixed current, so
+# the code reaches it only through the bank: at typical on the extracted core, Cp3 in DT moves by
+# 4.4% (17 fF against C1 of 5 pF) and the keeper's lag by 2.6% from code 0 to 15, and gk not at
+# all. Its run is taken once, at code 8, for every code.
+ONCE_MODES = ("dt",)
+ONCE_CODE = 8
 NODES = ("n1", "n2", "n3", "n4")
 PORTS = NODES + ("buf_in", "buf_out", "lead_bottom", "cap_top")
 PORT_BIAS = {"lead_bottom": "0", "cap_top": "0"}
@@ -54,6 +60,12 @@ def run_file(out_dir, code, mode):
     return f"{out_dir}/blocks_code{code}_{mode}.txt"
 
 
+def run_modes(code, codes):
+    """The modes run at a code: every mode at the codes asked for, and the once-only modes at ONCE_CODE."""
+    return [mode for mode in RUN_MODES
+            if (code in codes and mode not in ONCE_MODES) or (code == ONCE_CODE and mode in ONCE_MODES)]
+
+
 def block_deck(header, netlist, out_dir, vdd, codes=CODES):
     pins = " ".join(CONTROL_PINS)
     lines = ["* Model block benches", f".include {header}", f".include {netlist}", "",
@@ -72,9 +84,9 @@ def block_deck(header, netlist, out_dir, vdd, codes=CODES):
               f"xcap cap_top 0 cap_cmim w={C_UNIT_SIDE} l={C_UNIT_SIDE}", ""]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for code in codes:
+    for code in sorted(set(codes) | {ONCE_CODE}):
         lines += [f"alter vcode{k} dc = {((code >> k) & 1)*vdd:g}" for k in range(4)]
-        for mode in RUN_MODES:
+        for mode in run_modes(code, codes):
             lines += [f"alter vmode{k} dc = {((MODES[mode] >> k) & 1)*vdd:g}" for k in range(3)]
             lines += [SWEEP, f"wrdata {run_file(out_dir, code, mode)} " + " ".join(ENTRIES), "destroy all"]
         lines.append(f'echo "block benches done at code {code}"')
@@ -341,7 +353,8 @@ def main(argv=None):
         run_ngspice(deck, out_dir / "blocks.log")
         parameters = {}
         for code in codes:
-            runs = {mode: read_wrdata(run_file(out_dir, code, mode)) for mode in RUN_MODES}
+            runs = {mode: read_wrdata(run_file(out_dir, ONCE_CODE if mode in ONCE_MODES else code, mode))
+                    for mode in RUN_MODES}
             parameters[code] = fit_code(runs)
         with open(out_dir / "model_parameters.csv", "w", newline="") as handle:
             keys = ["code"] + sorted(parameters[codes[0]])

@@ -181,3 +181,29 @@ def test_dt_leave_bench_gives_no_figure_for_a_bad_output(tmp_path, stub):
     values = run_bench_on_stub_unchecked("dt_leave.sp", stub, tmp_path)
     assert "settle_us" not in values
 
+
+
+def allpass_ratio_db(gm3_over_gm1):
+    """|K(f0)| over |K(10 f0)| of the ideal stub's all-pass, in dB."""
+    c1, c2, gm = 5e-12, 10e-12, 20e-6
+    w0 = gm/math.sqrt(c1*c2)
+
+    def k(w):
+        s = 1j*w
+        return (s*s*c1*c2 - s*c2*gm3_over_gm1*gm + gm*gm)/(s*s*c1*c2 + s*c2*gm + gm*gm)
+
+    return 20*math.log10(abs(k(w0))/abs(k(10*w0)))
+
+
+@pytest.mark.parametrize("gm3_over_gm1", [1, 2])
+def test_allpass_bench_reads_the_gain_at_f0(tmp_path, gm3_over_gm1):
+    stub = (CASES / "stubs" / "biquad_ideal.spice").read_text()
+    stub = stub.replace("bota3 vss n3 i = gm*", f"bota3 vss n3 i = {gm3_over_gm1}*gm*")
+    assert f"{gm3_over_gm1}*gm*" in stub
+    shutil.copytree(ROOT / "benches", tmp_path / "benches")
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "doorway_biquad.spice").write_text(stub)
+    (tmp_path / "run").mkdir()
+    code, text = run_deck(tmp_path / "benches" / "allpass.sp", tmp_path / "run")
+    assert code == 0, text[-2000:]
+    assert figures(text)["gain_at_f0_db"] == pytest.approx(allpass_ratio_db(gm3_over_gm1), abs=0.02)

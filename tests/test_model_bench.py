@@ -172,6 +172,15 @@ def test_decks_hold_only_the_codes_asked_for():
     assert model_bench.model_f0_deck("* cards", [8]).count("meas ac f0_code") == 1
 
 
+
+def test_direct_transfer_runs_once_at_code_8():
+    deck = model_bench.block_deck("header.spice", "cells.spice", "out", 1.2)
+    assert deck.count("_dt.txt") == 1 and "blocks_code8_dt.txt" in deck
+    assert deck.count("wrdata ") == 4*16 + 1
+    deck = model_bench.block_deck("header.spice", "cells.spice", "out", 1.2, [3])
+    assert "blocks_code8_dt.txt" in deck and "blocks_code3_dt.txt" not in deck
+    assert "blocks_code3_hpz.txt" in deck and "blocks_code8_hpz.txt" not in deck
+
 def test_a_code_out_of_range_is_refused():
     with pytest.raises(SystemExit):
         model_bench.main(["--codes", "16"])
