@@ -20,7 +20,7 @@ set f0_value = "$&f0_hz"
 set pass_value = "$&pass_hz"
 
 * Compare the all-pass gain at f0 with the 10 f0 passband
-* One linear sweep of three points, from f0 to 19 f0, lands on f0 and on 10 f0 exactly from one
+* One linear sweep of three points, from f0 to 19 f0, lands on f0 and on 10 f0 from one
 * operating point (ngspice gives a single point for a sweep of two).
 let sweep_stop = 2*pass_hz - f0_hz
 set stop_value = "$&sweep_stop"
@@ -28,7 +28,8 @@ alterparam mode=6
 reset
 ac lin 3 $f0_value $stop_value
 let grid_check = abs(real(frequency[0])/$f0_value - 1) + abs(real(frequency[1])/$pass_value - 1)
-if grid_check > 1e-6
+* The frequencies pass through printed values, so they land within a few parts in 1e6.
+if grid_check > 1e-4
   echo "error: the sweep misses f0 or 10 f0"
   quit 1
 end
