@@ -109,3 +109,284 @@ With D(s) = s\ :sup:`2` C1 C2 + s C2 gm1 + gm1 gm2, gm1 = gm2 = gm and C2 = 2 C1
      - decoded as direct transfer
 
 The VGA gain reads 2/2.05 of its nominal value (0.971 at A = 1), because a fractional load of one twentieth of a cell corrects the notch for the capacitance on n3. The notch therefore sits within 1% of f0 rather than about 1% above it.
+
+Using the filter
+----------------
+
+Drive vin from a source of 1 kOhm or less, DC-coupled at vcm, and load vout with up to 2 pF. Tie vcm to a 0.60 V reference; it only drives gates. Feed iref with 2 uA into the block. Set mode and code, then raise en: the filter starts within a few microseconds (row ``startup``). With en low every block is off and the decoder outputs are all 0, whatever mode and code are.
+
+Choose the code whose f0 lies closest to the tone that you want to remove or pass. f0 depends on temperature as gm does, 1.06 to 1.18 times its value at 27 C when at -40 C and 0.89 to 0.95 times at 85 C, the larger change at the low codes (see `f0 against code and temperature`_), so a fixed tone is best placed on the code at the temperature where you need it most. If your tone lies between two codes, see `A pilot between two codes`_.
+
+In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 4 us (row ``direct_leave``).
+
+Characteristics
+---------------
+
+The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 54ac4c1 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked; ``gm_cell_excess_phase`` and ``code_steps_largest`` miss theirs (see the README).
+
+.. include:: datasheet_rows.rst
+
+Passband gain of each mode
+--------------------------
+
+The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.05 of the VGA's fractional load. On the model at typ and 27 C (``make model-records``, ``doc/records/model_modes.csv``) the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
+
+.. image:: responses.png
+   :width: 600
+
+The plot shows vout/vin of every mode at code 8, typ and 27 C, from the pin and not from the source (bench ``responses``, ``make responses``, on the extracted gm_core and the schematic of the other blocks; data in ``doc/records/responses_typ.csv``).
+
+Direct transfer
+---------------
+
+In direct transfer vout follows vin from DC: C1 carries the signal above the keeper's corner and the keeper below it, so the gain is 1 at DC and C1/(C1 + Cp3) at high frequency. Rows ``direct_gain_flat`` and ``direct_gain_peak`` read the gain from 1 kHz to 10 f0 on the transistors; ``direct_step`` reads the least output after a 10 mV step as a fraction of the step; ``direct_offset`` is the DC offset at 3 sigma over 30 mismatch samples. On the model (``make model-records``) the gain from 1 kHz to 10 f0 stays within 0.40 dB at every code, corner and temperature end (the worst is fast_hot at code 15), and within 0.07 dB at code 8 and typ.
+
+f0 against code and temperature
+-------------------------------
+
+.. image:: f0_code.png
+   :width: 600
+
+f0 is the -90 degree point of the second-order high-pass, read at the filter node on the transistors with the extracted gm_core (``make model-records``, ``doc/records/model_f0.csv``, which also gives the model's f0 at the same points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - typ, -40 C (kHz)
+     - typ, 27 C (kHz)
+     - typ, 85 C (kHz)
+     - slow_cold (kHz)
+     - fast_hot (kHz)
+   * - 0
+     - 230.1
+     - 195.1
+     - 173.3
+     - 199.8
+     - 202.2
+   * - 4
+     - 361.6
+     - 309.9
+     - 275.8
+     - 311.8
+     - 321.8
+   * - 8
+     - 517.6
+     - 454.0
+     - 408.4
+     - 443.1
+     - 479.2
+   * - 12
+     - 723.5
+     - 658.8
+     - 606.6
+     - 613.6
+     - 720.2
+   * - 15
+     - 917.8
+     - 867.1
+     - 820.6
+     - 817.3
+     - 975.4
+
+The steps between codes run from about 7% to 18% (rows ``code_steps_smallest`` and ``code_steps_largest``; the largest step misses its 15% stretch row at the low codes).
+
+The notch's position against f0 over mismatch
+---------------------------------------------
+
+.. image:: notch_position.png
+   :width: 600
+
+Row ``notch_position`` reads the notch against f0 at code 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 54ac4c1 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench finds the notch in steps of 0.2% of f0, which is why the samples fall on a grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Mean (%)
+     - Sigma (%)
+     - Mean - 3 sigma (%)
+     - Mean + 3 sigma (%)
+   * - typ
+     - 30
+     - -0.27
+     - 0.87
+     - -2.86
+     - 2.33
+   * - slow_cold
+     - 30
+     - -0.15
+     - 1.00
+     - -3.15
+     - 2.84
+   * - fast_hot
+     - 30
+     - -0.31
+     - 0.77
+     - -2.63
+     - 2.00
+
+A pilot between two codes
+-------------------------
+
+A tone that lies between the f0 of two adjacent codes meets the notch's skirt on either side. The table gives the band-stop rejection of a fixed pilot placed at the geometric mean of the two codes' f0 at typ and 27 C, at the better of the two codes, on the model (``make model-records``, ``doc/records/model_pilot.csv``). Because f0 moves with temperature, the same pilot lands elsewhere at -40 and 85 C and at the other corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Codes
+     - Pilot (kHz)
+     - typ, -40 C (dB)
+     - typ, 27 C (dB)
+     - typ, 85 C (dB)
+     - slow_cold (dB)
+     - fast_hot (dB)
+   * - 0-1
+     - 207.6
+     - 16.9
+     - 21.7
+     - 21.7
+     - 25.1
+     - 28.9
+   * - 1-2
+     - 233.0
+     - 16.5
+     - 22.9
+     - 20.7
+     - 26.0
+     - 31.2
+   * - 2-3
+     - 267.0
+     - 19.3
+     - 19.2
+     - 25.6
+     - 20.6
+     - 23.4
+   * - 3-4
+     - 299.9
+     - 15.6
+     - 27.3
+     - 18.6
+     - 28.7
+     - 37.7
+   * - 4-5
+     - 328.4
+     - 17.6
+     - 22.5
+     - 21.6
+     - 22.7
+     - 30.5
+   * - 5-6
+     - 364.0
+     - 17.1
+     - 24.5
+     - 20.4
+     - 26.2
+     - 39.1
+   * - 6-7
+     - 397.2
+     - 17.2
+     - 25.5
+     - 20.1
+     - 29.7
+     - 43.5
+   * - 7-8
+     - 433.8
+     - 18.1
+     - 24.4
+     - 21.3
+     - 31.0
+     - 37.0
+   * - 8-9
+     - 471.8
+     - 17.9
+     - 26.4
+     - 20.5
+     - 35.8
+     - 33.8
+   * - 9-10
+     - 514.5
+     - 19.7
+     - 23.8
+     - 23.1
+     - 38.7
+     - 36.6
+   * - 10-11
+     - 568.4
+     - 20.9
+     - 23.4
+     - 24.7
+     - 35.9
+     - 33.2
+   * - 11-12
+     - 628.1
+     - 22.1
+     - 23.4
+     - 26.2
+     - 30.3
+     - 28.7
+   * - 12-13
+     - 691.1
+     - 23.3
+     - 23.8
+     - 27.7
+     - 25.9
+     - 24.9
+   * - 13-14
+     - 757.9
+     - 25.2
+     - 24.0
+     - 30.9
+     - 25.3
+     - 22.6
+   * - 14-15
+     - 830.3
+     - 27.4
+     - 24.5
+     - 36.8
+     - 35.0
+     - 20.5
+
+Between codes the rejection is 19 to 27 dB at typical and falls to 15.6 dB at -40 C: for a rejection of 30 dB or more, the pilot has to sit on a code's f0 at the temperature that matters.
+
+Input range
+-----------
+
+The largest swings inside the filter are not in the second-order high-pass. In all-pass at f0, OTA2 sees twice the input, and in HPZ+ at low frequency n3 carries twice the input, which also takes the buffer's tail close to the edge of saturation at slow_cold. Bench ``input_range`` plays each mode at code 8 at the tone where its nodes swing most, at 25, 50, 75 and 100 mVpp at the source, and reads HD2 to HD5 of vout and the least saturation margin of the buffer's devices (``make input-range``, on the extracted gm_core and the schematic of the other blocks; every figure in ``doc/records/input_range.csv``). The input range is the swing at the source at which the largest harmonic reaches -40 dBc, interpolated between the swings; ">= 100" means that it stays below -40 dBc at 100 mVpp.
+
+.. include:: input_range_rows.rst
+
+.. image:: distortion.png
+   :width: 600
+
+Keep the swing at the source under about 50 mVpp in AP and HPZ+, and under 100 mVpp in the other modes, for harmonics below -40 dBc at every corner. Rows ``hd3_40mvpp`` and ``hd3_100mvpp`` give HD3 in HP2 at 4 f0 over the corners.
+
+Verilog-A model
+---------------
+
+``model/doorway_biquad.va`` is the biquad's nodal equations in continuous time: n1 to n4 with C1, C2 and Cp3, gm1 to gm3 and the keeper as voltage-controlled currents, the VGA's ratio A, the node conductances, each transconductor's excess phase as a pole, and the buffer as a follower with its own pole. ``make model`` compiles it with OpenVAF to ``build/model/doorway_biquad.osdi``. Its parameters come from block benches at the same corner (bench ``model``, ``model/model_bench.py``), which write one model card for each code, ``model_cards.spice``, into the run's folder. To use it, load the OSDI file in ngspice (``pre_osdi``), include the cards of your corner and instance the model with the mode as an instance parameter. Its pins are vin, vout, vcm and the filter node n3; every voltage is taken against vcm, so drive vcm from a voltage source:
+
+::
+
+    .include model_cards.spice
+    nfilter vin vout vcm n3 doorway_biquad_code8 mode=3
+    cload vout 0 2p
+    .control
+    pre_osdi build/model/doorway_biquad.osdi
+    ...
+
+The model's f0 agrees with the transistors' within 3% at every code and corner (row ``model_f0``, in the table above). In the long records (``make model-records``, ``doc/records/model_f0.csv``) the largest difference over typ at -40, 27 and 85 C and the slow_cold and fast_hot corners is 0.58%, at code 15 and slow_cold. Use the model for long records and system runs: responses at every code, f0 against temperature, a pilot between codes. It carries no noise, no distortion, no supply and no decoder: the mode is a parameter, not a pin.
+
+Mode decoder
+------------
+
+The decoder is synthesised by Yosys to sg13g2 standard cells and simulated at transistor level in the whole circuit. Its testbench drives all 256 combinations of en, mode and code on the RTL and on the mapped netlist and compares every output with a reference of its own (row ``logic_bench``); the reset test starts with every input unknown and fails on any unknown output (row ``logic_reset``). Placed and routed by the kit's stock OpenROAD flow (``make flow``), it takes a die of 141.1 by 151.2 um with 75 cells and routes with no violation; the setup slack is 10.76 ns at the slow corner and the hold slack 0.28 ns at the fast corner, with a 5% derate, against a virtual clock of 20 ns (rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``).
+
+Layout
+------
+
+gm_core holds the 14 transconductor cells in two rows in common centroid, with the tune_bank beside them, and measures 637.7 by 428.7 um. C1, C2, the C2 lead, the buffer and the decoder are not drawn yet and are simulated from their schematics.
+
+.. image:: gm_core.png
+   :width: 600

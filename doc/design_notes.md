@@ -192,3 +192,25 @@ Icarus's `$sscanf` with `%d` accepts x and z digits, so a word written `7'dx7` i
 ## Decoder core came out under 100 um
 
 A core given as 20 20 120 120 um was snapped by the floorplan to 99.84 by 94.5 um, too small for the kit's power ring. The die and core corners now sit on the 0.48 um site and 3.78 um row grid (core 100.8 by 105.84 um), so nothing is snapped. The flow's copy of the standard-cell Liberty is an older revision than the kit's, which reads up to 0.03 ns less slack, so the timing after the flow loads the kit's files.
+
+## All-pass and HPZ+ reach -40 dBc near 55 mVpp
+
+The input-range transient at slow_cold (bench `input_range`, `make input-range`, extracted gm_core) read the largest harmonic of vout at 100 mVpp at -30.1 dBc in AP at f0 and -25.1 dBc in HPZ+ at f0/8, against about -50 dBc in HP2 at 4 f0. In AP, OTA2 sees twice the input, and in HPZ+ n3 carries 233 mVpp at low frequency, which takes the buffer's tail to 41 mV of saturation margin. From 25 to 50 mVpp HD3 grows by 12 to 13 dB, the square law of a smooth cubic term, while the buffer's tail still keeps more than 100 mV of margin; which devices carry the cubic term was not isolated. No row asks for more; the datasheet gives the input range of each mode (about 55 mVpp in AP and HPZ+, at least 100 mVpp elsewhere).
+
+## A cubic written with ** read as an even function
+
+A test stub for the input-range bench wrote vout as x + 2 x**2 + 100 x**3 in a B-source, and the bench read HD2 at -15 dBc with no gain change. ngspice computes `**` from the magnitude of a negative base, so x**3 became |x|^3. The stub now writes products (x*x*x), and the test compares HD2, HD3 and the gain with the known answers.
+
+## The window of the harmonic reading dropped its vectors
+
+Bench `input_range` first failed on every run at its reading check. `linearize` opens a new plot, and the readings taken in the transient's plot were no longer visible there. The bench now checks and reports the headroom readings in the transient's plot before it resamples, and keeps f0, the tone and the window in the constant plot, which every later plot sees.
+
+## CI took 55 minutes once the model was in
+
+The first whole CI with the model bench and the planted C2 slip took 55.1 minutes on 8 cores and 223 CPU-minutes (doorway_biquad 2,904 s of wall time and 12,621 s of CPU, gm_core 352 s and 740 s). Three things made it long. The sign-off queues its runs in the order of the rows, and model_f0 stands after the Monte Carlo rows, so the model bench started 14.7 minutes in and then took 11 to 13 minutes a corner, 80 operating points each. The planted C2 slip reran the whole model bench at all three corners after every other row, two corners at a time, for 20 minutes. The drawing's configuration ran only after the main one. On the same netlist the model bench had taken 6.5 minutes a corner when it was written, so this machine also ran slower that day.
+
+The C2 slip is now caught on bench `model_code8`, the model bench at code 8 alone (row `model_f0_code8`, at typical, about a minute), and it reads 13.0% there against 3%. The two configurations run side by side. Every run skips the direct Newton iteration (`noopiter`), which never converges on the extracted core: the operating points of the model's block benches take about 30% less, and every solution agrees to 1e-6. The all-pass bench reads f0 and 10 f0 from one sweep, so each of its runs takes one operating point fewer, and the model's direct-transfer run, which the code reaches only through the bank, is taken once at code 8. The drawing's configuration runs at a lower priority and takes the cores that the main one leaves idle near its end. With these, `.ci/run` of commit 54ac4c1 took 31.8 minutes on 8 cores and 213 CPU-minutes. Both are over their bounds, 30 minutes and 150 CPU-minutes. The sign-off still runs its rows in the order of the locked rows, so the model bench starts after the Monte Carlo rows, about 18 minutes in; the CPU-minutes stay over the 150 of the design review's CPU bound on this machine, and the operating point of the extracted core (about 660 Newton iterations, 80% of them in the device evaluation) is what the next cut has to take.
+
+## The all-pass sweep missed its own grid
+
+The first all-pass bench that read f0 and 10 f0 from one three-point sweep checked that both points landed within one part in 1e6, and the run at slow_cold and 85 C failed that check: the frequencies reach the sweep as printed values, rounded to seven digits. The check now allows one part in 1e4, which moves the gain at 10 f0 by nothing that the bench can read. A two-point sweep would have been simpler, but ngspice gives a single point for it.
