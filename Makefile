@@ -87,11 +87,11 @@ datasheet-plots: venv
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
 
-LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice
+LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice build/spice/lvs/gm_cell_ratio.spice
 
 layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
 
-$(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
+$(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/gm_cell_ratio.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
 

@@ -4,6 +4,7 @@ Lag budget at codes 0, 8 and 15
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include ../spice/gm_cell.spice
+.include ../spice/gm_cell_ratio.spice
 .include ../spice/c2_lead.spice
 
 .param vdd=1.2 vcm=0.6 word=24
@@ -26,16 +27,16 @@ xota inp inn inn out ib_ota vdd vdd 0 gm_cell
 vn1 n1 0 dc {vcm} ac 1
 iin_a vdd ib_in_a {word*31.25n}
 iin_b vdd ib_in_b {word*31.25n}
-xvin_a n1 vcm vcm n4 ib_in_a vdd vdd 0 gm_cell
-xvin_b n1 vcm vcm n4 ib_in_b vdd vdd 0 gm_cell
-xvin_off_a n1 vcm vcm n4 ib_off 0 vdd 0 gm_cell
-xvin_off_b n1 vcm vcm n4 ib_off 0 vdd 0 gm_cell
+xvin_a n1 vcm vcm n4 ib_in_a vdd vdd 0 gm_cell_ratio
+xvin_b n1 vcm vcm n4 ib_in_b vdd vdd 0 gm_cell_ratio
+xvin_off_a n1 vcm vcm n4 ib_off 0 vdd 0 gm_cell_ratio
+xvin_off_b n1 vcm vcm n4 ib_off 0 vdd 0 gm_cell_ratio
 iload_a vdd ib_load_a {word*31.25n}
 iload_b vdd ib_load_b {word*31.25n}
-xvload_a vcm n4 n4 n4 ib_load_a vdd vdd 0 gm_cell
-xvload_b vcm n4 n4 n4 ib_load_b vdd vdd 0 gm_cell
+xvload_a vcm n4 n4 n4 ib_load_a vdd vdd 0 gm_cell_ratio
+xvload_b vcm n4 n4 n4 ib_load_b vdd vdd 0 gm_cell_ratio
 ifrac vdd ib_frac {word*31.25n}
-xvfrac vcm n4 vcm n4 ib_frac vdd vdd 0 gm_cell
+xvfrac vcm n4 vcm n4 ib_frac vdd vdd 0 gm_cell_ratio
 vn2 n2 0 {vcm}
 iota2_a vdd ib_ota2_a {word*31.25n}
 iota2_b vdd ib_ota2_b {word*31.25n}

@@ -7,13 +7,13 @@ xinvp enb en vdd vdd sg13_lv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.
 xinvn enb en vss vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long to keep off-state leakage low
 
 * Receive ib
-xdiode ib ib sd vss sg13_lv_nmos w=2.5u l=10u ng=5 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ 5 units of 0.5/10, long for Vgs near 4 UT at fast_hot
+xdiode ib ib sd vss sg13_lv_nmos w=5u l=20u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u $ 10 units of 0.5/20, 100 um2 for 0.9% of A at code 0 and slow_cold
 xsd sd en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as the tail switches
 
 * Sink the split tail
-xtail1 s1 ib t1 vss sg13_lv_nmos w=2.5u l=10u ng=5 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ 1:1 with the diode
+xtail1 s1 ib t1 vss sg13_lv_nmos w=5u l=20u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u $ 1:1 with the diode
 xst1 t1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 mV drop at 4 uA
-xtail2 s2 ib t2 vss sg13_lv_nmos w=2.5u l=10u ng=5 as=0.85p ad=0.85p ps=8.4u pd=8.4u $ 1:1 with the diode
+xtail2 s2 ib t2 vss sg13_lv_nmos w=5u l=20u ng=10 as=1.1p ad=0.95p ps=10.4u pd=8.8u $ 1:1 with the diode
 xst2 t2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ about 1 mV drop at 4 uA
 
 * Input pair
@@ -39,7 +39,7 @@ xpc2 out pcas f2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * Mirror into the output
 * The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the low output limit at slow_cold.
 xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.87 V at 4 uA and slow_cold
-xmir1 m1 m1 q1 vss sg13_lv_nmos w=2.1u l=4.2u as=0.714p ad=0.714p ps=4.88u pd=4.88u $ 8.8 um2, sets the VGA gain sigma; 4 times the area lags the OTAs too much
+xmir1 m1 m1 q1 vss sg13_lv_nmos w=2.1u l=4.2u as=0.714p ad=0.714p ps=4.88u pd=4.88u $ 8.8 um2, four times the area would lag OTA1 and move the notch about -2%
 xsm1 q1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsm2
 xnc2 out o1 m2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xnc1
 xmir2 m2 m1 q2 vss sg13_lv_nmos w=2.1u l=4.2u as=0.714p ad=0.714p ps=4.88u pd=4.88u $ equal to xmir1
@@ -48,17 +48,19 @@ xsm2 q2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 * Bias the fold sources
 xsp3 a3 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1 at one fifth of its current density
 xpbd pb pb a3 vdd sg13_lv_pmos w=1.5u l=2u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ one fold source unit
-xpbs pb ib t3 vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one tail unit, ib/5
+xpbs pb ib t3 vss sg13_lv_nmos w=1u l=20u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ two tail units, ib/5
 xst3 t3 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpbs to cut leakage
 
 * Bias the fold cascodes
 * The stacked pair drops the fold source Vds in its long top device. xpcd must run at the current
 * density of xpc1, or the fold sources fall into triode and take up to a fifth of the signal, with
 * a mismatch of its own that doubles the spread of Gm.
+* In weak inversion the top device drops a few UT whatever the current, so it is 1/20. At 1/8 the
+* fold sources sat near 3.4 UT at code 0, and the bias chain's mismatch set half the spread of A.
 xsp4 a4 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1
-xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/8, sets the fold source Vds
+xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/20, sets the fold source Vds near 4.5 UT in weak inversion
 xpcd pcas pcas y4 vdd sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a fifth of xpc1 at a fifth of its current
-xpcs pcas ib t4 vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ one tail unit, ib/5
+xpcs pcas ib t4 vss sg13_lv_nmos w=1u l=20u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ two tail units, ib/5
 xst4 t4 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpcs to cut leakage
 xpcoff pcas en vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, pulls pcas up when off
 

@@ -16,26 +16,26 @@ xota2a n4 n3 n3 n2 i2a ota_en1 vdd vss gm_cell
 xota2b n4 n3 n3 n2 i2b ota_en1 vdd vss gm_cell
 
 * OTA3, gm3 (vcm - v1) into n3
-xota3a vcm n1 n1 n3 i3a ota_en2 vdd vss gm_cell
-xota3b vcm n1 n1 n3 i3b ota_en2 vdd vss gm_cell
+xota3a vcm n1 n1 n3 i3a ota_en2 vdd vss gm_cell_ratio
+xota3b vcm n1 n1 n3 i3b ota_en2 vdd vss gm_cell_ratio
 
 * VGA input segments of 1, 1 and 2 cells, v1 into n4
-xvgain0 n1 vcm vcm n4 ivc0 vga_seg0 vdd vss gm_cell
-xvgain1 n1 vcm vcm n4 ivc1 vga_seg1 vdd vss gm_cell
-xvgain2a n1 vcm vcm n4 ivc2 vga_seg2 vdd vss gm_cell
-xvgain2b n1 vcm vcm n4 ivc3 vga_seg2 vdd vss gm_cell
+xvgain0 n1 vcm vcm n4 ivc0 vga_seg0 vdd vss gm_cell_ratio
+xvgain1 n1 vcm vcm n4 ivc1 vga_seg1 vdd vss gm_cell_ratio
+xvgain2a n1 vcm vcm n4 ivc2 vga_seg2 vdd vss gm_cell_ratio
+xvgain2b n1 vcm vcm n4 ivc3 vga_seg2 vdd vss gm_cell_ratio
 
 * VGA load of two diode-connected cells
 * The load is the same in every gain, so the n4 pole is too. It stays on in every mode to hold
 * the OTA2 input at vcm.
-xvload_a vcm n4 n4 n4 ivc4 vga_load vdd vss gm_cell
-xvload_b vcm n4 n4 n4 ivc5 vga_load vdd vss gm_cell
+xvload_a vcm n4 n4 n4 ivc4 vga_load vdd vss gm_cell_ratio
+xvload_b vcm n4 n4 n4 ivc5 vga_load vdd vss gm_cell_ratio
 
 * Fractional load
 * One finger of 20 on n4 adds a twentieth of a cell to the load, so A = 2/2.05 of its nominal value
 * in every gain. This takes the Cp3 error, sqrt((C1 + Cp3)/C1), as a ratio of identical units at the
 * code current.
-xvfrac vcm n4 vcm n4 ivc6 vga_load vdd vss gm_cell
+xvfrac vcm n4 vcm n4 ivc6 vga_load vdd vss gm_cell_ratio
 
 * Slow the load loop
 * 100 fF on n4 lifts the load-loop phase margin from 55 to about 65 degrees. The lag it adds at f0
