@@ -22,6 +22,9 @@ DECK = """* f0 against the bank word, second-order high-pass
 .lib {pdk}/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib {pdk}/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include {root}/spice/gm_cell.spice
+.include {root}/spice/gm_cell_ratio.spice
+.include {root}/spice/keeper.spice
+.include {root}/spice/hold.spice
 .include {root}/spice/c2_lead.spice
 .include {root}/spice/tune_bank.spice
 .include {root}/spice/buffer.spice

@@ -57,10 +57,11 @@ xst3 t3 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
 * The stacked pair drops the fold source Vds in its long top device. xpcd must run at the current
 * density of xpc1, or the fold sources fall into triode and take up to a fifth of the signal, with
 * a mismatch of its own that doubles the spread of Gm.
-* In weak inversion the top device drops a few UT whatever the current, so it is 1/20. At 1/8 the
+* In weak inversion the top device drops a few UT whatever the current, so it is 1/12. At 1/8 the
 * fold sources sat near 3.4 UT at code 0, and the bias chain's mismatch set half the spread of A.
+* At 1/20 the fold sources took so much at code 15 that xpc2 kept only 28 mV at slow_cold.
 xsp4 a4 enb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsp1
-xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/20, sets the fold source Vds near 4.5 UT in weak inversion
+xpct y4 pcas a4 vdd sg13_lv_pmos w=1u l=12u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/12, near 4 UT on the fold sources at code 0 and 110 mV left to xpc2 at code 15
 xpcd pcas pcas y4 vdd sg13_lv_pmos w=0.8u l=0.5u as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a fifth of xpc1 at a fifth of its current
 xpcs pcas ib t4 vss sg13_lv_nmos w=1u l=20u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u $ two tail units, ib/5
 xst4 t4 en vss vss sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ narrow, stacks with xpcs to cut leakage
