@@ -37,7 +37,7 @@ rw6 w6_drive w6 1k
 ren en_drive en 1k
 rkeep keep_drive ota2_keep 1k
 
-xbank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik
+xbank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik
 + ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd 0 tune_bank
 
 * Load outputs with a cell input diode
@@ -47,6 +47,7 @@ vm_i2a i2a load_i2a 0
 vm_i2b i2b load_i2b 0
 vm_i3a i3a load_i3a 0
 vm_i3b i3b load_i3b 0
+vm_i3f i3f load_i3f 0
 vm_ik ik load_ik 0
 vm_ibuf ibuf load_ibuf 0
 vm_ivc0 ivc0 load_ivc0 0
@@ -63,6 +64,7 @@ xload_i2a load_i2a load_i2a 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68
 xload_i2b load_i2b load_i2b 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i3a load_i3a load_i3a 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i3b load_i3b load_i3b 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_i3f load_i3f load_i3f 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ik load_ik load_ik 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ibuf load_ibuf load_ibuf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ivc0 load_ivc0 load_ivc0 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -90,8 +92,8 @@ op
 let icode = i(vm_i1a)*1e6
 echo "icode_w64_ua = $&icode"
 
-* Compare the fourteen copies
-let copies = vector(14)
+* Compare the fifteen copies
+let copies = vector(15)
 let copies[0] = i(vm_i1a)
 let copies[1] = i(vm_i1b)
 let copies[2] = i(vm_i2a)
@@ -106,6 +108,7 @@ let copies[10] = i(vm_ivc4)
 let copies[11] = i(vm_ivc5)
 let copies[12] = i(vm_ivc6)
 let copies[13] = i(vm_ilead)
+let copies[14] = i(vm_i3f)
 let center = mean(copies)
 let spread = 100*vecmax(abs(copies - center))/center
 echo "copy_spread_pct = $&spread"
@@ -135,7 +138,7 @@ let icode = i(vm_i1a)*1e6
 echo "icode_w127_ua = $&icode"
 
 * Subtract delivered currents and iref from the supply
-let delivered = i(vm_i1a) + i(vm_i1b) + i(vm_i2a) + i(vm_i2b) + i(vm_i3a) + i(vm_i3b) + i(vm_ik) + i(vm_ibuf) + i(vm_ivc0) + i(vm_ivc1) + i(vm_ivc2) + i(vm_ivc3) + i(vm_ivc4) + i(vm_ivc5) + i(vm_ivc6) + i(vm_ilead)
+let delivered = i(vm_i1a) + i(vm_i1b) + i(vm_i2a) + i(vm_i2b) + i(vm_i3a) + i(vm_i3b) + i(vm_i3f) + i(vm_ik) + i(vm_ibuf) + i(vm_ivc0) + i(vm_ivc1) + i(vm_ivc2) + i(vm_ivc3) + i(vm_ivc4) + i(vm_ivc5) + i(vm_ivc6) + i(vm_ilead)
 let bank = (-i(vdd) - 2e-6 - delivered)*1e6
 echo "idd_bank_ua = $&bank"
 

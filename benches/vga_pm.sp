@@ -1,5 +1,6 @@
 * VGA load-loop phase margin at each gain and code
 .include ../spice/gm_cell.spice
+.include ../spice/gm_cell_ratio.spice
 .include ../spice/tune_bank.spice
 
 .param vdd=1.2 vcm=0.6 word=24 seg0=1 seg1=1 seg2=0
@@ -40,30 +41,31 @@ rw0 w0_drive w0 1k
 rkeep ota2_keep 0 1k
 
 * bias bank, with the outputs this bench does not use loaded by 100 kOhm
-xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik ibuf
+xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik ibuf
 + ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd 0 tune_bank
 rspare_i1a i1a 0 100k
 rspare_i1b i1b 0 100k
 rspare_i3a i3a 0 100k
 rspare_i3b i3b 0 100k
+rspare_i3f i3f 0 100k
 rspare_ik ik 0 100k
 rspare_ibuf ibuf 0 100k
 rspare_ilead ilead 0 100k
 
 * VGA input segments from a quiet n1
 rn1 vcm n1 1k
-xin0 n1 vcm vcm n4 ivc0 vga_seg0 vdd 0 gm_cell
-xin1 n1 vcm vcm n4 ivc1 vga_seg1 vdd 0 gm_cell
-xin2a n1 vcm vcm n4 ivc2 vga_seg2 vdd 0 gm_cell
-xin2b n1 vcm vcm n4 ivc3 vga_seg2 vdd 0 gm_cell
+xin0 n1 vcm vcm n4 ivc0 vga_seg0 vdd 0 gm_cell_ratio
+xin1 n1 vcm vcm n4 ivc1 vga_seg1 vdd 0 gm_cell_ratio
+xin2a n1 vcm vcm n4 ivc2 vga_seg2 vdd 0 gm_cell_ratio
+xin2b n1 vcm vcm n4 ivc3 vga_seg2 vdd 0 gm_cell_ratio
 
 * load cells with their feedback opened at the negative input, DC closed through 1 GH
 lbreak n4 n4_feedback 1g
 cinject n4_feedback inject 1
 vinject inject 0 dc 0 ac 1
-xload_a vcm n4_feedback n4_feedback n4 ivc4 bias_en vdd 0 gm_cell
-xload_b vcm n4_feedback n4_feedback n4 ivc5 bias_en vdd 0 gm_cell
-xload_frac vcm n4_feedback vcm n4 ivc6 bias_en vdd 0 gm_cell
+xload_a vcm n4_feedback n4_feedback n4 ivc4 bias_en vdd 0 gm_cell_ratio
+xload_b vcm n4_feedback n4_feedback n4 ivc5 bias_en vdd 0 gm_cell_ratio
+xload_frac vcm n4_feedback vcm n4 ivc6 bias_en vdd 0 gm_cell_ratio
 
 * Replicas of the load cells keep their negative-input capacitance on n4, which
 * the opened loop would otherwise drop. A single series voltage source cannot open
@@ -71,10 +73,10 @@ xload_frac vcm n4_feedback vcm n4 ivc6 bias_en vdd 0 gm_cell
 vreplica_out replica_out 0 {vcm}
 ireplica_a vdd replica_ib_a {word*31.25n}
 ireplica_b vdd replica_ib_b {word*31.25n}
-xreplica_a vcm n4 n4 replica_out replica_ib_a bias_en vdd 0 gm_cell
-xreplica_b vcm n4 n4 replica_out replica_ib_b bias_en vdd 0 gm_cell
+xreplica_a vcm n4 n4 replica_out replica_ib_a bias_en vdd 0 gm_cell_ratio
+xreplica_b vcm n4 n4 replica_out replica_ib_b bias_en vdd 0 gm_cell_ratio
 ireplica_frac vdd replica_ib_frac {word*31.25n}
-xreplica_frac vcm n4 vcm replica_out replica_ib_frac bias_en vdd 0 gm_cell
+xreplica_frac vcm n4 vcm replica_out replica_ib_frac bias_en vdd 0 gm_cell_ratio
 
 * n4 load: OTA2 input gates, the load-loop capacitor and the wiring of the drawn core
 vn3 n3 0 {vcm}

@@ -4,7 +4,7 @@
 + vga_seg2 vga_seg1 vga_seg0 w6 w5 w4 w3 w2 w1 w0 vdd vss
 
 * bias and tuning bank
-xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik ibuf
+xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik ibuf
 + ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd vss tune_bank
 
 * OTA1, gm1 (v2 - v3) into n3
@@ -18,6 +18,12 @@ xota2b n4 n3 n3 n2 i2b ota_en1 vdd vss gm_cell
 * OTA3, gm3 (vcm - v1) into n3
 xota3a vcm n1 n1 n3 i3a ota_en2 vdd vss gm_cell_ratio
 xota3b vcm n1 n1 n3 i3b ota_en2 vdd vss gm_cell_ratio
+
+* OTA3 fraction
+* One finger of 20 on n1 adds a twentieth of a cell to gm3, about +0.2 dB of all-pass gain at f0.
+* The pole loop carries the net lead of the C2 lead, which lowers the all-pass gain by about
+* 0.5 dB at every code, so the fraction centres it as a ratio of identical units.
+xota3f vcm n1 vcm n3 i3f ota_en2 vdd vss gm_cell_ratio
 
 * VGA input segments of 1, 1 and 2 cells, v1 into n4
 xvgain0 n1 vcm vcm n4 ivc0 vga_seg0 vdd vss gm_cell_ratio

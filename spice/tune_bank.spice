@@ -62,7 +62,7 @@ x1 d g vdd tune_source8
 x2 d g vdd tune_source8
 .ends
 
-.subckt tune_bank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b ik
+.subckt tune_bank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik
 + ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd vss
 
 * Decode enables
@@ -175,6 +175,9 @@ xcas_i3a i3a pcas i3a_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41
 xcopy_i3b i3b_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xsw_i3b i3b_mid en_b i3b_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcas_i3b i3b pcas i3b_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_i3f i3f_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_i3f i3f_mid en_b i3f_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_i3f i3f pcas i3f_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * Bias code cascodes
 * A quarter copy feeds pcas, so the copy drain margin tracks the code current.
