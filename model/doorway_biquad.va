@@ -19,6 +19,10 @@ module doorway_biquad(vin, vout, vcm, n3);
     parameter real c2 = 10e-12 from (0:inf);
     parameter real rlead = 1 from (0:inf);
 
+    // Capacitance to ground of C1's bottom plate on vin and of C2's on its lead
+    parameter real cp1 = 0 from [0:inf);
+    parameter real cbottom = 0 from [0:inf);
+
     // n3 in the filter modes, in all-pass and in direct transfer
     parameter real cp3 = 0.3e-12 from [0:inf);
     parameter real g3 = 1e-8 from [0:inf);
@@ -95,10 +99,11 @@ module doorway_biquad(vin, vout, vcm, n3);
         // n2 and the C2 lead
         I(n2, vcm) <+ gn2*V(n2, vcm) + ddt(cp2*V(n2, vcm));
         I(n2, bottom) <+ ddt(c2*V(n2, bottom));
-        I(bottom, vcm) <+ V(bottom, vcm)/rlead;
+        I(bottom, vcm) <+ V(bottom, vcm)/rlead + ddt(cbottom*V(bottom, vcm));
         I(n2, vcm) <+ -on2*gm2*V(x2, vcm) - keep2*gm2_keep*V(x2k, vcm);
 
-        // n3
+        // n3, and C1's bottom plate on vin
+        I(vin, vcm) <+ ddt(cp1*V(vin, vcm));
         I(n3, vin) <+ ddt(c1*V(n3, vin));
         I(n3, vcm) <+ gn3*V(n3, vcm) + ddt((cn3 + cbuf)*V(n3, vcm));
         I(n3, vcm) <+ -on1*gm1*V(x1, vcm) - on3*gm3*V(x3, vcm) - keep_dt*gk*V(xk, vcm);

@@ -19,18 +19,13 @@ VCM = 0.6
 IREF = 2e-6
 MODES = {"dt": 0, "hp1": 1, "hp2": 2, "bs": 3, "hpz": 4, "hpzp": 5, "ap": 6}
 
-# Capacitors of the design: C1 is one 57.7 um device and C2 two in parallel
-C_UNIT_SIDE = "57.7u"
-C1_UNITS = 1
-C2_UNITS = 2
-
 # Output load of the buffer: 2 pF and the estimated output wiring
 BUFFER_LOAD = "2.05p"
 
 # Block benches
-# One gm_core runs in each mode, with a port on every filter node and on the buffer, the C2
-# lead and one capacitor unit. An S-parameter analysis gives the whole nodal admittance from
-# one operating point, which costs far more than the small-signal solves.
+# One gm_core runs in each mode, with a port on every filter node and on the buffer and the C2
+# lead. An S-parameter analysis gives the whole nodal admittance from one operating point, which
+# costs far more than the small-signal solves.
 RUN_MODES = ("ap", "hpz", "hpzp", "dt", "hp1")
 # Direct transfer turns OTA1 to OTA3 and the VGA off and runs the keeper at a fixed current, so
 # the code reaches it only through the bank: at typical on the extracted core, Cp3 in DT moves by
@@ -39,11 +34,23 @@ RUN_MODES = ("ap", "hpz", "hpzp", "dt", "hp1")
 ONCE_MODES = ("dt",)
 ONCE_CODE = 8
 NODES = ("n1", "n2", "n3", "n4")
-PORTS = NODES + ("buf_in", "buf_out", "lead_bottom", "cap_top")
-PORT_BIAS = {"lead_bottom": "0", "cap_top": "0"}
+PORTS = NODES + ("buf_in", "buf_out", "lead_bottom")
+PORT_BIAS = {"lead_bottom": "0"}
 PORT_Z0 = "1k"
 ENTRIES = tuple(f"y_{i}_{j}" for i in range(1, 5) for j in range(1, 5)) + (
-    "y_5_5", "y_5_6", "y_6_5", "y_6_6", "y_7_7", "y_8_8")
+    "y_5_5", "y_5_6", "y_6_5", "y_6_6", "y_7_7")
+
+# filter_caps in a deck of its own
+# Keep it out of the block deck, because the cost of ngspice's S-parameter analysis grows about
+# tenfold with every port beyond seven. A sweep of resistors alone took 0.23 s on 7 ports, 1.5 s
+# on 8, 14 s on 9 and over 100 s on 10.
+CAP_NODES = {"n1": "caps_n1", "n2": "caps_n2", "n3": "caps_n3", "bottom": "caps_bottom"}
+CAP_PORTS = {name: number for number, name in enumerate(CAP_NODES, start=1)}
+CAP_BIAS = {"n1": VCM, "n2": VCM, "n3": VCM, "bottom": 0}
+CAP_ENTRIES = tuple(f"y_{i}_{j}" for i in CAP_PORTS.values() for j in CAP_PORTS.values())
+CAP_FREQUENCY = 1e6
+CAP_RECIPROCITY = 1e-3
+CAP_ROUNDING = 1e-4
 CONTROL_PINS = ("bias_en", "ota_en2", "ota_en1", "ota_en0", "ota2_keep", "dt_keep", "vga_load",
                 "vga_seg2", "vga_seg1", "vga_seg0", "w6", "w5", "w4", "w3", "w2", "w1", "w0")
 SWEEP = "sp dec 5 20k 5.1meg"
@@ -80,8 +87,7 @@ def block_deck(header, netlist, out_dir, vdd, codes=CODES):
     lines += ["", f"xcore n1 n2 n3 n4 vcm iref ibuf ilead {pins} vdd 0 gm_core",
               "xbuffer buf_in buf_out buf_out ibuf bias_en vdd 0 buffer",
               f"cbuf_load buf_out 0 {BUFFER_LOAD}",
-              "xlead lead_bottom ilead 0 c2_lead",
-              f"xcap cap_top 0 cap_cmim w={C_UNIT_SIDE} l={C_UNIT_SIDE}", ""]
+              "xlead lead_bottom ilead 0 c2_lead", ""]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for code in sorted(set(codes) | {ONCE_CODE}):
@@ -91,6 +97,22 @@ def block_deck(header, netlist, out_dir, vdd, codes=CODES):
             lines += [SWEEP, f"wrdata {run_file(out_dir, code, mode)} " + " ".join(ENTRIES), "destroy all"]
         lines.append(f'echo "block benches done at code {code}"')
     lines += ["quit 0", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def caps_file(out_dir):
+    return f"{out_dir}/caps.txt"
+
+
+def caps_deck(header, netlist, out_dir):
+    lines = ["* filter_caps admittance", f".include {header}", f".include {netlist}", "",
+             f"vvcm vcm 0 {VCM}", "", "* Ports"]
+    for name, number in CAP_PORTS.items():
+        node, bias = CAP_NODES[name], CAP_BIAS[name]
+        lines.append(f"vport{number} {node} 0 dc {bias} ac 1 portnum {number} z0 {PORT_Z0}")
+    lines += ["", "xcaps " + " ".join(CAP_NODES.values()) + " vcm 0 filter_caps", "",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", SWEEP,
+              f"wrdata {caps_file(out_dir)} " + " ".join(CAP_ENTRIES), "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -210,21 +232,66 @@ def node(y_low, y_f0, f):
     return y_low.real, y_f0.imag/(2*math.pi*f)
 
 
+def capacitance(frequency, values, f):
+    """Capacitance Im(y)/w of an admittance vector at f, interpolated in log frequency."""
+    if not frequency[0] <= f <= frequency[-1]:
+        raise BenchError(f"{f:.4g} Hz lies outside the sweep")
+    k = max(k for k in range(len(frequency) - 1) if frequency[k] <= f)
+    t = math.log(f/frequency[k])/math.log(frequency[k + 1]/frequency[k])
+    low, high = (values[n].imag/(2*math.pi*frequency[n]) for n in (k, k + 1))
+    return (1 - t)*low + t*high
+
+
+def capacitors(frequency, data):
+    """C1, C2 and the capacitance from each node of filter_caps to ground, from its admittance."""
+    def c(a, b):
+        name = f"y_{CAP_PORTS[a]}_{CAP_PORTS[b]}"
+        if name not in data:
+            raise BenchError(f"filter_caps: {name} missing")
+        value = capacitance(frequency, data[name], CAP_FREQUENCY)
+        if not math.isfinite(value):
+            raise BenchError(f"filter_caps: {name} is not a number")
+        return value
+
+    # Read each capacitor both ways across it
+    found = {}
+    for name, (top, bottom) in (("c1", ("n3", "n1")), ("c2", ("n2", "bottom"))):
+        forward, reverse = -c(top, bottom), -c(bottom, top)
+        if forward <= 0:
+            raise BenchError(f"filter_caps: {name} of the wrong sign")
+        if abs(forward - reverse) > CAP_RECIPROCITY*forward:
+            raise BenchError(f"filter_caps: {name} is {forward:.4g} F one way, {reverse:.4g} F the other")
+        found[name] = forward
+
+    # Sum each row for the node's capacitance to ground
+    # vcm and vss are both AC ground in the deck. A small negative sum is rounding and is read as
+    # none, because the model refuses a negative capacitance.
+    for node in CAP_PORTS:
+        shunt = sum(c(node, other) for other in CAP_PORTS)
+        if shunt < -CAP_ROUNDING*found["c2"]:
+            raise BenchError(f"filter_caps: {shunt:.4g} F from {node} to ground")
+        found[f"shunt_{node}"] = max(shunt, 0.0)
+    return found
+
+
 def fit_code(runs):
     """Model parameters at one code from the nodal admittances of each mode's run."""
     def y(mode, i, j, f):
         frequency, data = runs[mode]
-        return at(frequency, data[f"y_{i}_{j}"], f)
+        name = f"y_{i}_{j}"
+        if name not in data:
+            raise BenchError(f"{mode} run: {name} missing")
+        return at(frequency, data[name], f)
 
     frequency, _ = runs["hpz"]
     low = frequency[0]
     p = {}
 
     # Capacitors
-    c_unit = y("ap", 8, 8, 1e6).imag/(2*math.pi*1e6)
-    if c_unit <= 0:
-        raise BenchError("capacitor unit of the wrong sign")
-    p["c1"], p["c2"] = C1_UNITS*c_unit, C2_UNITS*c_unit
+    if "caps" not in runs:
+        raise BenchError("the admittance of filter_caps is missing")
+    caps = capacitors(*runs["caps"])
+    p["c1"], p["c2"] = caps["c1"], caps["c2"]
 
     # Estimate f0 from low-frequency gm, then read every lag there
     gm1_low = -y("hpz", 3, 2, low).real
@@ -256,6 +323,12 @@ def fit_code(runs):
     p["g2"], p["cp2"] = node(y("hpz", 2, 2, low), y("hpz", 2, 2, f0), f0)
     p["g2_keep"], _ = node(y("hp1", 2, 2, low), y("hp1", 2, 2, f0), f0)
 
+    # Add the capacitance of filter_caps to ground on each node
+    p["cp1"], p["cbottom"] = caps["shunt_n1"], caps["shunt_bottom"]
+    p["cp2"] += caps["shunt_n2"]
+    for suffix in ("", "_ap", "_dt"):
+        p[f"cp3{suffix}"] += caps["shunt_n3"]
+
     # VGA settings, as v(n4)/v(n1) with n4 free
     for key, mode in (("half", "hpz"), ("one", "ap"), ("two", "hpzp")):
         gain = -y(mode, 4, 1, f0)/y(mode, 4, 4, f0)
@@ -277,9 +350,9 @@ def fit_code(runs):
     return p
 
 
-MODEL_KEYS = ("c1", "c2", "rlead", "cp3", "g3", "cp3_ap", "g3_ap", "cp3_dt", "g3_dt", "cp2", "g2",
-              "g2_keep", "gm1", "tau1", "gm2", "tau2", "gm2_keep", "tau2_keep", "gm3", "tau3", "gk",
-              "tauk", "a_half", "tau_half", "a_one", "tau_one", "a_two", "tau_two", "cbuf", "buf_gain",
+MODEL_KEYS = ("c1", "c2", "cp1", "cbottom", "rlead", "cp3", "g3", "cp3_ap", "g3_ap", "cp3_dt", "g3_dt",
+              "cp2", "g2", "g2_keep", "gm1", "tau1", "gm2", "tau2", "gm2_keep", "tau2_keep", "gm3", "tau3",
+              "gk", "tauk", "a_half", "tau_half", "a_one", "tau_one", "a_two", "tau_two", "cbuf", "buf_gain",
               "buf_tau")
 
 
@@ -346,8 +419,12 @@ def main(argv=None):
             raise BenchError(f"{OSDI} is missing (make model)")
 
         # Characterise the blocks
-        for old in out_dir.glob("blocks_code*.txt"):
-            old.unlink()
+        for old in [*out_dir.glob("blocks_code*.txt"), Path(caps_file(out_dir))]:
+            old.unlink(missing_ok=True)
+        deck = out_dir / "caps.sp"
+        deck.write_text(caps_deck(header, netlist, out_dir))
+        run_ngspice(deck, out_dir / "caps.log")
+        caps = read_wrdata(caps_file(out_dir))
         deck = out_dir / "blocks.sp"
         deck.write_text(block_deck(header, netlist, out_dir, vdd, codes))
         run_ngspice(deck, out_dir / "blocks.log")
@@ -355,6 +432,7 @@ def main(argv=None):
         for code in codes:
             runs = {mode: read_wrdata(run_file(out_dir, ONCE_CODE if mode in ONCE_MODES else code, mode))
                     for mode in RUN_MODES}
+            runs["caps"] = caps
             parameters[code] = fit_code(runs)
         with open(out_dir / "model_parameters.csv", "w", newline="") as handle:
             keys = ["code"] + sorted(parameters[codes[0]])

@@ -56,8 +56,26 @@ KNOWN = {"gm1": 25e-6, "tau1": 3e-9, "gm2": 24e-6, "tau2": 2e-9, "gm2_keep": 3e-
          "g3_ap": 60e-9, "cp3_ap": 0.35e-12, "g3_dt": 80e-9, "cp3_dt": 0.5e-12, "g2": 30e-9,
          "cp2": 0.1e-12, "g2_keep": 10e-9, "a_half": 0.49, "tau_half": 5e-9, "a_one": 0.97,
          "tau_one": 6e-9, "a_two": 1.94, "tau_two": 7e-9, "rlead": 2000.0, "cbuf": 0.05e-12,
-         "buf_gain": 0.998, "buf_tau": 4e-9, "c_unit": 5e-12}
+         "buf_gain": 0.998, "buf_tau": 4e-9, "c1": 5e-12, "c2": 10e-12, "caps_n1": 0.1e-12,
+         "caps_n2": 0.02e-12, "caps_n3": 0.03e-12, "caps_bottom": 0.05e-12}
 LOAD_GM = 40e-6
+
+
+def caps_data(p):
+    """Admittance of filter_caps: C1 from n3 to n1, C2 from n2 to bottom, and each node to ground."""
+    ports = model_bench.CAP_PORTS
+    data = {name: [] for name in model_bench.CAP_ENTRIES}
+    for f in FREQUENCIES:
+        s = 2j*math.pi*f
+        entries = {(node, node): s*p[f"caps_{node}"] for node in ports}
+        for name, top, bottom in (("c1", "n3", "n1"), ("c2", "n2", "bottom")):
+            entries[top, top] += s*p[name]
+            entries[bottom, bottom] += s*p[name]
+            entries[top, bottom] = entries[bottom, top] = -s*p[name]
+        for a in ports:
+            for b in ports:
+                data[f"y_{ports[a]}_{ports[b]}"].append(entries.get((a, b), 0j))
+    return FREQUENCIES, data
 
 
 def known_data(p):
@@ -74,7 +92,7 @@ def known_data(p):
                 mode, (p["g3"], p["cp3"]))
             a, tau_a = {"hpz": ("a_half", "tau_half"), "hpzp": ("a_two", "tau_two")}.get(
                 mode, ("a_one", "tau_one"))
-            entries = {"y_8_8": s*p["c_unit"], "y_7_7": 1/p["rlead"],
+            entries = {"y_7_7": 1/p["rlead"],
                        "y_4_4": LOAD_GM + s*1e-13, "y_4_1": -lag(p[a], p[tau_a], f)*(LOAD_GM + s*1e-13)}
             if mode == "dt":
                 yk = lag(p["gk"], p["tauk"], f)
@@ -98,6 +116,7 @@ def known_data(p):
             for name, values in data.items():
                 values.append(entries.get(name, 1e-15 + 0j))
         runs[mode] = (FREQUENCIES, data)
+    runs["caps"] = caps_data(p)
     return runs
 
 
@@ -106,10 +125,15 @@ def test_fit_returns_the_known_parameters():
     print({key: f"{value:.4g}" for key, value in fitted.items()})
     assert fitted["c1"] == pytest.approx(5e-12, rel=1e-3)
     assert fitted["c2"] == pytest.approx(10e-12, rel=1e-3)
+    assert fitted["cp1"] == pytest.approx(KNOWN["caps_n1"], rel=1e-3)
+    assert fitted["cbottom"] == pytest.approx(KNOWN["caps_bottom"], rel=1e-3)
     for key in ("gm1", "tau1", "gm2", "tau2", "gm2_keep", "tau2_keep", "gm3", "tau3", "gk", "tauk",
-                "a_half", "tau_half", "a_one", "tau_one", "a_two", "tau_two", "cp3", "cp3_ap",
-                "cp3_dt", "cp2", "rlead", "cbuf", "buf_gain"):
+                "a_half", "tau_half", "a_one", "tau_one", "a_two", "tau_two", "rlead", "cbuf", "buf_gain"):
         assert fitted[key] == pytest.approx(KNOWN[key], rel=2e-3), key
+    # The capacitance of filter_caps to ground adds to the core's own on n2 and n3
+    assert fitted["cp2"] == pytest.approx(KNOWN["cp2"] + KNOWN["caps_n2"], rel=2e-3)
+    for key in ("cp3", "cp3_ap", "cp3_dt"):
+        assert fitted[key] == pytest.approx(KNOWN[key] + KNOWN["caps_n3"], rel=2e-3), key
     for key in ("g3", "g3_ap", "g3_dt", "g2", "g2_keep"):
         assert fitted[key] == pytest.approx(KNOWN[key], rel=2e-3, abs=1e-12), key
     assert fitted["buf_tau"] == pytest.approx(KNOWN["buf_tau"], rel=2e-3)
@@ -125,14 +149,19 @@ def test_fit_refuses_a_swapped_transconductance():
 
 
 def test_fit_reads_a_doubled_capacitor_as_doubled():
-    runs = known_data(dict(KNOWN, c_unit=10e-12))
-    assert model_bench.fit_code(runs)["c2"] == pytest.approx(20e-12, rel=1e-3)
+    fitted = model_bench.fit_code(known_data(dict(KNOWN, c2=20e-12)))
+    assert fitted["c2"] == pytest.approx(20e-12, rel=1e-3)
+    assert fitted["c1"] == pytest.approx(5e-12, rel=1e-3)
 
 
 def test_fit_fails_on_a_missing_entry():
     runs = known_data(KNOWN)
     del runs["ap"][1]["y_3_1"]
-    with pytest.raises(KeyError):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.fit_code(runs)
+    runs = known_data(KNOWN)
+    del runs["caps"]
+    with pytest.raises(model_bench.BenchError):
         model_bench.fit_code(runs)
 
 
@@ -190,7 +219,7 @@ IDEAL = {"c1": 5e-12, "c2": 10e-12, "rlead": 1e-3, "cp3": 0, "g3": 1e-12, "cp3_a
          "cp3_dt": 0, "g3_dt": 1e-12, "cp2": 0, "g2": 1e-12, "g2_keep": 1e-12, "gm1": 20e-6, "tau1": 0,
          "gm2": 20e-6, "tau2": 0, "gm2_keep": 2e-6, "tau2_keep": 0, "gm3": 20e-6, "tau3": 0,
          "gk": 200e-6, "tauk": 0, "a_half": 0.5, "tau_half": 0, "a_one": 1, "tau_one": 0, "a_two": 2,
-         "tau_two": 0, "cbuf": 0, "buf_gain": 1, "buf_tau": 0}
+         "tau_two": 0, "cbuf": 0, "buf_gain": 1, "buf_tau": 0, "cp1": 0, "cbottom": 0}
 
 
 def run_model(tmp_path, parameters, measures):
@@ -241,6 +270,13 @@ def test_model_moves_f0_with_c2(tmp_path):
     values = run_model(tmp_path, doubled, [
         "let phase_hp2 = 180/pi*cph(v(n3_2_8)/v(vin))", "meas ac f0 when phase_hp2=90"])
     assert values["f0"] == pytest.approx(math.sqrt(20e-6*20e-6/(5e-12*20e-12))/(2*math.pi), rel=2e-3)
+
+
+def test_model_puts_cbottom_in_series_with_c2(tmp_path):
+    series = dict(IDEAL, rlead=1e9, cbottom=10e-12)
+    values = run_model(tmp_path, series, [
+        "let phase_hp2 = 180/pi*cph(v(n3_2_8)/v(vin))", "meas ac f0 when phase_hp2=90"])
+    assert values["f0"] == pytest.approx(math.sqrt(20e-6*20e-6/(5e-12*5e-12))/(2*math.pi), rel=2e-3)
 
 
 def test_bench_without_its_environment_fails(monkeypatch, tmp_path):
