@@ -6,7 +6,7 @@ Cell headroom at the code-15 current, slow_cold
 .include ../spice/gm_cell.spice
 .include ../spice/gm_cell_ratio.spice
 
-.param vdd=1.08 vcm=0.6 swing=0 word=115
+.param vdd=1.08 vcm=0.6 swing=0 word=117
 .temp -40
 .options method=gear reltol=1e-4
 

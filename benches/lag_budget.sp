@@ -61,15 +61,15 @@ set num_threads=1
 foreach code_value 0 8 15
   if $code_value = 0
     set word_value = 6
-    set f0_value = 193.6k
+    set f0_value = 207.8k
   end
   if $code_value = 8
-    set word_value = 20
-    set f0_value = 454.8k
+    set word_value = 19
+    set f0_value = 457.6k
   end
   if $code_value = 15
-    set word_value = 115
-    set f0_value = 879.2k
+    set word_value = 117
+    set f0_value = 880.4k
   end
   alterparam word=$word_value
   reset

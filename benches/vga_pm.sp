@@ -91,7 +91,7 @@ set num_threads=1
 set worst = 1000
 
 * Step the bank word through codes 0, 8 and 15 of the code table
-foreach word_value 6 20 115
+foreach word_value 6 19 117
   alterparam word=$word_value
 
 * Step the gain through A = 0.5, 1 and 2
