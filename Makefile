@@ -85,7 +85,7 @@ datasheet-plots: venv
 	$(PYTHON) scripts/datasheet_plots.py plot doc/records doc
 
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
-LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds keeper.gds hold.gds gm_core.gds)
+LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_cell_ratio.gds keeper.gds hold.gds gm_core.gds)
 
 LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice build/spice/lvs/gm_cell_ratio.spice
 

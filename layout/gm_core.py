@@ -197,18 +197,47 @@ DCAACCAACCAD
 """
 INPUT_LEGS = {"A": ("f1", "inp", "s1"), "N": ("f2", "inn", "s2"), "C": ("f2", "inq", "s2")}
 
-# gm_cell tail mirror: I diode, P tail1, Q tail2, b pbs, c pcs
-TAIL_UNIT = (0.5, 10.0)
+# gm_cell tail mirror: I diode, P tail1, Q tail2, b pbs, c pcs.
+# A 20 um unit takes a row of its own, because two in a row would widen every cell by half. The column is
+# mirrored about its middle, so every leg has as many units in the shifted rows as in the others.
+TAIL_UNIT = (0.5, 20.0)
 TAIL_PATTERN = """
-IP
-QI
-PQ
-bI
-QP
-Ic
-PQ
-QI
-PD
+D
+I
+P
+Q
+I
+Q
+P
+b
+I
+P
+Q
+I
+Q
+P
+c
+I
+P
+Q
+Q
+P
+I
+c
+P
+Q
+I
+Q
+P
+I
+b
+P
+Q
+I
+Q
+P
+I
+D
 """
 TAIL_LEGS = {"I": ("ib", "ib", "sd"), "P": ("s1", "ib", "t1"), "Q": ("s2", "ib", "t2"), "b": ("pb", "ib", "t3"), "c": ("pcas", "ib", "t4")}
 
@@ -238,18 +267,31 @@ nc2               4     0.5   1  out           o1         m2
 mir2              2.1   4.2   1  m2            m1         q2
 sm2               4     0.5   1  q2            en         vss
 """
+# The gm_cell_ratio mirror is four times the area. nc2 stands after mir2, so that out leaves the cell in
+# the same column as in gm_cell and the exits of gm_core keep their places.
+CELL_RATIO_MIRROR = """
+mir2              4.2   8.4   1  m2            m1         q2
+nc2               4     0.5   1  out           o1         m2
+nc1               4     0.5   1  o1            o1         m1
+mir1              4.2   8.4   1  m1            m1         q1
+sm1               4     0.5   1  q1            en         vss
+sm2               4     0.5   1  q2            en         vss
+"""
 CELL_FOLD = """
 sp1               8     1     1  a1            enb        vdd
 pc1               4     0.5   1  o1            pcas       f1
 pc2               4     0.5   1  out           pcas       f2
 sp2               8     1     1  a2            enb        vdd
 """
-CELL_BIAS = """
+CELL_FOLD_BIAS = """
 invp              0.3   1     1  enb           en         vdd
 sp3               4     1     1  a3            enb        vdd
 pbd               1.5   2     1  pb            pb         a3
+"""
+# pct at 20 um would make one bias row wider than the input pair, so the cascode bias has a row of its own
+CELL_CASCODE_BIAS = """
 sp4               4     1     1  a4            enb        vdd
-pct               1     8     1  y4            pcas       a4
+pct               1     20    1  y4            pcas       a4
 pcd               0.8   0.5   1  pcas          pcas       y4
 pcoff             0.3   2     1  pcas          en         vdd
 """
@@ -336,7 +378,7 @@ GM_CORE_CAP = "xcn4"
 # Filter nodes from the lower row up, n3 first because most of its exits leave the lower row
 GM_CORE_SIGNALS = ["n3", "vcm", "n4", "n1", "n2"]
 GM_CORE_DUMMY = "gm_cell"
-NETLISTS = ["spice/gm_core.spice", "spice/gm_cell.spice", "spice/keeper.spice", "spice/hold.spice", "spice/tune_bank.spice"]
+NETLISTS = ["spice/gm_core.spice", "spice/gm_cell.spice", "spice/gm_cell_ratio.spice", "spice/keeper.spice", "spice/hold.spice", "spice/tune_bank.spice"]
 
 
 # Read a device table into tuples
@@ -408,10 +450,22 @@ GM_CELL = [
     array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
     row("nmos", CELL_SWITCHES),
     row("passive", CELL_PASSIVES),
-    row("pmos", CELL_BIAS),
+    row("pmos", CELL_FOLD_BIAS),
+    row("pmos", CELL_CASCODE_BIAS),
     array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
     row("pmos", CELL_FOLD),
     row("nmos", CELL_MIRROR),
+    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, gap=NARROW_GAP, drains="down"),
+]
+GM_CELL_RATIO = [
+    array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
+    row("nmos", CELL_SWITCHES),
+    row("passive", CELL_PASSIVES),
+    row("pmos", CELL_FOLD_BIAS),
+    row("pmos", CELL_CASCODE_BIAS),
+    array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
+    row("pmos", CELL_FOLD),
+    row("nmos", CELL_RATIO_MIRROR),
     array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, gap=NARROW_GAP, drains="down"),
 ]
 KEEPER = [
@@ -428,7 +482,7 @@ HOLD = [
     row("pmos", HOLD_PULLUPS),
     row("nmos", HOLD_PAIR),
 ]
-CELL_TYPES = {"gm_cell": GM_CELL, "keeper": KEEPER, "hold": HOLD}
+CELL_TYPES = {"gm_cell": GM_CELL, "gm_cell_ratio": GM_CELL_RATIO, "keeper": KEEPER, "hold": HOLD}
 
 
 class Block:
