@@ -68,12 +68,12 @@ xpcoff pcas en vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=
 
 * Load the inner nodes
 * Wiring from the extracted layout of gm_core (signoff extract), read on a VGA input cell
-xwire_s1 s1 vss cparasitic c=73f
-xwire_s2 s2 vss cparasitic c=61f
+xwire_s1 s1 vss cparasitic c=95f
+xwire_s2 s2 vss cparasitic c=76f
 xwire_f1 f1 vss cparasitic c=56f
-xwire_f2 f2 vss cparasitic c=50f
+xwire_f2 f2 vss cparasitic c=51f
 xwire_o1 o1 vss cparasitic c=7f
-xwire_m1 m1 vss cparasitic c=10f
-xwire_m2 m2 vss cparasitic c=3f
+xwire_m1 m1 vss cparasitic c=16f
+xwire_m2 m2 vss cparasitic c=4f
 
 .ends gm_cell_ratio

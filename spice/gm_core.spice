@@ -50,7 +50,7 @@ xhold vcm n2 n2 ik dt_keep vdd vss hold
 
 * Load the filter nodes
 * Wiring from the extracted layout of gm_core (signoff extract), cells included
-xwire_n1 n1 vss cparasitic c=188f
+xwire_n1 n1 vss cparasitic c=187f
 xwire_n2 n2 vss cparasitic c=94f
 xwire_n3 n3 vss cparasitic c=181f
 xwire_n4 n4 vss cparasitic c=183f
