@@ -163,6 +163,12 @@ The fix has two parts. The inn side of every gm_cell is 20 identical fingers, of
 
 The 0.2 um fingers of the new input pair need a contact, a gate strap and a stub each, and the array is 40 units wide. After the redraw, Magic's extraction gave 188, 94, 181 and 183 fF on n1 to n4 and 268 fF on vcm, against 79, 53, 101, 89 and 90 fF before, and 73, 61, 56 and 50 fF on s1, s2, f1 and f2 of a cell. A drawing of five unpaired rows was worse (224 fF on n3), and one with the drains routed up beside the gate tracks gave 212 fF on n3. Routing the drains down beside the sources gave the figures above. The extra Cp3 moves the notch up by about 0.8%, which the twentieth of a cell had overcorrected, so the mean now sits within 0.8% of f0 at every code. The extra n4 capacitance raised the VGA lag at code 8 from -39 to -52 mrad, and the C2 lead was set again to 16 triode replicas with 15 um of rppd (about 970 Ohm). `benches/lag_budget.sp` then gives +1.5, -4.4 and +4.8 mrad net at codes 0, 8 and 15 at typical.
 
+## Larger mirror moved the cell exits
+
+The first drawing of gm_cell_ratio kept the mirror row of the gm_cell, with nc2 after sm1. The 4.2/8.4 mirror moved the drain of nc2 4.2 um to the right, out then left the cell four spine columns further along, and inn and inq took other columns in turn. Magic's extraction of gm_core (`signoff extract signoff/gm_core.toml gm_core`) gave 186.4, 94.9, 182.9 and 186.1 fF on n1 to n4, 2.1 fF more on n3 and 3.1 fF more on n4 than the drawing before. Drawing nc2 first gave 186.7 fF on n4. The row is now drawn as mir2, nc2, nc1, mir1, sm1, sm2, which puts out in the gm_cell's column, so both cell types leave their filter-node exits on the same places. The same extraction then gave 187.5, 94.4, 181.0 and 182.6 fF.
+
+The s1 and s2 spines run the whole tail column of 36 rows and on to the input pair, about 300 um, so they carry 105 and 86 fF in an OTA1 cell and 95 and 76 fF in a VGA input cell, against 73 and 61 fF before. In the gm_cell the two spines lie in adjacent columns, which accounts for the 10 fF between the two cell types. The wire loads of both cells carry these figures.
+
 ## HD3 figures below -55 dBc move with small netlist changes
 
 At fast_hot the bench `hd3` read -54.2 dBc at 40 mVpp on the schematic with both the fractional load and the larger mirror, but -74.2 dBc with either change alone. With the input at zero amplitude, n2, n3 and n4 stayed within 0.1 mV over 30 us, so nothing drifts or oscillates, and moving the measurement window from 5 to 15 us changed the figure to -59.9 dBc. The figure is therefore taken to be near the numerical floor of the transient at reltol 1e-4, about 15 dB under the -40 dBc limit. A tighter reltol was not tried, because it would lengthen the bench.

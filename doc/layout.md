@@ -1,6 +1,6 @@
 # Layout
 
-gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its thirteen gm_cell instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
+gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its four gm_cell and nine gm_cell_ratio instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
 
 ![gm_core layout](gm_core.png)
 
@@ -12,7 +12,7 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core and gm_cell without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
 
 | Target or command | Result |
 |---|---|
@@ -20,7 +20,7 @@ The script writes `tune_bank.gds`, `gm_cell.gds`, `keeper.gds`, `hold.gds` and `
 | `make pex` | `build/spice/pex/gm_core.spice`, Magic's netlist of gm_core with its fingers merged |
 | `make layout-image` | `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
 | `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of the script |
-| `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell drawing on its own |
+| `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell and gm_cell_ratio drawings on their own |
 | `signoff run layout/tune_bank.toml` | the tune_bank drawing on its own, with the code-current row of `benches/tune_bank_code.sp` |
 
 The bank and the cells are checked inside gm_core, so `signoff/` holds only `gm_core.toml` for the layout, and CI runs it after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
@@ -36,18 +36,18 @@ DABC2LF0KD
 DH1DL2CBAD
 ```
 
-| Letter | Instances |
-|---|---|
-| A | xota1a, xota1b (OTA1) |
-| B | xota2a, xota2b (OTA2) |
-| C | xota3a, xota3b (OTA3) |
-| 0, 1 | xvgain0, xvgain1 (VGA input, segments 0 and 1) |
-| 2 | xvgain2a, xvgain2b (VGA input, segment 2) |
-| L | xvload_a, xvload_b (VGA load) |
-| F | xvfrac (fractional VGA load) |
-| K | xkeep (direct-transfer keeper) |
-| H | xhold (n2 hold) |
-| D | dummy gm_cell |
+| Letter | Instances | Cell |
+|---|---|---|
+| A | xota1a, xota1b (OTA1) | gm_cell |
+| B | xota2a, xota2b (OTA2) | gm_cell |
+| C | xota3a, xota3b (OTA3) | gm_cell_ratio |
+| 0, 1 | xvgain0, xvgain1 (VGA input, segments 0 and 1) | gm_cell_ratio |
+| 2 | xvgain2a, xvgain2b (VGA input, segment 2) | gm_cell_ratio |
+| L | xvload_a, xvload_b (VGA load) | gm_cell_ratio |
+| F | xvfrac (fractional VGA load) | gm_cell_ratio |
+| K | xkeep (direct-transfer keeper) | keeper |
+| H | xhold (n2 hold) | hold |
+| D | dummy | gm_cell |
 
 The pattern is point-symmetric, so both halves of every OTA, of segment 2 and of the VGA load share the centroid of the array, and so do segments 0 and 1 together. The keeper and the hold sit on mirrored places. The fractional load sits beside the VGA load, and a dummy cell fills its mirrored place. A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
 
@@ -131,7 +131,7 @@ The 28 fixed-current source units (2/4 pmos) form two rows of the same pattern, 
 
 ## gm_cell, keeper and hold
 
-The gm_cell is 37.4 by 198.0 um. Its rows are stacked so that the filter-node ports end at the channel edge. The input pair is the top array, forty 0.2/1 units in four rows of twelve slots, where A is an xin1 finger (inp), C an xin2q finger (inq) and N the single xin2 finger (inn):
+The gm_cell is 37.4 by 318.1 um. Its rows are stacked so that the filter-node ports end at the channel edge. The input pair is the top array, forty 0.2/1 units in four rows of twelve slots, where A is an xin1 finger (inp), C an xin2q finger (inq) and N the single xin2 finger (inn):
 
 ```
 DACCAACCAACD
@@ -140,62 +140,69 @@ DACCAACCAACD
 DCAACCAACCAD
 ```
 
-Every row holds five units of each side, so the two sides share their centroid in every row. The inn unit sits next to the centre of the array, and its mirrored place holds an inq unit. The output mirror (2.1/4.2) and the fold cascodes, which carry out, lie directly below the pair. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The tail mirror is a unit array of 0.5/10 nmos in nine rows of two units, with five units each for the diode and both tails and one each for the two bias sinks. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
+Every row holds five units of each side, so the two sides share their centroid in every row. The inn unit sits next to the centre of the array, and its mirrored place holds an inq unit. The output mirror (2.1/4.2) and the fold cascodes, which carry out, lie directly below the pair. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The 1/20 pmos that sets the fold-source drop (xpct) has a bias row of its own, because beside the fold-source bias it would make that row wider than the input pair. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
+
+The tail mirror is the bottom array, 0.5/20 nmos units in one column of 36 rows, one unit a row: ten units each for the diode (I) and both tails (P, Q), two each for the bias sinks xpbs (b) and xpcs (c), and a dummy at each end. Read from the top, the column holds `DIPQIQPbIPQIQPcIPQ` and then the same letters in reverse order. Every other row is moved half a unit along, as in every paired array, and a place and its mirrored place lie in rows of opposite parity, so every leg has half its units in the moved rows and all five legs share one centroid. A unit is 22.3 um wide, so two units a row would make the cell about 59 um wide and lengthen the channel of gm_core by half.
+
+The gm_cell_ratio (37.4 by 318.3 um) is the gm_cell with an output mirror of 4.2/8.4. Its mirror row is drawn in the order mir2, nc2, nc1, mir1, sm1, sm2, so that out leaves the cell in the same column as in the gm_cell, and the exits of both cell types take the same places in gm_core.
 
 The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows of 6/0.5 fingers, `DABBAABBAD`, and its output mirror as two rows of 9/2 pmos fingers, `DABBAD`. The tail and the tail switch are one row with ten fingers each. The hold (34.5 by 26.6 um) is three rows of single devices.
 
 ## Results
 
-These results are from `signoff run signoff/gm_core.toml -j 3` on the current drawing, which ended in SIGNOFF PASS, where each bench is simulated on the netlist extracted by Magic (capacitance only).
+These results are from `signoff run signoff/gm_core.toml -j 3` on the drawing of the resized cells, which ended in SIGNOFF PASS, where each bench is simulated on the netlist extracted by Magic (capacitance only).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck (antenna and density rules not run) | 0 errors |
-| LVS | match against `spice/gm_core.spice` without its wire loads, with `spice/gm_cell.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice` |
-| Area (bounding box) | 273,410 um2 (637.7 by 428.7 um) |
-| Extracted wiring capacitance (`gm_core.wiring_fF`) | 10,585 fF |
+| LVS | match against `spice/gm_core.spice` without its wire loads, with `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice` |
+| Area (bounding box) | 426,841 um2 (637.7 by 669.3 um) |
+| Extracted wiring capacitance (`gm_core.wiring_fF`) | 14,129 fF |
 
 | Row | Netlist | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| ota1_gm_code8 | extracted | 15 to 30 uS | 26.37 uS | 27.51 uS | 25.58 uS |
-| ota1_gm_code8 | schematic | | 26.51 uS | 27.67 uS | 25.71 uS |
-| vga_gain_half | extracted | 0.45 to 0.55 | 0.4861 | 0.4859 | 0.4864 |
-| vga_gain_half | schematic | | 0.4861 | 0.4859 | 0.4864 |
-| vga_gain_one | extracted | 0.9 to 1.1 | 0.9714 | 0.9709 | 0.9720 |
-| vga_gain_one | schematic | | 0.9714 | 0.9709 | 0.9720 |
+| ota1_gm_code8 | extracted | 15 to 30 uS | 27.00 uS | 28.18 uS | 26.23 uS |
+| ota1_gm_code8 | schematic | | 27.15 uS | 28.34 uS | 26.36 uS |
+| vga_gain_half | extracted | 0.45 to 0.55 | 0.4866 | 0.4864 | 0.4868 |
+| vga_gain_half | schematic | | 0.4866 | 0.4864 | 0.4868 |
+| vga_gain_one | extracted | 0.9 to 1.1 | 0.9725 | 0.9721 | 0.9729 |
+| vga_gain_one | schematic | | 0.9725 | 0.9722 | 0.9729 |
 
-The schematic figures are from `signoff sim signoff/gm_core.toml BENCH --schematic --corner CORNER`. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1). Both VGA rows read 2/2.05 of their nominal gain, because the fractional load adds a twentieth of a cell to the two load cells.
+The schematic figures are from `signoff sim signoff/gm_core.toml gm_core_gm1 gm_core_vga --schematic --corner typ,slow_cold,fast_hot`, with the wire loads below. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1). Both VGA rows read 2/2.05 of their nominal gain, because the fractional load adds a twentieth of a cell to the two load cells.
 
 The wiring on each node was summed from the capacitors of the extracted netlist (`build/extracted/magic/gm_core.spice`, written by `make pex`) that touch it. On a filter node it includes the wiring inside the cells on that node. The schematic carries these sums, rounded to 1 fF, as wire loads to vss.
 
 | Node | Cell ports | Wiring, extracted | Of it to vss | Wire load in `spice/gm_core.spice` |
 |---|---|---|---|---|
-| n1 | 9 | 188.2 fF | 110.2 fF | 188 fF |
-| n2 | 6 | 94.4 fF | 57.4 fF | 94 fF |
-| n3 | 14 | 180.8 fF | 89.7 fF | 181 fF |
-| n4 | 14 | 183.0 fF | 93.1 fF | 183 fF |
-| vcm | 15 | 268.2 fF | 167.0 fF | 268 fF |
+| n1 | 9 | 187.5 fF | 111.7 fF | 187 fF |
+| n2 | 6 | 94.4 fF | 57.3 fF | 94 fF |
+| n3 | 14 | 181.0 fF | 89.2 fF | 181 fF |
+| n4 | 14 | 182.6 fF | 91.5 fF | 183 fF |
+| vcm | 15 | 267.8 fF | 166.5 fF | 268 fF |
 
-The inner nodes were read on the VGA input cell xvgain1. xvgain0 and xvfrac give the same figures within 0.1 fF.
+The inner nodes of the gm_cell were read on the two OTA1 cells, which give the same figures within 0.2 fF, and those of the gm_cell_ratio on the VGA input cell xvgain1. xvgain0 and xvfrac give the same figures within 0.1 fF. Magic's netlist names the nets of the OTA1 cells by position, so they were found from the input devices on n2 and the tail units on their ib.
 
-| Node | Wiring, extracted | Wire load in `spice/gm_cell.spice` |
-|---|---|---|
-| s1 | 73.5 fF | 73 fF |
-| s2 | 61.4 fF | 61 fF |
-| f1 | 55.8 fF | 56 fF |
-| f2 | 49.9 fF | 50 fF |
-| o1 | 7.4 fF | 7 fF |
-| m1 | 9.8 fF | 10 fF |
-| m2 | 3.4 fF | 3 fF |
+| Node | gm_cell (OTA1), extracted | Wire load in `spice/gm_cell.spice` | gm_cell_ratio (xvgain1), extracted | Wire load in `spice/gm_cell_ratio.spice` |
+|---|---|---|---|---|
+| s1 | 104.9 fF | 105 fF | 95.1 fF | 95 fF |
+| s2 | 85.9 fF | 86 fF | 76.0 fF | 76 fF |
+| f1 | 57.1 fF | 57 fF | 55.8 fF | 56 fF |
+| f2 | 50.5 fF | 51 fF | 51.2 fF | 51 fF |
+| o1 | 7.8 fF | 8 fF | 7.4 fF | 7 fF |
+| m1 | 9.8 fF | 10 fF | 16.1 fF | 16 fF |
+| m2 | 3.4 fF | 3 fF | 4.1 fF | 4 fF |
 
-For comparison, `signoff extract layout/gm_cell.toml gm_cell` of the gm_cell on its own gives 25.2 fF on inp, 3.2 fF on inn, 21.3 fF on inq and 6.8 fF on out. The keeper, whose drawing is unchanged, gave 8.6 fF on inp, 8.1 fF on inn and 15.5 fF on out in its own extraction. About 149 fF of the wiring on n3 is therefore inside its cells, and the channel and the exits carry the rest. Most of a gm_cell's input wiring comes from the twenty gate straps, contacts and stubs on each side of the pair, and from its gate tracks in two channels.
+The degeneration nodes s1 and s2 carry 20 to 30 fF more than on the previous drawing, because their Metal3 spines run the whole length of the tail column, which now has 36 rows instead of nine. The two cell types differ there by about 10 fF because the s1 and s2 spines of the gm_cell lie in adjacent columns for about 300 um, and those of the gm_cell_ratio one column apart.
+
+For comparison, `signoff extract layout/gm_cell.toml gm_cell gm_cell_ratio` of the cells on their own gives 25.2 fF on inp, 3.2 fF on inn, 21.3 fF on inq and 6.8 fF on out for either cell, within 0.1 fF. The keeper, whose drawing is unchanged, gave 8.6 fF on inp, 8.1 fF on inn and 15.5 fF on out in its own extraction. About 149 fF of the wiring on n3 is therefore inside its cells, and the channel and the exits carry the rest. Most of a gm_cell's input wiring comes from the twenty gate straps, contacts and stubs on each side of the pair, and from its gate tracks in two channels.
 
 ## Planted fault
 
-`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone on Magic's netlist of the patched drawing, which must fail. In the last run the row read 0.486 to 0.492 at the three corners and the fault was caught.
+`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone on Magic's netlist of the patched drawing, which must fail. In the last run the row read 0.486 to 0.494 at the three corners and the fault was caught.
 
 ## Open items
 
-- The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node. The C2 lead and the fractional load were set with it, and every row of the main configuration, mismatch included, runs on this drawing in CI.
-- `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match), and `layout/tune_bank.toml` was not rerun. Both blocks are checked in full only inside gm_core.
+- The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node. The C2 lead and the fractional load were set with it.
+- `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match for both cell types), and `layout/tune_bank.toml` was not rerun. The blocks are checked in full only inside gm_core.
+- The main configuration was not run on this drawing. The tail column made gm_core 56% taller, and the s1 and s2 wire loads rose with it.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
