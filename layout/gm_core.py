@@ -71,11 +71,11 @@ SOURCE_LEGS = {"R": "pfref_top", "B": "ibuf_top", "K": "ik_top"}
 
 # Code-current copies, two fingers each
 COPY_PATTERN = """
-DABCEFGR0123456LD
-DL6543210RGFECBAD
+DABCEFGHR0123456LD
+DL6543210RHGFECBAD
 """
 COPY_LEGS = {
-    "R": "pref_top", "A": "i1a_top", "B": "i1b_top", "C": "i2a_top", "E": "i2b_top", "F": "i3a_top", "G": "i3b_top",
+    "R": "pref_top", "A": "i1a_top", "B": "i1b_top", "C": "i2a_top", "E": "i2b_top", "F": "i3a_top", "G": "i3b_top", "H": "i3f_top",
     "0": "ivc0_top", "1": "ivc1_top", "2": "ivc2_top", "3": "ivc3_top", "4": "ivc4_top", "5": "ivc5_top", "6": "ivc6_top",
     "L": "ilead_top",
 }
@@ -145,6 +145,7 @@ sw_i2a            4     0.5   1  i2a_mid       code2_b    i2a_top
 sw_i2b            4     0.5   1  i2b_mid       code2_b    i2b_top
 sw_i3a            4     0.5   1  i3a_mid       en_b       i3a_top
 sw_i3b            4     0.5   1  i3b_mid       en_b       i3b_top
+sw_i3f            4     0.5   1  i3f_mid       en_b       i3f_top
 sw_ivc0           4     0.5   1  ivc0_mid      en_b       ivc0_top
 sw_ivc1           4     0.5   1  ivc1_mid      en_b       ivc1_top
 sw_ivc2           4     0.5   1  ivc2_mid      en_b       ivc2_top
@@ -164,6 +165,7 @@ cas_i2a           20    1     2  i2a           pcas       i2a_mid
 cas_i2b           20    1     2  i2b           pcas       i2b_mid
 cas_i3a           20    1     2  i3a           pcas       i3a_mid
 cas_i3b           20    1     2  i3b           pcas       i3b_mid
+cas_i3f           20    1     2  i3f           pcas       i3f_mid
 cas_ivc0          20    1     2  ivc0          pcas       ivc0_mid
 cas_ivc1          20    1     2  ivc1          pcas       ivc1_mid
 cas_ivc2          20    1     2  ivc2          pcas       ivc2_mid
@@ -288,10 +290,10 @@ invp              0.3   1     1  enb           en         vdd
 sp3               4     1     1  a3            enb        vdd
 pbd               1.5   2     1  pb            pb         a3
 """
-# pct at 20 um would make one bias row wider than the input pair, so the cascode bias has a row of its own
+# pct is 12 um long, so the cascode bias has a row of its own beside the shorter bias devices
 CELL_CASCODE_BIAS = """
 sp4               4     1     1  a4            enb        vdd
-pct               1     20    1  y4            pcas       a4
+pct               1     12    1  y4            pcas       a4
 pcd               0.8   0.5   1  pcas          pcas       y4
 pcoff             0.3   2     1  pcas          en         vdd
 """
@@ -366,12 +368,12 @@ in2               0.5   8     1  out           inn        t
 # gm_core cell array, point-symmetric, one letter a cell and D a dummy cell
 GM_CORE_PATTERN = """
 DABC2LF0KD
-DH1DL2CBAD
+DH1GL2CBAD
 """
 GM_CORE_CELLS = {
     "A": ["xota1a", "xota1b"], "B": ["xota2a", "xota2b"], "C": ["xota3a", "xota3b"],
     "0": ["xvgain0"], "1": ["xvgain1"], "2": ["xvgain2a", "xvgain2b"], "L": ["xvload_a", "xvload_b"],
-    "F": ["xvfrac"], "K": ["xkeep"], "H": ["xhold"],
+    "F": ["xvfrac"], "G": ["xota3f"], "K": ["xkeep"], "H": ["xhold"],
 }
 GM_CORE_BANK = "xbank"
 GM_CORE_CAP = "xcn4"
