@@ -269,13 +269,13 @@ nc2               4     0.5   1  out           o1         m2
 mir2              2.1   4.2   1  m2            m1         q2
 sm2               4     0.5   1  q2            en         vss
 """
-# The gm_cell_ratio mirror is four times the area. nc2 stands after mir2, so that out leaves the cell in
+# The gm_cell_ratio mirror is 16 times the area. nc2 stands after mir2, so that out leaves the cell in
 # the same column as in gm_cell and the exits of gm_core keep their places.
 CELL_RATIO_MIRROR = """
-mir2              4.2   8.4   1  m2            m1         q2
+mir2              8.4   16.8  1  m2            m1         q2
 nc2               4     0.5   1  out           o1         m2
 nc1               4     0.5   1  o1            o1         m1
-mir1              4.2   8.4   1  m1            m1         q1
+mir1              8.4   16.8  1  m1            m1         q1
 sm1               4     0.5   1  q1            en         vss
 sm2               4     0.5   1  q2            en         vss
 """

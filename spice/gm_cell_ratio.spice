@@ -41,10 +41,10 @@ xpc2 out pcas f2 vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68
 * OTA3 is off in band-stop, so they take the larger mirror that OTA1 and OTA2 cannot.
 * The cascode is self-biased from o1, so no bias branch is needed. Its headroom sets the low output limit at slow_cold.
 xnc1 o1 o1 m1 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide for low Vgs, o1 stays under 0.87 V at 4 uA and slow_cold
-xmir1 m1 m1 q1 vss sg13_lv_nmos w=4.2u l=8.4u as=1.428p ad=1.428p ps=9.08u pd=9.08u $ 35 um2, four times the gm_cell mirror, for 1.1% of A at code 0 and slow_cold
+xmir1 m1 m1 q1 vss sg13_lv_nmos w=8.4u l=16.8u as=2.856p ad=2.856p ps=17.48u pd=17.48u $ 141 um2, 16 times the gm_cell mirror, for 1% notch sigma at code 0 and slow_cold
 xsm1 q1 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ same drop as xsm2
 xnc2 out o1 m2 vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ equal to xnc1
-xmir2 m2 m1 q2 vss sg13_lv_nmos w=4.2u l=8.4u as=1.428p ad=1.428p ps=9.08u pd=9.08u $ equal to xmir1
+xmir2 m2 m1 q2 vss sg13_lv_nmos w=8.4u l=16.8u as=2.856p ad=2.856p ps=17.48u pd=17.48u $ equal to xmir1
 xsm2 q2 en vss vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ cuts the output branch when off
 
 * Bias the fold sources
