@@ -8,7 +8,7 @@ xreplica ilead ilead vss vss sg13_lv_nmos w=4u l=1u ng=4 as=1.02p ad=0.68p ps=8.
 * Hold the bottom plate through the triode device
 * At Vds = 0 the device conducts about n times the replica gm for each replica width, so
 * the lead w C2 R follows the 1/gm part of 1/Gm. rppd in series follows the degeneration part.
-xtriode inner ilead vss vss sg13_lv_nmos w=64u l=1u ng=16 as=11.56p ad=10.88p ps=76.88u pd=72.56u $ 16 replicas, sets the net lag near zero at codes 0, 8 and 15 with the drawn wiring
+xtriode inner ilead vss vss sg13_lv_nmos w=60u l=1u ng=15 as=10.84p ad=10.2p ps=72.08u pd=68.03u $ 15 replicas, sets the net lag near zero at codes 0, 8 and 15 with the drawn wiring
 xfixed bottom inner vss rppd w=4u l=14.5u b=0 $ about 940 Ohm, the same sheet as xrdeg, takes the lag that grows with f0
 
 .ends c2_lead
