@@ -8,7 +8,7 @@ CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
 
-.PHONY: all venv decoder model model-records input-range responses notch-record datasheet-plots logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
+.PHONY: all venv decoder model model-records code15-mismatch input-range responses notch-record datasheet-plots logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
 all: decoder layout pex model
 
@@ -130,6 +130,11 @@ sim: decoder layout pex model
 
 bandstop: decoder layout pex
 	signoff sim $(CONFIG) function --corner typ
+
+# The mismatch rows at code 15, where the spread is smallest, which the sign-off leaves out.
+# About 25 CPU-minutes.
+code15-mismatch: decoder layout pex
+	signoff sim $(CONFIG) notch allpass --samples 30 --at code=15 -j $(shell nproc) --out $(RECORDS)/code15_mismatch
 
 CROSSING_BENCHES := gm_cell buffer_pm vga_pm offset dt notch
 CROSSING_SIM := signoff sim scripts/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(shell nproc)

@@ -43,7 +43,7 @@ iota2_b vdd ib_ota2_b {word*31.25n}
 xota2_a n4 vcm vcm n2 ib_ota2_a vdd vdd 0 gm_cell
 xota2_b n4 vcm vcm n2 ib_ota2_b vdd vdd 0 gm_cell
 xcn4 n4 0 cap_cmim w=8.2u l=8.2u
-cwire_n4 n4 0 183f
+cwire_n4 n4 0 201f
 
 * C2 and its lead, driven by a current
 ic2 0 c2_top dc 0 ac 1

@@ -84,7 +84,7 @@ vn2 n2 0 {vcm}
 xota2a n4 n3 n3 n2 i2a bias_en vdd 0 gm_cell
 xota2b n4 n3 n3 n2 i2b bias_en vdd 0 gm_cell
 xcn4 n4 0 cap_cmim w=8.2u l=8.2u
-xwire_n4 n4 0 cparasitic c=183f
+xwire_n4 n4 0 cparasitic c=201f
 
 .control
 set num_threads=1

@@ -56,10 +56,10 @@ xhold vcm n2 n2 ik dt_keep vdd vss hold
 
 * Load the filter nodes
 * Wiring from the extracted layout of gm_core (signoff extract), cells included
-xwire_n1 n1 vss cparasitic c=187f
-xwire_n2 n2 vss cparasitic c=94f
-xwire_n3 n3 vss cparasitic c=181f
-xwire_n4 n4 vss cparasitic c=183f
-xwire_vcm vcm vss cparasitic c=268f
+xwire_n1 n1 vss cparasitic c=198f
+xwire_n2 n2 vss cparasitic c=103f
+xwire_n3 n3 vss cparasitic c=205f
+xwire_n4 n4 vss cparasitic c=201f
+xwire_vcm vcm vss cparasitic c=317f
 
 .ends gm_core

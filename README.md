@@ -21,7 +21,7 @@ The topology follows "Reconnection-less electronically reconfigurable filter bas
                     |
                     +--[hold (vcm - v2), DT only]<--- vcm
                     |
-                  C2 10 pF (two 5 pF devices), bottom plate to vss through the C2 lead
+                  C2 10 pF (ten 1 pF units of filter_caps), bottom plate to vss through the C2 lead
 
  en, mode[2:0], code[3:0] --[mode_decoder, sg13g2 cells]--> cell enables, VGA segments, 7-bit bank word
  iref 2 uA --[tune_bank]--> code current to the OTA and VGA cells and the C2 lead, fixed currents to keeper and buffer
@@ -50,15 +50,17 @@ The VGA load is two diode-connected cells and stays on in every mode, so that n4
 
 The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it about 1% high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the fractional load. That cell ties inq to vcm, so it adds a twentieth of a cell to the load, at the code current, and A is 2/2.05 of its nominal value in every gain and at every corner (0.971 at A = 1 in the gm_core rows).
 
+The VGA cells, the fractional load and OTA3 are gm_cell_ratio, a gm_cell whose output mirror has 16 times the area (141 um2). A and gm3/gm1 are ratios of these cells, and at code 0 each of them runs about 190 nA in weak inversion, where the mirror's Vt mismatch gives the largest current error. Their lags cancel in A, and OTA3 is off in band-stop, so the larger mirror costs no notch depth. OTA1 and OTA2 keep the 8.8 um2 mirror, because OTA1's lag acts on n3 as a negative capacitance and would move the notch. Every cell has tails of 100 um2. OTA3 carries a fraction of its own (xota3f, one finger of 20 on n1), which adds a twentieth of a cell to gm3 and raises the all-pass gain at f0 by about 0.2 dB.
+
 The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C2's bottom plate returns to vss through c2_lead, an nmos in triode at Vds = 0 in series with rppd. The triode device is biased from a diode-connected replica of the gm_cell input device that carries a copy of the code current, so the lead w C2 R follows the 1/gm part of a cell's 1/Gm, and the rppd follows the degeneration part. No lead is placed inside the cells. The block deck `benches/lag_budget.sp` prints each lag and the lead at codes 0, 8 and 15 at typical:
 
 | Code | f0 | One cell | VGA | C2 lead | Net |
 |---|---|---|---|---|---|
-| 0 | 193.6 kHz | -26.9 mrad | -50.8 mrad | +106.0 mrad | +1.5 mrad |
-| 8 | 454.8 kHz | -29.8 mrad | -51.9 mrad | +107.2 mrad | -4.4 mrad |
-| 15 | 879.2 kHz | -19.0 mrad | -53.0 mrad | +95.8 mrad | +4.8 mrad |
+| 0 | 207.8 kHz | -29.3 mrad | -58.2 mrad | +120.0 mrad | +3.2 mrad |
+| 8 | 457.6 kHz | -30.4 mrad | -61.8 mrad | +115.7 mrad | -6.9 mrad |
+| 15 | 880.4 kHz | -13.6 mrad | -71.4 mrad | +96.4 mrad | -2.2 mrad |
 
-These figures come from the schematic cells with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 16 triode replicas and 15 um of rppd.
+These figures come from the schematic cells with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 15 triode replicas and 14.5 um of rppd, chosen on the extracted core, where it gives the widest notch over codes 8 and 15 at every corner and both temperature ends.
 
 OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks `lag_budget.sp` and `vga_pm.sp` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
 
@@ -93,7 +95,7 @@ Note that the RTL sends an unknown mode to the default branch of its case statem
 
 `model/doorway_biquad.va` is the biquad's nodal equations in continuous time: n1 to n4 with C1, C2 and Cp3, gm1 to gm3 and the keeper as voltage-controlled currents, the VGA's ratio A, the node conductances, each transconductor's excess phase as a pole (a negative time constant is a lead), and the buffer as a follower with its own pole. It uses no cross, timer, transition, idtmod or absdelay. `make model` compiles it with OpenVAF.
 
-The sign-off bench `model` (`model/model_bench.py`) takes its parameters from block benches at the same corner: it simulates gm_core, with the decoder setting each mode, and the C2 lead and the buffer as admittance matrices through the sign-off's netlists, and reads gm and lag of each transconductor at each code, A at each VGA setting, Cp3 and the node conductances. It writes one model card for each code, runs the model at all 16 codes, and prints the largest difference of the model's f0 from the transistors' f0 (row `model_f0`). The bench `model_code8` runs the same at code 8 alone (row `model_f0_code8`, at typical), which is the row that the planted C2 slip must fail: a fault runs after every other row, and one code keeps it to about a minute.
+The sign-off bench `model` (`model/model_bench.py`) takes its parameters from block benches at the same corner: it simulates gm_core, with the decoder setting each mode, and the C2 lead and the buffer as admittance matrices through the sign-off's netlists, and reads gm and lag of each transconductor at each code, A at each VGA setting, Cp3 and the node conductances. It runs filter_caps in a four-port deck of its own and reads C1, C2 and each node's capacitance to ground from it, so a change of the capacitors moves the model's f0 with the transistors'. It writes one model card for each code, runs the model at all 16 codes, and prints the largest difference of the model's f0 from the transistors' f0 (row `model_f0`).
 
 `make model-records` runs the long records on the model at typ at -40, 27 and 85 C and at slow_cold and fast_hot (about 35 CPU-minutes): the response of every mode at every code, f0 at every code for the model and the transistors, and the band-stop rejection of a fixed pilot between two adjacent codes. Their results are in `doc/records/`, and the datasheet quotes them.
 
@@ -116,7 +118,7 @@ The sign-off bench `model` (`model/model_bench.py`) takes its parameters from bl
 
 ## Layout
 
-gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 637.7 by 428.7 um and carries 188, 94, 181 and 183 fF of wiring on n1 to n4. C1, C2, c2_lead, the buffer and the decoder are not drawn, and are simulated from their schematics. The layout guide (`doc/layout.md`) describes the drawing. The schematic of gm_core carries the drawn wiring as wire loads, for block decks and for runs without the layout.
+gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 802.2 by 678.3 um (544,168 um2) and carries 198, 103, 205 and 201 fF of wiring on n1 to n4 (Magic's extraction of `make pex`, every capacitor on the node). C1, C2 (filter_caps), c2_lead, the buffer and the decoder are not drawn, and are simulated from their schematics. The layout guide (`doc/layout.md`) describes the drawing. The schematic of gm_core carries the drawn wiring as wire loads, for block decks and for runs without the layout.
 
 ![gm_core layout](doc/gm_core.png)
 
@@ -213,7 +215,8 @@ Other targets:
 | `make magic-extracted` | runs every bench of the main configuration on Magic's own netlist instead, as a check of the merge (about 2.6 times the CPU) |
 | `make crossings` | runs each block's shortest bench at the crossings of process, supply, temperature and passives |
 | `make budget` | prints the error budget |
-| `make code-table` | regenerates the code table from a typical-corner sweep |
+| `make code-table` | regenerates the code table from a typical-corner sweep (about 46 CPU-minutes) |
+| `make code15-mismatch` | runs the notch position and the all-pass with 30 mismatch samples at code 15, which the sign-off leaves out (about 25 CPU-minutes) |
 | `make logic` | runs the decoder's testbench and reset test in Icarus, on the RTL and on the mapped netlist |
 | `make flow` | places and routes the decoder with the stock OpenROAD flow and times it at the slow and fast corners |
 | `make model` | compiles the Verilog-A model with OpenVAF |
@@ -227,9 +230,9 @@ Other targets:
 
 | Folder | Content |
 |---|---|
-| spice/ | one block a file: gm_cell, keeper, hold, tune_bank, gm_core, c2_lead, biquad, buffer, doorway_biquad |
+| spice/ | one block a file: gm_cell, gm_cell_ratio, keeper, hold, tune_bank, gm_core, filter_caps, c2_lead, biquad, buffer, doorway_biquad |
 | rtl/ | mode_decoder.sv, the generated code table and its generator |
-| benches/ | ngspice decks, one for each row of the specification and the design review, plus three block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`, `lag_budget.sp`), which load the typical models themselves and run under plain ngspice with the kit's OSDI start-up file, two record decks that `make input-range` and `make responses` run through `scripts/records.toml` (`input_range.sp`, `responses.sp`), and the decoder's two Icarus testbenches |
+| benches/ | ngspice decks, one for each row of the specification and the design review, plus four block decks that sign-off does not run (`tune_bank.sp`, `gm_cell_sweep.sp`, `lag_budget.sp`, and `headroom.sp`, which prints the saturation margin of every device of both cell types at the code-15 current at slow_cold), which load their models themselves and run under plain ngspice with the kit's OSDI start-up file, two record decks that `make input-range` and `make responses` run through `scripts/records.toml` (`input_range.sp`, `responses.sp`), and the decoder's two Icarus testbenches |
 | model/ | the error budget in Python and its tests, the Verilog-A model, its bench and its long records |
 | flow/ | the decoder's flow configuration, constraint and timing script |
 | scripts/ | the project's scripts: decoder netlist, finger merge, layout images, logic and flow benches, records and the datasheet's table and plots |

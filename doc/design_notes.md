@@ -139,7 +139,7 @@ The first simulation of the drawn gm_core (extracted by Magic, capacitance only)
 
 ## Extracted core too slow for every row in CI
 
-Magic extracts one device a finger, so the drawn gm_core held 1,780 transistors and 5,033 capacitors against about 730 transistors in the schematic. A notch run took 337 s of CPU on that netlist against 118 s on the schematic (`signoff sim` of the bench `notch` at typical, one process each), and every row of the main configuration would have cost about 225 CPU-minutes. The project now signs off on its own extraction, `scripts/merge_fingers.py` run by `make pex`, which merges the fingers of each device into one multi-finger device with their junction areas summed on the correct side, and drops the 489 dummies whose four terminals share one net. It keeps every capacitor of Magic's netlist. The same notch run took 118 s on it, and the main configuration runs every row on the drawn core in CI.
+Magic extracts one device a finger, so the drawn gm_core held 1,780 transistors and 5,033 capacitors against about 730 transistors in the schematic. A notch run took 337 s of CPU on that netlist against 118 s on the schematic (`signoff sim` of the bench `notch` at typical, one process each), and every row of the main configuration would have cost about 225 CPU-minutes. The project now signs off on its own extraction, `scripts/merge_fingers.py` run by `make pex`, which merges the fingers of each device into one multi-finger device with their junction areas summed on the correct side, and drops the dummies whose four terminals share one net (847 on that drawing, 833 of 2,956 fingers on the drawing of the resized cells, which leaves 609 devices). It keeps every capacitor of Magic's netlist. The same notch run took 118 s on it, and the main configuration runs every row on the drawn core in CI.
 
 ## Notch position after the drawing
 
@@ -220,3 +220,35 @@ The C2 slip is now caught on bench `model_code8`, the model bench at code 8 alon
 ## The all-pass sweep missed its own grid
 
 The first all-pass bench that read f0 and 10 f0 from one three-point sweep checked that both points landed within one part in 1e6, and the run at slow_cold and 85 C failed that check: the frequencies reach the sweep as printed values, rounded to seven digits. The check now allows one part in 1e4, which moves the gain at 10 f0 by nothing that the bench can read. A two-point sweep would have been simpler, but ngspice gives a single point for it.
+
+## Notch position and all-pass missed at code 0
+
+At code 0 each cell runs about 190 nA, and the notch position had a sigma of 1.87% at slow_cold (3 sigma edge -5.79%) and the all-pass a sigma of 0.25 dB at typical (edge -1.21 dB), on the first drawn core with the 30 fixed seeds of the sign-off. The random part was split at code 0 and slow_cold on gm_core's schematic, with the VGA gain A and gm3/gm1 read at 1 kHz in one AC run and the mismatch of all but one device group turned off (40 samples, `mm_ok=0` in scratch copies):
+
+| Device group | Sigma of A | Sigma of gm3/gm1 |
+|---|---|---|
+| tail diode and tails (25 um2 each) | 1.90% | 1.70% |
+| output mirror (8.8 um2) | 1.88% | 2.09% |
+| fold-cascode bias (xpct, xpcd, xpcs, xpbs) | 1.69% | 1.82% |
+| fold cascodes | 0.67% | 0.64% |
+| fold sources | 0.49% | 0.78% |
+| input pair (the lone inn finger of the fractional load) | 0.79% | 0.20% |
+| bank copies | 0.54% | 0.70% |
+| every group | 3.41% | 3.00% |
+
+The fold-cascode bias was the surprise. Its top device, xpct at W/L 1/8, drops only about 3.4 UT in weak inversion whatever the current, so at code 0 the fold sources sat at the edge of saturation, took part of the signal, and let the Vt of the bias chain set Gm. The fixes, each checked on the schematic at code 0 and slow_cold with bench `notch` and 30 samples (`signoff sim ... --at code=0`):
+
+| Attempt | Design | Notch position sigma | 3 sigma edge |
+|---|---|---|---|
+| 1 | every tail 4 times the area at the same W/L, xpct at 1/12, VGA and OTA3 cells (gm_cell_ratio) with a 35 um2 mirror, a twentieth of a cell added to OTA3 | 1.25% | -4.03% |
+| 2 | as 1 with a 70 um2 ratio-cell mirror | 1.07% | -3.34% |
+| 3, kept | as 1 with a 141 um2 ratio-cell mirror | 0.95% | +3.06% |
+
+With the ratio cells free of mismatch, attempt 1 gave 0.37%, and with only their mirrors free 0.83%, so the mirrors of the VGA cells still carried most of it. OTA1 and OTA2 keep the 8.8 um2 mirror, because OTA1's lag acts on n3 as a negative capacitance and would move the notch. Their tails took the larger area, which adds no lag. The 141 um2 mirror left the VGA load loop at 64.7 degrees at worst (bench `vga_pm`, schematic cells) and the notch at code 0 at 40.9 dB or more at slow_cold.
+
+Failures on the way:
+- xpct at 1/20 first cut the bias chain's part of A from 1.69% to 0.14%, but at the code-15 current at slow_cold the fold sources then took so much of the supply that xpc2 kept 28 mV of saturation margin (`benches/headroom.sp`). At 1/12 the bias chain gives 0.61% and xpc2 keeps 110 mV at -40 C.
+- The 0.5/10 bias sinks xpbs and xpcs, left beside the new 0.5/20 tail units, did not copy the diode's current to their W/L, because the threshold of the kit's devices still moves between 10 and 20 um of length. The cells lagged 35 mrad at code 0 in place of 27 mrad. They are now two 0.5/20 units each.
+- At slow_cold and 85 C at code 15, xpc2 sits at the edge of saturation with the output at vcm, and the notch there is the thinnest of every corner, about 31 dB on the extracted core. It tracks gm/go, not the lead, since lead changes of 10% in either direction moved it by less than 2 dB. The tails sit 39 mV inside triode at the code-15 current at slow_cold, as they did at their old size with the same W/L.
+
+The resized cells changed f0 at the low codes by up to 11% (the fold sources no longer lose signal), so the code table was generated again (`make code-table`, 46 CPU-minutes), and the C2 lead was set again on the extracted core, to 15 triode replicas with 14.5 um of rppd. The all-pass gain read -0.16 to -0.52 dB at typical, because the C2 lead leaves a net lead in the pole loop, which has no VGA in it. A twentieth of a cell added to OTA3 (xota3f, one finger of 20 on n1 on its own bank copy) raises it by about 0.2 dB.
