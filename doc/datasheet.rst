@@ -29,7 +29,7 @@ Block diagram
     en, mode[2:0], code[3:0] --[mode_decoder]--> enables, VGA setting, 7-bit bank word
     iref 2 uA --[tune_bank]--> code current to the OTA and VGA cells
 
-The three OTAs and the VGA are built from one transconductor cell, a degenerated NMOS-input folded cascode, and are drawn in one common-centroid array (gm_core, 637.7 by 428.7 um). The code sets the current of every OTA and VGA cell through a binary-weighted mirror bank, so gm, and with it f0, follows the code while the ratios between the transconductors stay fixed. C1 and C2 are cap_cmim devices. The output buffer is a two-stage follower for a 2 pF load.
+The three OTAs and the VGA are built from one transconductor cell, a degenerated NMOS-input folded cascode, and are drawn in one common-centroid array (gm_core, 802.2 by 678.3 um). The VGA cells and OTA3, whose ratios set the notch position and the all-pass gain, use a variant of the cell with a 141 um2 output mirror, and OTA3 carries a twentieth of a cell more than OTA1. The code sets the current of every OTA and VGA cell through a binary-weighted mirror bank, so gm, and with it f0, follows the code while the ratios between the transconductors stay fixed. C1 and C2 are built from one 1 pF cap_cmim unit, 5 units for C1 and 10 for C2, and the vcm decoupling from 2 more. The model's card carries C1, C2 and their capacitance to ground as read from the circuit, so a change of the capacitors moves the model's f0 with the transistors'. The output buffer is a two-stage follower for a 2 pF load.
 
 .. image:: gm_core.png
    :width: 600
@@ -386,7 +386,7 @@ The decoder is synthesised by Yosys to sg13g2 standard cells and simulated at tr
 Layout
 ------
 
-gm_core holds the 14 transconductor cells in two rows in common centroid, with the tune_bank beside them, and measures 637.7 by 428.7 um. C1, C2, the C2 lead, the buffer and the decoder are not drawn yet and are simulated from their schematics.
+gm_core holds the 15 transconductor cells, the keeper and the hold cell in two rows in common centroid, with the tune_bank beside them, and measures 802.2 by 678.3 um. C1, C2, the C2 lead, the buffer and the decoder are not drawn yet and are simulated from their schematics.
 
 .. image:: gm_core.png
    :width: 600
