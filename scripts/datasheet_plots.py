@@ -13,7 +13,7 @@ from pathlib import Path
 
 MODE_NAMES = {0: "DT", 1: "HP1", 2: "HP2", 3: "BS", 4: "HPZ", 5: "HPZ+", 6: "AP"}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+SAMPLE = re.compile(r"^([a-z_]+?)_code_(\d+)\.0_sample_(\d+)$")
 NOTCH = re.compile(rf"^\s*notch_error_pct\s*=\s*({NUMBER})\s*$", re.MULTILINE)
 
 
@@ -74,18 +74,18 @@ def collect_notch(spec, out, run_words):
         found = NOTCH.findall(log.read_text(errors="replace")) if log.is_file() else []
         if len(found) != 1:
             raise PlotError(f"{log}: {len(found)} readings of notch_error_pct")
-        samples.append((match[1], int(match[2]), float(found[0])))
+        samples.append((match[1], int(match[2]), int(match[3]), float(found[0])))
     if not samples:
         raise PlotError(f"{folder}: no Monte Carlo samples")
     samples.sort()
     with open(out, "w", newline="") as handle:
-        handle.write("# notch position against f0 of each Monte Carlo sample, code 8, bench notch\n")
+        handle.write("# notch position against f0 of each Monte Carlo sample, bench notch\n")
         handle.write(f"# {run_words}\n")
         handle.write("# made by: scripts/datasheet_plots.py notch\n")
         writer = csv.writer(handle)
-        writer.writerow(["corner", "sample", "notch_error_pct"])
-        for corner, sample, value in samples:
-            writer.writerow([corner, sample, f"{value:.5f}"])
+        writer.writerow(["corner", "code", "sample", "notch_error_pct"])
+        for corner, code, sample, value in samples:
+            writer.writerow([corner, code, sample, f"{value:.5f}"])
     return len(samples)
 
 
@@ -153,13 +153,13 @@ def plot(records, out):
     # Notch position of the Monte Carlo samples
     path = records / "notch_position_samples.csv"
     rows = read_records(path)
-    corners = sorted({row["corner"] for row in rows})
+    groups = sorted({(row["corner"], int(number(row, "code", path))) for row in rows})
     figure, axes = plt.subplots(figsize=size)
-    axes.hist([[number(row, "notch_error_pct", path) for row in rows if row["corner"] == corner]
-               for corner in corners], bins=12, label=corners)
+    axes.hist([[number(row, "notch_error_pct", path) for row in rows if (row["corner"], int(row["code"])) == group]
+               for group in groups], bins=12, label=[f"{corner}, code {code}" for corner, code in groups])
     axes.set_xlabel("notch position against f0 (%)")
     axes.set_ylabel("samples")
-    axes.set_title("Notch position, Monte Carlo at code 8 (extracted gm_core)")
+    axes.set_title("Notch position, Monte Carlo at codes 0 and 8 (extracted gm_core)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "notch_position.png", dpi=90)

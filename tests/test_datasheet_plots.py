@@ -38,8 +38,8 @@ def test_notch_reads_every_sample_and_no_nominal_run(tmp_path):
     out = tmp_path / "notch.csv"
     assert datasheet_plots.collect_notch(CASES / "notch", out, "case run") == 3
     table = rows(out)
-    assert [(row["corner"], row["sample"], float(row["notch_error_pct"])) for row in table] == [
-        ("slow_cold", "1", 2.5), ("typ", "1", -1.25), ("typ", "2", 0.75)]
+    assert [(row["corner"], row["code"], row["sample"], float(row["notch_error_pct"])) for row in table] == [
+        ("slow_cold", "0", "1", 2.5), ("typ", "8", "1", -1.25), ("typ", "8", "2", 0.75)]
     assert "# case run" in out.read_text()
 
 
