@@ -139,11 +139,14 @@ code15-mismatch: decoder layout pex
 CROSSING_BENCHES := gm_cell buffer_pm vga_pm offset dt notch
 CROSSING_SIM := signoff sim scripts/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(shell nproc)
 
+# Run every crossing even where one misses a row, and fail at the end if any did.
 crossings: decoder layout pex
-	$(CROSSING_SIM) --corner slow_cold --at temp=-40 --out build/signoff/crossing_slow_cold
-	$(CROSSING_SIM) --corner fast_hot --at vdd=1.08 --at temp=85 --out build/signoff/crossing_fast_low_supply
-	$(CROSSING_SIM) --corner ss_passives_fast --at temp=-40,85 --out build/signoff/crossing_ss_passives_fast
-	$(CROSSING_SIM) --corner ff_passives_slow --at temp=-40,85 --out build/signoff/crossing_ff_passives_slow
+	status=0; \
+	$(CROSSING_SIM) --corner slow_cold --at temp=-40 --out build/signoff/crossing_slow_cold || status=1; \
+	$(CROSSING_SIM) --corner fast_hot --at vdd=1.08 --at temp=85 --out build/signoff/crossing_fast_low_supply || status=1; \
+	$(CROSSING_SIM) --corner ss_passives_fast --at temp=-40,85 --out build/signoff/crossing_ss_passives_fast || status=1; \
+	$(CROSSING_SIM) --corner ff_passives_slow --at temp=-40,85 --out build/signoff/crossing_ff_passives_slow || status=1; \
+	exit $$status
 
 # Every bench and row of the main configuration on Magic's own extraction, as a check of the merge
 MAGIC := -D core_extracted=

@@ -120,16 +120,16 @@ The first drawing of tune_bank and gm_cell met these faults, each fixed in `layo
 
 ## Crossings
 
-Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (no mismatch samples). The target writes nothing to the project. It runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors. No block stopped working and no row was missed. Two stretch rows were, the excess phase of one gm_cell, which misses by design at every corner because the cell carries no lead of its own, and the 40 dB notch at code 8 with fast devices and slow passives (35.2 dB).
+Each block's shortest bench was run once, outside CI, at the crossings that the supply, temperature and passive corners allow, with `make crossings` (no mismatch samples). The target writes nothing to the project. It runs `signoff sim scripts/crossings.toml gm_cell buffer_pm vga_pm offset dt notch --samples 0` at each crossing below, where `scripts/crossings.toml` adds the two corners that cross passives against transistors, and runs every crossing even where one misses a row. These figures are from the resized cells on the extracted core of gm_core (the crossings configuration includes the main one). The VGA and buffer columns are block benches on schematic cells.
 
-| Crossing | Command options | Notch depth, codes 0 / 8 / 15 | Notch position, codes 0 and 15 | Buffer PM | VGA PM | DT gain, least | DT offset, nominal |
+| Crossing | Command options | Notch depth, codes 0 / 8 / 15 | Notch position, codes 0, 8 and 15 | Buffer PM | VGA PM | DT gain, least | DT offset, nominal |
 |---|---|---|---|---|---|---|---|
-| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 56.4 / 46.4 / 37.7 dB | -0.4 to +0.2% | 73.7 deg | 68.5 deg | -0.13 dB | -0.95 mV |
-| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 50.5 / 49.9 / 54.2 dB | -0.2 to 0% | 64.6 deg | 64.6 deg | -0.14 dB | +0.34 mV |
-| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 40.4 to 47.0 / 40.4 to 41.3 / 43.5 to 45.3 dB | -0.2 to +1.0% | 64.9 deg | 65.3 deg | -0.11 dB | -0.11 to +0.25 mV |
-| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 34.1 to 35.4 / 35.2 to 37.4 / 32.8 to 35.9 dB | -0.2 to +0.4% | 69.1 deg | 67.3 deg | -0.17 dB | +0.64 to +1.38 mV |
+| ss, 1.08 V, -40 C (slow_cold) | `--corner slow_cold --at temp=-40` | 56.3 / 55.2 / 59.3 dB | +0.4 to +2.0% | 73.7 deg | 72.5 deg | -0.14 dB | -0.95 mV |
+| ff, 1.08 V, 85 C | `--corner fast_hot --at vdd=1.08 --at temp=85` | 55.6 / 39.1 / 40.2 dB | +0.8 to +2.0% | 64.6 deg | 77.2 deg | -0.14 dB | +0.30 mV |
+| ss devices, bcs passives, 1.2 V, -40 and 85 C | `--corner ss_passives_fast --at temp=-40,85` | 36.0 to 38.9 / 34.6 to 36.0 / 28.0 to 41.8 dB | +0.8 to +3.8% | 64.9 deg | 74.3 deg | -0.11 dB | -0.11 to +0.24 mV |
+| ff devices, wcs passives, 1.2 V, -40 and 85 C | `--corner ff_passives_slow --at temp=-40,85` | 33.9 to 35.9 / 35.7 to 39.4 / 32.0 to 36.8 dB | +0.4 to +2.0% | 69.1 deg | 72.6 deg | -0.17 dB | +0.64 to +1.34 mV |
 
-These figures are from the final circuit on the extracted core of gm_core (the crossings configuration includes the main one), in a run of 2 minutes 42 seconds on 8 cores. The VGA and buffer columns are block benches on schematic cells. Fast devices against slow passives give the thinnest notch, 32.8 dB at code 15 and -40 C. The likely cause is the rppd part of the C2 lead, which follows the resistor corner while the lag that it takes follows the transistors, and which grew from 650 to 970 Ohm in this circuit. A pass on the circuit before the fractional load, with 22 triode replicas and the older wiring, gave the same verdicts and 39.3 dB there.
+No block stopped working. One row was missed: the project row `notch_depth_code_ends` reads 28.0 dB at code 15 and 85 C with slow devices and fast passives, against 30 dB, and the notch there sits +3.2 to +3.8% from f0. It stands in `signoff/pending` as a crossing. Four settings of the C2 lead (14 to 16 triode replicas, 14.5 to 17.5 um of rppd) all left it between 28.8 and 29.8 dB, so it is not a phase residual. It is the headroom of the fold cascode xpc2, which sits at the edge of saturation at the code-15 current with slow devices at 85 C and the fold-cascode bias at 1/12 (`benches/headroom.sp` at 85 C gives -3.6 mV of margin with the output at vcm). A longer xpct would trade it against the spread at code 0. The 40 dB stretch row misses at both passive crossings and at fast_hot with 1.08 V (39.1 dB), as before. The excess phase of one gm_cell misses its stretch row by design at every crossing.
 
 The notch position is read on a 0.2% grid, which sets the steps of that column.
 
