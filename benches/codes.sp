@@ -13,8 +13,14 @@ let index = 0
 
 * Sweep the code
 while index < 16
-  alterparam code = $&index
-  reset
+  let bit3 = floor(index/8)
+  let bit2 = floor(index/4) - 2*floor(index/8)
+  let bit1 = floor(index/2) - 2*floor(index/4)
+  let bit0 = index - 2*floor(index/2)
+  alter vcode3_level dc = $&bit3
+  alter vcode2_level dc = $&bit2
+  alter vcode1_level dc = $&bit1
+  alter vcode0_level dc = $&bit0
   ac dec 40 60k 3meg
   let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))
   meas ac f0_hz when phase_deg=90

@@ -23,8 +23,9 @@ set stop_value = "$&stop_hz"
 set f0_value = "$&f0_hz"
 
 * Sweep direct transfer up to 10 f0
-alterparam mode=0
-reset
+alter vmode2_level dc=0
+alter vmode1_level dc=0
+alter vmode0_level dc=0
 ac dec 20 1k $stop_value
 let gain_db = db(v(vout)/v(sig))
 let filter_phase = abs(180/pi*cph(v(xdut.n3)/v(vin)))

@@ -9,6 +9,9 @@ rsig sig vin 1k
 .control
 set num_threads=1
 
+* Keep only the vectors that the readings use
+save v(vout) v(vcm)
+
 * Dwell in direct transfer, then change the mode pins at 200 us
 * The dwell has no event, so 1 us steps cost little. The pin edge is a breakpoint,
 * and the step control refines the steps after it.

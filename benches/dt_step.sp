@@ -8,6 +8,9 @@ rsig sig vin 1k
 
 .control
 set num_threads=1
+
+* Keep only the vectors that the readings use
+save v(vout)
 tran 100n 80u 0 100n
 meas tran before_v avg v(vout) from=3u to=5u
 let ratio = (v(vout) - before_v)/10m

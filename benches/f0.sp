@@ -10,16 +10,20 @@ rsig sig vin 1k
 set num_threads=1
 
 * Read f0 at code 0
-alterparam code=0
-reset
+alter vcode3_level dc=0
+alter vcode2_level dc=0
+alter vcode1_level dc=0
+alter vcode0_level dc=0
 ac dec 40 60k 3meg
 let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))
 meas ac f0_low_hz when phase_deg=90
 set f0_low_value = "$&f0_low_hz"
 
 * Read f0 at code 15
-alterparam code=15
-reset
+alter vcode3_level dc=1
+alter vcode2_level dc=1
+alter vcode1_level dc=1
+alter vcode0_level dc=1
 ac dec 40 60k 3meg
 let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))
 meas ac f0_high_hz when phase_deg=90

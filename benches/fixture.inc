@@ -28,19 +28,31 @@ ren en_drive en 1k
 .param after_bit0={mode_after - 2*floor(mode_after/2)}
 vmode_edge mode_edge 0 pwl(0 0 {tmode} 0 {tmode + 1n} 1)
 
-bmode2 mode2_drive 0 v = v(vdd)*(mode_bit2 + (after_bit2 - mode_bit2)*v(mode_edge))
+* Hold each pin's level, 0 or 1, on a source of its own
+* A bench changes the mode or the code with alter on these sources, which needs no reset, because
+* a reset parses the whole netlist again.
+vmode2_level mode2_level 0 {mode_bit2}
+vmode1_level mode1_level 0 {mode_bit1}
+vmode0_level mode0_level 0 {mode_bit0}
+vcode3_level code3_level 0 {code_bit3}
+vcode2_level code2_level 0 {code_bit2}
+vcode1_level code1_level 0 {code_bit1}
+vcode0_level code0_level 0 {code_bit0}
+
+* Drive the mode and code pins
+bmode2 mode2_drive 0 v = v(vdd)*(v(mode2_level) + (after_bit2 - v(mode2_level))*v(mode_edge))
 rmode2 mode2_drive mode2 1k
-bmode1 mode1_drive 0 v = v(vdd)*(mode_bit1 + (after_bit1 - mode_bit1)*v(mode_edge))
+bmode1 mode1_drive 0 v = v(vdd)*(v(mode1_level) + (after_bit1 - v(mode1_level))*v(mode_edge))
 rmode1 mode1_drive mode1 1k
-bmode0 mode0_drive 0 v = v(vdd)*(mode_bit0 + (after_bit0 - mode_bit0)*v(mode_edge))
+bmode0 mode0_drive 0 v = v(vdd)*(v(mode0_level) + (after_bit0 - v(mode0_level))*v(mode_edge))
 rmode0 mode0_drive mode0 1k
-bcode3 code3_drive 0 v = v(vdd)*code_bit3
+bcode3 code3_drive 0 v = v(vdd)*v(code3_level)
 rcode3 code3_drive code3 1k
-bcode2 code2_drive 0 v = v(vdd)*code_bit2
+bcode2 code2_drive 0 v = v(vdd)*v(code2_level)
 rcode2 code2_drive code2 1k
-bcode1 code1_drive 0 v = v(vdd)*code_bit1
+bcode1 code1_drive 0 v = v(vdd)*v(code1_level)
 rcode1 code1_drive code1 1k
-bcode0 code0_drive 0 v = v(vdd)*code_bit0
+bcode0 code0_drive 0 v = v(vdd)*v(code0_level)
 rcode0 code0_drive code0 1k
 
 * circuit and its 2 pF load

@@ -37,6 +37,11 @@ set notch_value = "$&notch_hz"
 alterparam fpilot = $notch_value
 alterparam en_start=0
 reset
+
+* Keep only the vectors that the readings use
+* A reset drops the list of saved vectors, so the list follows it.
+save v(pilot_in_i) v(pilot_in_q) v(pilot_out_i) v(pilot_out_q)
+save v(pass_in_i) v(pass_in_q) v(pass_out_i) v(pass_out_q)
 let stop_time = 20e-6 + 10/$notch_value
 set window_stop = "$&stop_time"
 set window_start = 20e-6

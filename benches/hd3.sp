@@ -26,7 +26,9 @@ set step_value = "$&time_step"
 alterparam ftone = $tone_value
 
 * Settle 5 us, then read ten periods at 40 mVpp
+* A reset drops the list of saved vectors, so the list follows it.
 reset
+save v(fundamental_i) v(fundamental_q) v(third_i) v(third_q)
 tran $step_value $stop_value 0 $step_value
 meas tran fundamental_c avg v(fundamental_i) from=5u to=$stop_value
 meas tran fundamental_s avg v(fundamental_q) from=5u to=$stop_value
@@ -38,6 +40,7 @@ set hd3_40_value = "$&hd3_db"
 * Repeat at 100 mVpp
 alterparam amplitude=50m
 reset
+save v(fundamental_i) v(fundamental_q) v(third_i) v(third_q)
 tran $step_value $stop_value 0 $step_value
 meas tran fundamental_c avg v(fundamental_i) from=5u to=$stop_value
 meas tran fundamental_s avg v(fundamental_q) from=5u to=$stop_value

@@ -10,8 +10,9 @@ rsig sig vin 1k
 set num_threads=1
 
 * Find f0 on the second-order high-pass
-alterparam mode=2
-reset
+alter vmode2_level dc=0
+alter vmode1_level dc=1
+alter vmode0_level dc=0
 ac dec 40 60k 3meg
 let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))
 meas ac f0_hz when phase_deg=90
@@ -41,8 +42,9 @@ set hp2_error_value = "$&hp2_error"
 set pass_hp2_value = "$&pass_hp2_db"
 
 * Read the band-stop
-alterparam mode=3
-reset
+alter vmode2_level dc=0
+alter vmode1_level dc=1
+alter vmode0_level dc=1
 ac dec 10 $low_value $high_value
 let s = 2*pi*j(real(frequency))
 let w0 = 2*pi*$f0_value
@@ -53,8 +55,9 @@ let bs_error = vecmax(mag(measured - ideal))
 set bs_error_value = "$&bs_error"
 
 * Read the all-pass
-alterparam mode=6
-reset
+alter vmode2_level dc=1
+alter vmode1_level dc=1
+alter vmode0_level dc=0
 ac dec 10 $low_value $high_value
 let s = 2*pi*j(real(frequency))
 let w0 = 2*pi*$f0_value
@@ -65,8 +68,9 @@ let ap_error = vecmax(mag(measured - ideal))
 set ap_error_value = "$&ap_error"
 
 * Read the first-order high-pass against a section with its corner at sqrt(2) f0
-alterparam mode=1
-reset
+alter vmode2_level dc=0
+alter vmode1_level dc=0
+alter vmode0_level dc=1
 ac dec 10 $low_value $high_value
 let s = 2*pi*j(real(frequency))
 let w0 = 2*pi*$f0_value
@@ -84,8 +88,9 @@ set hp1_f0_value = "$&hp1_shape_f0_db"
 set pass_hp1_value = "$&pass_hp1_db"
 
 * Read HPZ, zero expected at f0/sqrt(2)
-alterparam mode=4
-reset
+alter vmode2_level dc=1
+alter vmode1_level dc=0
+alter vmode0_level dc=0
 ac dec 10 $low_value $high_value
 let s = 2*pi*j(real(frequency))
 let w0 = 2*pi*$f0_value
@@ -115,8 +120,9 @@ set hpz_zero_value = "$&hpz_zero_error_pct"
 set hpz_depth_value = "$&hpz_depth_db"
 
 * Read HPZ+, zero expected at sqrt(2) f0
-alterparam mode=5
-reset
+alter vmode2_level dc=1
+alter vmode1_level dc=0
+alter vmode0_level dc=1
 ac dec 10 $low_value $high_value
 let s = 2*pi*j(real(frequency))
 let w0 = 2*pi*$f0_value

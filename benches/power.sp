@@ -9,6 +9,9 @@ rsig sig vin 1k
 .control
 set num_threads=1
 
+* Keep only the vectors that the readings use
+save v(vdd) i(vdd)
+
 * Average the supply once the bias has settled
 tran 100n 10u 0 100n
 meas tran supply_a avg i(vdd) from=5u to=10u

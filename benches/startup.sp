@@ -8,6 +8,9 @@ rsig vcm_drive vin 1k
 .control
 set num_threads=1
 
+* Keep only the vectors that the readings use
+save v(vout)
+
 * Ramp the supply over 10 us and watch vout settle
 tran 100n 120u 0 100n
 meas tran final_v avg v(vout) from=110u to=120u

@@ -12,31 +12,43 @@ rvcm vcm_drive vcm 10k
 xcvcm vcm 0 cap_cmim w=36.5u l=36.5u
 iiref vdd iref 2u
 
-* Drive the logic pins through 1 kOhm
-ben en_drive 0 v = v(vdd)
-ren en_drive bias_en 1k
-bseg0 seg0_drive 0 v = v(vdd)*seg0
-rseg0 seg0_drive vga_seg0 1k
-bseg1 seg1_drive 0 v = v(vdd)*seg1
-rseg1 seg1_drive vga_seg1 1k
-bseg2 seg2_drive 0 v = v(vdd)*seg2
-rseg2 seg2_drive vga_seg2 1k
+* Hold each logic level, 0 or 1, on a source of its own, which alter sets without a reset
 .param word_bit6={floor(word/64)} word_bit5={floor(word/32) - 2*floor(word/64)} word_bit4={floor(word/16) - 2*floor(word/32)}
 .param word_bit3={floor(word/8) - 2*floor(word/16)} word_bit2={floor(word/4) - 2*floor(word/8)}
 .param word_bit1={floor(word/2) - 2*floor(word/4)} word_bit0={word - 2*floor(word/2)}
-bw6 w6_drive 0 v = v(vdd)*word_bit6
+vseg0_level seg0_level 0 {seg0}
+vseg1_level seg1_level 0 {seg1}
+vseg2_level seg2_level 0 {seg2}
+vw6_level w6_level 0 {word_bit6}
+vw5_level w5_level 0 {word_bit5}
+vw4_level w4_level 0 {word_bit4}
+vw3_level w3_level 0 {word_bit3}
+vw2_level w2_level 0 {word_bit2}
+vw1_level w1_level 0 {word_bit1}
+vw0_level w0_level 0 {word_bit0}
+
+* Drive the logic pins through 1 kOhm
+ben en_drive 0 v = v(vdd)
+ren en_drive bias_en 1k
+bseg0 seg0_drive 0 v = v(vdd)*v(seg0_level)
+rseg0 seg0_drive vga_seg0 1k
+bseg1 seg1_drive 0 v = v(vdd)*v(seg1_level)
+rseg1 seg1_drive vga_seg1 1k
+bseg2 seg2_drive 0 v = v(vdd)*v(seg2_level)
+rseg2 seg2_drive vga_seg2 1k
+bw6 w6_drive 0 v = v(vdd)*v(w6_level)
 rw6 w6_drive w6 1k
-bw5 w5_drive 0 v = v(vdd)*word_bit5
+bw5 w5_drive 0 v = v(vdd)*v(w5_level)
 rw5 w5_drive w5 1k
-bw4 w4_drive 0 v = v(vdd)*word_bit4
+bw4 w4_drive 0 v = v(vdd)*v(w4_level)
 rw4 w4_drive w4 1k
-bw3 w3_drive 0 v = v(vdd)*word_bit3
+bw3 w3_drive 0 v = v(vdd)*v(w3_level)
 rw3 w3_drive w3 1k
-bw2 w2_drive 0 v = v(vdd)*word_bit2
+bw2 w2_drive 0 v = v(vdd)*v(w2_level)
 rw2 w2_drive w2 1k
-bw1 w1_drive 0 v = v(vdd)*word_bit1
+bw1 w1_drive 0 v = v(vdd)*v(w1_level)
 rw1 w1_drive w1 1k
-bw0 w0_drive 0 v = v(vdd)*word_bit0
+bw0 w0_drive 0 v = v(vdd)*v(w0_level)
 rw0 w0_drive w0 1k
 rkeep ota2_keep 0 1k
 
@@ -92,20 +104,37 @@ set worst = 1000
 
 * Step the bank word through codes 0, 8 and 15 of the code table
 foreach word_value 6 19 117
-  alterparam word=$word_value
+  let word = $word_value
+  let bit6 = floor(word/64)
+  let bit5 = floor(word/32) - 2*floor(word/64)
+  let bit4 = floor(word/16) - 2*floor(word/32)
+  let bit3 = floor(word/8) - 2*floor(word/16)
+  let bit2 = floor(word/4) - 2*floor(word/8)
+  let bit1 = floor(word/2) - 2*floor(word/4)
+  let bit0 = word - 2*floor(word/2)
+  let replica_current = word*31.25e-9
+  alter vw6_level dc = $&bit6
+  alter vw5_level dc = $&bit5
+  alter vw4_level dc = $&bit4
+  alter vw3_level dc = $&bit3
+  alter vw2_level dc = $&bit2
+  alter vw1_level dc = $&bit1
+  alter vw0_level dc = $&bit0
+  alter ireplica_a dc = $&replica_current
+  alter ireplica_b dc = $&replica_current
+  alter ireplica_frac dc = $&replica_current
 
 * Step the gain through A = 0.5, 1 and 2
   foreach gain_case 0.5 1 2
-    alterparam seg0=1
-    alterparam seg1=1
-    alterparam seg2=0
+    alter vseg0_level dc=1
+    alter vseg1_level dc=1
+    alter vseg2_level dc=0
     if $gain_case = 0.5
-      alterparam seg1=0
+      alter vseg1_level dc=0
     end
     if $gain_case = 2
-      alterparam seg2=1
+      alter vseg2_level dc=1
     end
-    reset
     ac dec 100 100k 2g
     let loop_gain = -v(n4)/v(n4_feedback)
     let loop_mag = mag(loop_gain)

@@ -151,12 +151,12 @@ def test_modes_bench_reads_shifted_zeros_and_a_low_output(tmp_path):
     assert values["hpz_error"] > 0.02
 
 
-@pytest.mark.parametrize("bench", ["modes.sp", "hd3.sp"])
+@pytest.mark.parametrize("bench", ["modes.sp", "hd3.sp", "notch.sp"])
 def test_benches_fail_without_the_filter_node(bench, tmp_path):
     code, text = run_on_stub(bench, "no_filter_node.spice", tmp_path)
     found = figures(text)
     assert code != 0 or "error" in text.lower()
-    for name in ("hpz_zero_error_pct", "pass_hp2_db", "hd3_40mvpp_dbc"):
+    for name in ("hpz_zero_error_pct", "pass_hp2_db", "hd3_40mvpp_dbc", "depth_db", "notch_error_pct"):
         assert name not in found
 
 
@@ -195,11 +195,13 @@ def allpass_ratio_db(gm3_over_gm1):
     return 20*math.log10(abs(k(w0))/abs(k(10*w0)))
 
 
-@pytest.mark.parametrize("gm3_over_gm1", [1, 2])
-def test_allpass_bench_reads_the_gain_at_f0(tmp_path, gm3_over_gm1):
+# gm of 6 uS and 50 uS put f0 near 135 kHz and 1.13 MHz, beyond code 0 at slow_cold and code 15 at fast_hot.
+@pytest.mark.parametrize("gm3_over_gm1, gm", [(1, "20u"), (2, "20u"), (2, "6u"), (2, "50u")])
+def test_allpass_bench_reads_the_gain_at_f0(tmp_path, gm3_over_gm1, gm):
     stub = (CASES / "stubs" / "biquad_ideal.spice").read_text()
     stub = stub.replace("bota3 vss n3 i = gm*", f"bota3 vss n3 i = {gm3_over_gm1}*gm*")
-    assert f"{gm3_over_gm1}*gm*" in stub
+    stub = stub.replace(".param gm=20u ", f".param gm={gm} ")
+    assert f"{gm3_over_gm1}*gm*" in stub and f".param gm={gm} " in stub
     shutil.copytree(ROOT / "benches", tmp_path / "benches")
     (tmp_path / "spice").mkdir()
     (tmp_path / "spice" / "doorway_biquad.spice").write_text(stub)
@@ -207,3 +209,69 @@ def test_allpass_bench_reads_the_gain_at_f0(tmp_path, gm3_over_gm1):
     code, text = run_deck(tmp_path / "benches" / "allpass.sp", tmp_path / "run")
     assert code == 0, text[-2000:]
     assert figures(text)["gain_at_f0_db"] == pytest.approx(allpass_ratio_db(gm3_over_gm1), abs=0.02)
+
+
+def notch_stub_ratio(f_hz, notch_gain, loss):
+    """v(n3)/v(vin) of the notch stub, with the VGA gain notch_gain and the loss on n2."""
+    c1, c2, gm = 5e-12, 10e-12, 20e-6
+    s = 2j * math.pi * f_hz
+    matrix = np.array([[1, 0, 0],
+                       [-gm * notch_gain, s * c2 + 1 / loss, gm],
+                       [-s * c1, -gm, s * c1 + gm]])
+    v1, v2, v3 = np.linalg.solve(matrix, np.array([1, 0, 0]))
+    return v3 / v1
+
+
+def notch_stub_answer(notch_gain, loss):
+    """Notch frequency and depth against 10 f0 of the notch stub, and its HP2 f0 at +90 degrees."""
+    f0 = F0_IDEAL_HZ
+    grid = f0 * np.linspace(0.8, 1.25, 45001)
+    magnitude = np.abs([notch_stub_ratio(f, notch_gain, loss) for f in grid])
+    lowest = int(np.argmin(magnitude))
+    fine = np.linspace(grid[lowest - 1], grid[lowest + 1], 2001)
+    fine_magnitude = np.abs([notch_stub_ratio(f, notch_gain, loss) for f in fine])
+    notch_hz = fine[int(np.argmin(fine_magnitude))]
+    high_pass_f0 = None
+    low, high = 0.5 * f0, 2 * f0
+    for _ in range(100):
+        middle = (low + high) / 2
+        phase = math.degrees(cmath.phase(notch_stub_ratio(middle, 0, loss)))
+        low, high = (middle, high) if phase > 90 else (low, middle)
+        high_pass_f0 = middle
+    pass_gain = abs(notch_stub_ratio(10 * high_pass_f0, notch_gain, loss))
+    depth_db = 20 * math.log10(pass_gain / fine_magnitude.min())
+    return notch_hz, depth_db, high_pass_f0
+
+
+def run_notch_stub(folder, notch_gain, loss):
+    stub = (CASES / "stubs" / "biquad_notch.spice").read_text()
+    stub = stub.replace("notch_gain=1.02 loss=5meg", f"notch_gain={notch_gain} loss={loss}")
+    assert f"notch_gain={notch_gain} loss={loss}" in stub
+    shutil.copytree(ROOT / "benches", folder / "benches")
+    (folder / "spice").mkdir()
+    (folder / "spice" / "doorway_biquad.spice").write_text(stub)
+    (folder / "run").mkdir()
+    return run_deck(folder / "benches" / "notch.sp", folder / "run")
+
+
+@pytest.mark.parametrize("notch_gain, loss", [(1.02, 5e6), (0.96, 5e6), (1.02, 30e6)])
+def test_notch_bench_reads_a_known_notch(tmp_path, notch_gain, loss):
+    code, text = run_notch_stub(tmp_path, notch_gain, loss)
+    assert code == 0, text[-2000:]
+    values = figures(text)
+    notch_hz, depth_db, high_pass_f0 = notch_stub_answer(notch_gain, loss)
+    print(f"notch {values['notch_hz']:.2f} Hz against {notch_hz:.2f} Hz, "
+          f"depth {values['depth_db']:.3f} dB against {depth_db:.3f} dB")
+    assert values["notch_hz"] == pytest.approx(notch_hz, rel=2e-5)
+    assert values["depth_db"] == pytest.approx(depth_db, abs=0.1)
+    # The bench interpolates the phase linearly in frequency between points 6% apart.
+    assert values["f0_hz"] == pytest.approx(high_pass_f0, rel=1e-3)
+    assert values["notch_error_pct"] == pytest.approx(100 * (values["notch_hz"] / values["f0_hz"] - 1), abs=1e-4)
+
+
+@pytest.mark.parametrize("notch_gain", [0, 1.3])
+def test_notch_bench_fails_without_a_notch_near_f0(tmp_path, notch_gain):
+    code, text = run_notch_stub(tmp_path, notch_gain, 5e6)
+    found = figures(text)
+    assert code != 0
+    assert "depth_db" not in found and "notch_error_pct" not in found
