@@ -33,7 +33,7 @@ The cell array is one pattern string, one letter a cell and D a dummy cell:
 
 ```
 DABC2LF0KD
-DH1DL2CBAD
+DH1GL2CBAD
 ```
 
 | Letter | Instances | Cell |
@@ -41,6 +41,7 @@ DH1DL2CBAD
 | A | xota1a, xota1b (OTA1) | gm_cell |
 | B | xota2a, xota2b (OTA2) | gm_cell |
 | C | xota3a, xota3b (OTA3) | gm_cell_ratio |
+| G | xota3f (OTA3 fraction) | gm_cell_ratio |
 | 0, 1 | xvgain0, xvgain1 (VGA input, segments 0 and 1) | gm_cell_ratio |
 | 2 | xvgain2a, xvgain2b (VGA input, segment 2) | gm_cell_ratio |
 | L | xvload_a, xvload_b (VGA load) | gm_cell_ratio |
@@ -57,7 +58,7 @@ Each net has one track in the channel. The filter nodes n1, n2, n3, n4 and vcm r
 
 The MIM xcn4 (8.2 by 8.2 um) lies over the channel in the gap after column 3. Its plates come down through via stacks to Metal3 and on to the vss and n4 tracks. The stacks are moved up or down in 0.1 um steps until their Metal4 pads lie more than 1 um from every Metal4 track.
 
-The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the fourteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
+The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the fifteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
 
 | Item | Value |
 |---|---|
@@ -118,11 +119,11 @@ The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric abou
 | C | nfcas | 4 |
 | D | vss | 25 |
 
-The code-current reference and its fourteen copies (i1a to i3b, ivc0 to ivc6 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
+The code-current reference and its fifteen copies (i1a to i3b, i3f, ivc0 to ivc6 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
 
 ```
-DABCEFGR0123456LD
-DL6543210RGFECBAD
+DABCEFGHR0123456LD
+DL6543210RHGFECBAD
 ```
 
 The 28 fixed-current source units (2/4 pmos) form two rows of the same pattern, `DBRBKBRBBRBKBRBD`, with 16 units for ibuf, 8 for the fixed reference and 4 for ik. The HP1 keeper copies keep2a and keep2b are an eighth of a code copy and are drawn as single devices in the row of the enable gates. Switches, cascodes and the enable gates follow in rows of their own.
@@ -140,11 +141,11 @@ DACCAACCAACD
 DCAACCAACCAD
 ```
 
-Every row holds five units of each side, so the two sides share their centroid in every row. The inn unit sits next to the centre of the array, and its mirrored place holds an inq unit. The output mirror (2.1/4.2) and the fold cascodes, which carry out, lie directly below the pair. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The 1/20 pmos that sets the fold-source drop (xpct) has a bias row of its own, because beside the fold-source bias it would make that row wider than the input pair. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
+Every row holds five units of each side, so the two sides share their centroid in every row. The inn unit sits next to the centre of the array, and its mirrored place holds an inq unit. The output mirror (2.1/4.2) and the fold cascodes, which carry out, lie directly below the pair. The fold sources are a unit array of 1.5/2 pmos, ten for each side, in four rows of `DABABAD` and `DBABABD`. The 1/12 pmos that sets the fold-source drop (xpct) has a bias row of its own. The 120 um degeneration rppd is drawn as six upright pieces of 20 um in series.
 
 The tail mirror is the bottom array, 0.5/20 nmos units in one column of 36 rows, one unit a row: ten units each for the diode (I) and both tails (P, Q), two each for the bias sinks xpbs (b) and xpcs (c), and a dummy at each end. Read from the top, the column holds `DIPQIQPbIPQIQPcIPQ` and then the same letters in reverse order. Every other row is moved half a unit along, as in every paired array, and a place and its mirrored place lie in rows of opposite parity, so every leg has half its units in the moved rows and all five legs share one centroid. A unit is 22.3 um wide, so two units a row would make the cell about 59 um wide and lengthen the channel of gm_core by half.
 
-The gm_cell_ratio (37.4 by 318.3 um) is the gm_cell with an output mirror of 4.2/8.4. Its mirror row is drawn in the order mir2, nc2, nc1, mir1, sm1, sm2, so that out leaves the cell in the same column as in the gm_cell, and the exits of both cell types take the same places in gm_core.
+The gm_cell_ratio (55.2 by 322.5 um) is the gm_cell with an output mirror of 8.4/16.8, whose row is wider than the input pair and sets the width of the cell. It widens gm_core to 802.2 um. Its mirror row is drawn in the order mir2, nc2, nc1, mir1, sm1, sm2, so that out leaves the cell in the same column as in the gm_cell, and the exits of both cell types take the same places in gm_core.
 
 The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows of 6/0.5 fingers, `DABBAABBAD`, and its output mirror as two rows of 9/2 pmos fingers, `DABBAD`. The tail and the tail switch are one row with ten fingers each. The hold (34.5 by 26.6 um) is three rows of single devices.
 
