@@ -215,7 +215,7 @@ Bench `input_range` first failed on every run at its reading check. `linearize` 
 
 The first whole CI with the model bench and the planted C2 slip took 55.1 minutes on 8 cores and 223 CPU-minutes (doorway_biquad 2,904 s of wall time and 12,621 s of CPU, gm_core 352 s and 740 s). Three things made it long. The sign-off queues its runs in the order of the rows, and model_f0 stands after the Monte Carlo rows, so the model bench started 14.7 minutes in and then took 11 to 13 minutes a corner, 80 operating points each. The planted C2 slip reran the whole model bench at all three corners after every other row, two corners at a time, for 20 minutes. The drawing's configuration ran only after the main one. On the same netlist the model bench had taken 6.5 minutes a corner when it was written, so this machine also ran slower that day.
 
-The C2 slip is now caught on bench `model_code8`, the model bench at code 8 alone (row `model_f0_code8`, at typical, about a minute), and it reads 13.0% there against 3%. The two configurations run side by side. Every run skips the direct Newton iteration (`noopiter`), which never converges on the extracted core: the operating points of the model's block benches take about 30% less, and every solution agrees to 1e-6. The all-pass bench reads f0 and 10 f0 from one sweep, so each of its runs takes one operating point fewer, and the model's direct-transfer run, which the code reaches only through the bank, is taken once at code 8. The drawing's configuration runs at a lower priority and takes the cores that the main one leaves idle near its end. With these, `.ci/run` of commit 54ac4c1 took 31.8 minutes on 8 cores and 213 CPU-minutes. Both are over their bounds, 30 minutes and 150 CPU-minutes. The sign-off still runs its rows in the order of the locked rows, so the model bench starts after the Monte Carlo rows, about 18 minutes in; the CPU-minutes stay over the 150 of the design review's CPU bound on this machine, and the operating point of the extracted core (about 660 Newton iterations, 80% of them in the device evaluation) is what the next cut has to take.
+The C2 slip was then caught on bench `model_code8`, the model bench at code 8 alone (row `model_f0_code8`, at typical, about a minute), where it read 13.0% against 3%. Both were removed once the model read its capacitors from filter_caps (see "The model did not see the capacitors"). The two configurations run side by side. Every run skips the direct Newton iteration (`noopiter`), which never converges on the extracted core: the operating points of the model's block benches take about 30% less, and every solution agrees to 1e-6. The all-pass bench reads f0 and 10 f0 from one sweep, so each of its runs takes one operating point fewer, and the model's direct-transfer run, which the code reaches only through the bank, is taken once at code 8. The drawing's configuration runs at a lower priority and takes the cores that the main one leaves idle near its end. With these, `.ci/run` of commit 54ac4c1 took 31.8 minutes on 8 cores and 213 CPU-minutes. Both are over their bounds, 30 minutes and 150 CPU-minutes. The sign-off still runs its rows in the order of the locked rows, so the model bench starts after the Monte Carlo rows, about 18 minutes in; the CPU-minutes stay over the 150 of the design review's CPU bound on this machine, and the operating point of the extracted core (about 660 Newton iterations, 80% of them in the device evaluation) is what the next cut has to take.
 
 ## The all-pass sweep missed its own grid
 
@@ -252,3 +252,18 @@ Failures on the way:
 - At slow_cold and 85 C at code 15, xpc2 sits at the edge of saturation with the output at vcm, and the notch there is the thinnest of every corner, about 31 dB on the extracted core. It tracks gm/go, not the lead, since lead changes of 10% in either direction moved it by less than 2 dB. The tails sit 39 mV inside triode at the code-15 current at slow_cold, as they did at their old size with the same W/L.
 
 The resized cells changed f0 at the low codes by up to 11% (the fold sources no longer lose signal), so the code table was generated again (`make code-table`, 46 CPU-minutes), and the C2 lead was set again on the extracted core, to 15 triode replicas with 14.5 um of rppd. The all-pass gain read -0.16 to -0.52 dB at typical, because the C2 lead leaves a net lead in the pole loop, which has no VGA in it. A twentieth of a cell added to OTA3 (xota3f, one finger of 20 on n1 on its own bank copy) raises it by about 0.2 dB.
+
+## The model did not see the capacitors
+
+The model bench placed a cap_cmim unit of its own and took C1 as one and C2 as two of it, so a C2 device planted at half its length moved the transistors' f0 and left the model's where it was. C1, C2 and the vcm decoupling are now one subcircuit, filter_caps, built from one 1 pF unit (25.765 um square, 0.9999 pF at typical). The bench characterises it through the sign-off's netlist and writes C1, C2 and each node's capacitance to ground onto the model card. The model now follows a capacitor slip, so the planted slip builds C2 from five of its ten units and is caught by f0_code_low, which reads 373.6 kHz at fast_hot and -40 C against 300 kHz (266.4 kHz without the slip, `signoff sim` of the bench `f0` on the drawing before the resizing). The code-8 model row, which existed only for the old slip, was removed.
+
+Adding the four ports of filter_caps to the model's block deck would have made 11 ports. The cost of ngspice 45's S-parameter analysis grows about tenfold with every port beyond seven: a 13-point sweep of resistors alone took 0.23 s on 7 ports, 1.5 s on 8, 13.6 s on 9 and more than 100 s on 10. filter_caps therefore runs in a four-port deck of its own.
+
+## Sign-off CPU after the wider mismatch rows
+
+The locked rows that run the notch position at codes 0 and 8 and the all-pass at codes 0, 8 and 15 took the runs of the main configuration to about 135 CPU-minutes, counted from single `signoff sim` runs of each bench on the extracted gm_core of the drawing before the resizing and the number of runs the rows make. On the whole circuit, loading the netlist costs about 1.7 s, every reset 1.4 s (it parses the whole netlist again, the kit's models included), every operating point 3 to 7 s and every AC point only 2 to 3 ms. The minutes were taken from the runs themselves:
+- The benches change the mode and code pins with `alter` on a level source for each pin, which needs no reset. This removes two resets from each notch and all-pass run, 16 from `codes`, 6 from `modes` and 9 from `vga_pm`, with the same readings.
+- The band-stop bench reads its passband and notch from one sweep of 100 points a decade from 0.89 f0 to 10 f0, so a notch run takes two operating points in place of three. The notch comes from a complex quadratic through the lowest point and its two neighbours. That reading agrees with a 0.002% grid within 0.0011% and 0.0073 dB, where the old 0.2% grid was off by up to 0.1% and read deep notches up to 12 dB shallow.
+- The notch, all-pass and offset benches step gmin by a factor of 3, which takes about a sixth fewer Newton iterations over 144 operating points of mismatch samples.
+
+A notch run fell from 16.9 to 9.0 s of CPU and an all-pass run from 11.4 to 8.1 s, and the runs then total about 100 CPU-minutes. KLU, and a gmin factor of 3 in the sign-off's own options, were dropped, because the VGA loop bench then failed its gmin stepping and fell back to source stepping at 3 to 6 times the CPU. Other gmin, iteration and source-stepping settings and nodesets of the top-level nets took as many or more Newton iterations. A nodeset of the exact solution converges in 4 iterations, but the names inside the extracted core are layout coordinates and do not survive a redraw. The all-pass bench also searches f0 from 60 kHz, because at code 0, slow_cold and 85 C f0 lies near 150 kHz, where the old search from 150 kHz found none.
