@@ -131,7 +131,7 @@ Each block's shortest bench was run once, outside CI, at the crossings that the 
 
 No block stopped working. One row was missed: the project row `notch_depth_code_ends` reads 28.0 dB at code 15 and 85 C with slow devices and fast passives, against 30 dB, and the notch there sits +3.2 to +3.8% from f0. It stands in `signoff/pending` as a crossing. Four settings of the C2 lead (14 to 16 triode replicas, 14.5 to 17.5 um of rppd) all left it between 28.8 and 29.8 dB, so it is not a phase residual. It is the headroom of the fold cascode xpc2, which sits at the edge of saturation at the code-15 current with slow devices at 85 C and the fold-cascode bias at 1/12 (`benches/headroom.sp` at 85 C gives -3.6 mV of margin with the output at vcm). A longer xpct would trade it against the spread at code 0. The 40 dB stretch row misses at both passive crossings and at fast_hot with 1.08 V (39.1 dB), as before. The excess phase of one gm_cell misses its stretch row by design at every crossing.
 
-The notch position is read on a 0.2% grid, which sets the steps of that column.
+These crossings ran before the notch bench read its minimum from a fitted quadratic, so the notch position was read on a 0.2% grid, which sets the steps of that column.
 
 ## Drawn core lagged more than its schematic
 
