@@ -13,7 +13,7 @@ from pathlib import Path
 
 MODE_NAMES = {0: "DT", 1: "HP1", 2: "HP2", 3: "BS", 4: "HPZ", 5: "HPZ+", 6: "AP"}
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-SAMPLE = re.compile(r"^([a-z_]+?)_code_(\d+)\.0_sample_(\d+)$")
+SAMPLE = re.compile(r"^([a-z_]+?)_code_(\d+)(?:\.0)?_sample_(\d+)$")
 NOTCH = re.compile(rf"^\s*notch_error_pct\s*=\s*({NUMBER})\s*$", re.MULTILINE)
 
 
