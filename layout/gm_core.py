@@ -448,28 +448,25 @@ TUNE_BANK = [
     row("pmos", FIXED_SWITCHES),
     array("pmos", SOURCE_PATTERN, SOURCE_LEGS, SOURCE_UNIT, "pfixed", "vdd", "vdd"),
 ]
-GM_CELL = [
-    array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
-    row("nmos", CELL_SWITCHES),
-    row("passive", CELL_PASSIVES),
-    row("pmos", CELL_FOLD_BIAS),
-    row("pmos", CELL_CASCODE_BIAS),
-    array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
-    row("pmos", CELL_FOLD),
-    row("nmos", CELL_MIRROR),
-    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, gap=NARROW_GAP, drains="down"),
-]
-GM_CELL_RATIO = [
-    array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
-    row("nmos", CELL_SWITCHES),
-    row("passive", CELL_PASSIVES),
-    row("pmos", CELL_FOLD_BIAS),
-    row("pmos", CELL_CASCODE_BIAS),
-    array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
-    row("pmos", CELL_FOLD),
-    row("nmos", CELL_RATIO_MIRROR),
-    array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, gap=NARROW_GAP, drains="down"),
-]
+
+
+# Stack the rows of a transconductor cell around its output mirror
+def transconductor(mirror):
+    return [
+        array("nmos", TAIL_PATTERN, TAIL_LEGS, TAIL_UNIT),
+        row("nmos", CELL_SWITCHES),
+        row("passive", CELL_PASSIVES),
+        row("pmos", CELL_FOLD_BIAS),
+        row("pmos", CELL_CASCODE_BIAS),
+        array("pmos", FOLD_PATTERN, FOLD_LEGS, FOLD_UNIT, supply="vdd"),
+        row("pmos", CELL_FOLD),
+        row("nmos", mirror),
+        array("nmos", INPUT_PATTERN, INPUT_LEGS, INPUT_UNIT, gap=NARROW_GAP, drains="down"),
+    ]
+
+
+GM_CELL = transconductor(CELL_MIRROR)
+GM_CELL_RATIO = transconductor(CELL_RATIO_MIRROR)
 KEEPER = [
     row("nmos", KEEPER_SINKS),
     row("nmos", KEEPER_INPUT),
