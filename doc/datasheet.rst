@@ -122,7 +122,7 @@ In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 1f67667 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
+The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
 
 .. include:: datasheet_rows.rst
 
@@ -197,7 +197,7 @@ The notch's position against f0 over mismatch
 .. image:: notch_position.png
    :width: 600
 
-Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 1f67667 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
+Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 1f67667 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
+The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
 
 .. include:: datasheet_rows.rst
 
@@ -334,7 +334,7 @@ The notch's position against f0 over mismatch
 .. image:: notch_position.png
    :width: 600
 
-Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 1f67667 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
+Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
 
 .. list-table::
    :header-rows: 1

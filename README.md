@@ -124,67 +124,66 @@ gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells
 
 ## Results
 
-The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. It simulates gm_core from its extracted layout (Magic's capacitance extraction with the fingers merged, `make pex`), and C1, C2, c2_lead, the buffer and the decoder from their schematics, which carry junction areas. The figures below are from `.ci/run` on a clean clone of commit 54ac4c1 with an empty HOME, which took 31.8 minutes on 8 cores. Its two sign-off runs, side by side, used 213 CPU-minutes (doorway_biquad 1,848 s of wall time and 11,852 s of CPU, gm_core 1,665 s and 945 s), then 132 tests passed. "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells with the drawn wiring as wire loads.
+The main configuration, `signoff/doorway_biquad.toml`, holds every locked row and the project's own rows. It simulates gm_core from its extracted layout (Magic's capacitance extraction with the fingers merged, `make pex`), and filter_caps, c2_lead, the buffer and the decoder from their schematics, which carry junction areas. The figures below are from `.ci/run` on a clean clone of commit 6282009 with an empty HOME, which took 18.3 minutes on 8 cores and ended with 150 tests passed. The main configuration ended SIGNOFF PASS with all 37 rows met, in 1,056 s of wall time and 6,888 s of CPU, and the drawing's configuration in 1,016 s and 655 s, so the two sign-off runs, side by side, used 126 CPU-minutes. An earlier run of commit 1f67667 gave the same figures for every row. "Worst" is the worst value over the corners typ, slow_cold and fast_hot, and over -40 and 85 C, codes and mismatch samples where the row asks for them. The rows of the buffer, the VGA load loop and one gm_cell come from block benches that instance schematic cells with the drawn wiring as wire loads.
 
 | Row | Limit | Worst, extracted gm_core (CI) | Status |
 |---|---|---|---|
-| f0_code_low | at most 300 kHz | 266.3 kHz (fast_hot temp=-40) | met |
-| f0_code_high | at least 600 kHz | 725 kHz (slow_cold temp=85) | met |
-| notch_depth | at least 30 dB | 45.59 dB (typ temp=-40) | met |
-| notch_depth_stretch | at least 40 dB | 46.45 dB (slow_cold) | stretch, met |
-| notch_position | at least -4 and at most 4 % | -3.15 % (slow_cold, 3sigma of 30 samples) | met |
-| allpass_gain | at least -1 and at most 1 dB | -0.4664 dB (slow_cold temp=85) | met |
-| allpass_gain_mismatch | at least -1 and at most 1 dB | -0.8919 dB (typ, 3sigma of 30 samples) | met |
-| direct_offset | at least -15 and at most 15 mV | 8.344 mV (fast_hot code=15, 3sigma of 30 samples) | met |
-| hd3_40mvpp | at most -40 dBc | -61.82 dBc (typ) | met |
-| hd3_100mvpp | at most -40 dBc | -55.75 dBc (typ) | stretch, met |
-| buffer_phase_margin | at least 55 deg | 62.97 deg (fast_hot temp=-40) (block bench on schematic cells) | met |
-| vga_phase_margin | at least 55 deg | 65.33 deg (fast_hot temp=85) (block bench on schematic cells) | met |
-| startup | at most 100 us | 3.15 us (slow_cold temp=-40) | met |
-| power | at most 500 uW | 322.3 uW (typ) | met |
-| function_typ | at least 30 dB | 44.61 dB (typ) | met |
-| function | at least 30 dB | 44.61 dB (typ) | met |
-| model_f0 | at most 3 % | 0.5996 %, slow_cold (model against extracted gm_core, all 16 codes) | met |
+| f0_code_low | at most 300 kHz | 286.09 kHz (fast_hot temp=-40) | met |
+| f0_code_high | at least 600 kHz | 721.39 kHz (slow_cold temp=85) | met |
+| notch_depth | at least 30 dB | 43.303 dB (fast_hot temp=85) | met |
+| notch_depth_stretch | at least 40 dB | 43.303 dB (fast_hot) | stretch, met |
+| notch_position | at least -4, at most 4 % | 3.2408 % (slow_cold code=0, 3sigma of 30 samples) | met |
+| allpass_gain | at least -1, at most 1 dB | -0.63706 dB (fast_hot code=8 temp=85) | met |
+| allpass_gain_mismatch | at least -1, at most 1 dB | -0.87257 dB (typ code=0, 3sigma of 30 samples) | met |
+| direct_offset | at least -15, at most 15 mV | 10.929 mV (fast_hot code=15, 3sigma of 30 samples) | met |
+| hd3_40mvpp | at most -40 dBc | -56.116 dBc (fast_hot) | met |
+| hd3_100mvpp | at most -40 dBc | -53.677 dBc (fast_hot) | stretch, met |
+| buffer_phase_margin | at least 55 deg | 62.972 deg (fast_hot temp=-40) (block bench on schematic cells) | met |
+| vga_phase_margin | at least 55 deg | 72.506 deg (slow_cold temp=-40) (block bench on schematic cells) | met |
+| startup | at most 100 us | 3.9214 us (slow_cold temp=-40) | met |
+| power | at most 500 uW | 347.57 uW (typ) | met |
+| function_typ | at least 30 dB | 49.114 dB (typ) | met |
+| function | at least 30 dB | 42.359 dB (fast_hot) | met |
+| model_f0 | at most 3 % | 0.5948 %, slow_cold (model against extracted gm_core, all 16 codes) | met |
 | logic_bench | at most 0 | 0 (RTL and mapped netlist, no corner) | met |
 | logic_reset | at most 0 | 0 (RTL and mapped netlist, no corner) | met |
 | flow_violations | at most 0 | 0 (routed decoder) | met |
-| flow_setup_slack | at least 0 ns | 10.76 ns (routed decoder, slow corner, 5% derate) | met |
-| flow_hold_slack | at least 0 ns | 0.2819 ns (routed decoder, fast corner, 5% derate) | met |
-| notch_depth_code_ends (project row) | at least 30 dB | 36.19 dB (typ code=15 temp=-40) | met |
-| notch_position_code_ends (project row) | at least -4 and at most 4 % | 0.8005 % (fast_hot code=15 temp=-40) | met |
-| gm_cell_gm_over_go (project row) | at least 100 | 491.2 (slow_cold temp=85) (block bench on schematic cells) | met |
-| gm_cell_excess_phase (project row) | at least -0.5 and at most 0.5 deg | -1.9 deg (fast_hot) (block bench on schematic cells) | stretch, missed |
-| code_steps_largest (project row) | at most 15 % | 17.86 % (typ) | stretch, missed |
-| model_f0_code8 (project row) | at most 3 % | 0.1291 %, typ (model against extracted gm_core, code 8) | met |
-| code_steps_smallest (project row) | at least 5 % | 6.984 % (typ) | stretch, met |
-| direct_gain_flat (project row) | at least -1 dB | -0.1328 dB (slow_cold) | met |
-| direct_gain_peak (project row) | at least -1 and at most 0.5 dB | -0.05605 dB (fast_hot) | met |
-| direct_step (project row) | at least 0.8 | 0.9911 (slow_cold) | met |
-| hpz_zero_position (project row) | at least -4 and at most 4 % | -0.4002 % (fast_hot) | met |
-| hpz_zero_depth (project row) | at least 30 dB | 49.23 dB (slow_cold) | met |
-| hpzp_zero_position (project row) | at least -4 and at most 4 % | -0.4001 % (typ) | met |
-| hpzp_zero_depth (project row) | at least 30 dB | 46.86 dB (fast_hot) | met |
-| hp1_shape_low (project row) | at least -1 and at most 1 dB | -0.6599 dB (fast_hot) | met |
-| hp1_shape_f0 (project row) | at least -1 and at most 1 dB | 0.3478 dB (fast_hot) | met |
-| passband_hp1 (project row) | at least -1 dB | -0.5353 dB (slow_cold) | met |
-| passband_hp2 (project row) | at least -1 dB | -0.4462 dB (slow_cold) | met |
-| passband_hpz (project row) | at least -1 dB | -0.4887 dB (slow_cold) | met |
-| passband_hpzp (project row) | at least -1 dB | -0.6149 dB (slow_cold) | met |
-| direct_leave (project row) | at most 20 us | 4.105 us (typ code=0 temp=85) | met |
+| flow_setup_slack | at least 0 ns | 10.824 ns (routed decoder, slow corner, 5% derate) | met |
+| flow_hold_slack | at least 0 ns | 0.2528 ns (routed decoder, fast corner, 5% derate) | met |
+| notch_depth_code_ends (project row) | at least 30 dB | 31.687 dB (slow_cold code=15 temp=85) | met |
+| notch_position_code_ends (project row) | at least -4, at most 4 % | 2.6146 % (fast_hot code=15 temp=-40) | met |
+| gm_cell_gm_over_go (project row) | at least 100 | 570.46 (slow_cold temp=85) (block bench on schematic cells) | met |
+| gm_cell_excess_phase (project row) | at least -0.5, at most 0.5 deg | -1.8866 deg (fast_hot) (block bench on schematic cells) | stretch, missed |
+| code_steps_largest (project row) | at most 15 % | 14.031 % (typ) | stretch, met |
+| code_steps_smallest (project row) | at least 5 % | 5.2608 % (typ) | stretch, met |
+| direct_gain_flat (project row) | at least -1 dB | -0.13557 dB (slow_cold) | met |
+| direct_gain_peak (project row) | at least -1, at most 0.5 dB | -0.053227 dB (fast_hot) | met |
+| direct_step (project row) | at least 0.8 | 0.99112 (slow_cold) | met |
+| hpz_zero_position (project row) | at least -4, at most 4 % | 0.40017 % (typ) | met |
+| hpz_zero_depth (project row) | at least 30 dB | 52.537 dB (slow_cold) | met |
+| hpzp_zero_position (project row) | at least -4, at most 4 % | 2.1999 % (fast_hot) | met |
+| hpzp_zero_depth (project row) | at least 30 dB | 31.251 dB (fast_hot) | met |
+| hp1_shape_low (project row) | at least -1, at most 1 dB | -0.71223 dB (fast_hot) | met |
+| hp1_shape_f0 (project row) | at least -1, at most 1 dB | 0.38515 dB (fast_hot) | met |
+| passband_hp1 (project row) | at least -1 dB | -0.59452 dB (slow_cold) | met |
+| passband_hp2 (project row) | at least -1 dB | -0.50627 dB (slow_cold) | met |
+| passband_hpz (project row) | at least -1 dB | -0.53839 dB (slow_cold) | met |
+| passband_hpzp (project row) | at least -1 dB | -0.63095 dB (slow_cold) | met |
+| direct_leave (project row) | at most 20 us | 4.9144 us (slow_cold code=0 temp=85) | met |
 
-`signoff/gm_core.toml` signs off the drawing itself on Magic's own extraction (SIGNOFF PASS in the same CI run, zero DRC errors, an LVS match, 273,410 um2 and 10,585 fF of wiring):
+`signoff/gm_core.toml` signs off the drawing itself on Magic's own extraction (SIGNOFF PASS in the same CI run, zero DRC errors, an LVS match and 544,168 um2):
 
 | Row | Limit | Worst, extracted layout (CI) | Status |
 |---|---|---|---|
-| ota1_gm_code8 | 15 to 30 uS | 25.58 uS (fast_hot) | met |
-| vga_gain_half | 0.45 to 0.55 | 0.4859 (slow_cold) | met |
-| vga_gain_one | 0.9 to 1.1 | 0.9709 (slow_cold) | met |
+| ota1_gm_code8 | 15 to 30 uS | 28.03 uS (slow_cold) | met |
+| vga_gain_half | 0.45 to 0.55 | 0.4866 (slow_cold) | met |
+| vga_gain_one | 0.9 to 1.1 | 0.9726 (slow_cold) | met |
 
-The VGA gains read 2/2.05 of their nominal values, which is the fractional load at work. The planted faults (a buffer zero resistor drawn at a tenth of its length, and a bank copy leg drawn on the wrong drain in the layout) were both caught in the same CI run.
+The VGA gains read 2/2.05 of their nominal values, which is the fractional load at work.
 
-The notch position over the 30 mismatch samples at slow_cold has a sigma of 1.0% about a mean of -0.15% (`signoff sim` of the bench `notch`, with the seeds of CI), and the nominal notch lies within -0.6 and +0.8% of f0 at codes 0, 8 and 15 at every corner and temperature end. The code table, generated at typical from a sweep of the bank word on the cell before its input pair was split, puts code 0 at 193.6 kHz (word 6), code 8 at 454.8 kHz (word 20) and code 15 at 879.2 kHz (word 115). On the extracted core code 8 reads 454.0 kHz at typical. Its largest step, 17.9% at the low codes, misses the 15% stretch row, because there one bank word is already a step of 10 to 17%. The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead. The crossings of process, supply, temperature and passives are recorded in `doc/design_notes.md`.
+The mismatch rows at code 0 miss no more. The tails of every cell have four times their area, the fold-cascode bias (xpct) is 1/12 so that the fold sources stay in saturation in weak inversion, and the VGA cells, the fractional load and OTA3 are gm_cell_ratio with a 141 um2 mirror. In the CI run the notch position has a sigma of 1.0% at code 0 and slow_cold (3 sigma edge +3.24%), 0.83% at typ and 0.72% at fast_hot, and 0.6% or less at code 8. The all-pass gain has a sigma of 0.15 dB at code 0 and 0.11 dB at code 8 at typical (edge -0.87 dB), and its nominal figure lies between -0.64 and +0.39 dB over codes 0, 8 and 15, the corners and both temperature ends. `make code15-mismatch` runs the same rows at code 15, and the design notes give its figures. The code table was generated again for the resized cells: code 0 is word 6 (207.8 kHz at typical on the schematic), code 8 word 19 (457.6 kHz) and code 15 word 117 (880.4 kHz), with steps of 5.3 to 14.0% (bench `codes`, extracted core). The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead.
 
-The model's figures (`model_f0`, `model_f0_code8`) compare the Verilog-A model with the transistors on the extracted gm_core; the logic rows come from Icarus on the RTL and the mapped netlist, and the flow rows from the routed decoder. Four planted faults were caught in the same CI run: a buffer zero resistor drawn at a tenth of its length (`buffer_zero_resistor`, caught by `buffer_phase_margin`), a bank copy leg drawn on the wrong drain in the layout (`vga_copy_slip` in `signoff/gm_core.toml`, caught by `vga_gain_one`), HPZ and HPZ+ swapped in the decoder (`decoder_slip`, caught by `logic_bench`), and a C2 device of half its length (`c2_short_device`, caught by `model_f0_code8`). `signoff/pending` is empty: every row is met but the two stretch rows above, which the sign-off prints as missed. The datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum, and the records made outside CI.
+The model's figure (`model_f0`) compares the Verilog-A model with the transistors on the extracted gm_core, with C1 and C2 read from filter_caps; the logic rows come from Icarus on the RTL and the mapped netlist, and the flow rows from the routed decoder. Four planted faults were caught: a buffer zero resistor drawn at a tenth of its length (`buffer_zero_resistor`, caught by `buffer_phase_margin`), HPZ and HPZ+ swapped in the decoder (`decoder_slip`, caught by `logic_bench`), C2 built from half of its units (`c2_half_units`, caught by `f0_code_low`), and a bank copy leg drawn on the wrong drain in the layout (`vga_copy_slip` in `signoff/gm_core.toml`, caught by `vga_gain_one`). `signoff/pending` holds one item, a crossing outside the sign-off corners: with slow devices and fast passives at 85 C, the notch at code 15 is 28.0 dB against the 30 dB of the project row `notch_depth_code_ends` (`make crossings`, see the design notes). The datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum, and the records made outside CI.
 
 ## Getting started
 

@@ -266,4 +266,4 @@ The locked rows that run the notch position at codes 0 and 8 and the all-pass at
 - The band-stop bench reads its passband and notch from one sweep of 100 points a decade from 0.89 f0 to 10 f0, so a notch run takes two operating points in place of three. The notch comes from a complex quadratic through the lowest point and its two neighbours. That reading agrees with a 0.002% grid within 0.0011% and 0.0073 dB, where the old 0.2% grid was off by up to 0.1% and read deep notches up to 12 dB shallow.
 - The notch, all-pass and offset benches step gmin by a factor of 3, which takes about a sixth fewer Newton iterations over 144 operating points of mismatch samples.
 
-A notch run fell from 16.9 to 9.0 s of CPU and an all-pass run from 11.4 to 8.1 s, and the runs then total about 100 CPU-minutes. KLU, and a gmin factor of 3 in the sign-off's own options, were dropped, because the VGA loop bench then failed its gmin stepping and fell back to source stepping at 3 to 6 times the CPU. Other gmin, iteration and source-stepping settings and nodesets of the top-level nets took as many or more Newton iterations. A nodeset of the exact solution converges in 4 iterations, but the names inside the extracted core are layout coordinates and do not survive a redraw. The all-pass bench also searches f0 from 60 kHz, because at code 0, slow_cold and 85 C f0 lies near 150 kHz, where the old search from 150 kHz found none.
+A notch run fell from 16.9 to 9.0 s of CPU and an all-pass run from 11.4 to 8.1 s, and the runs then total about 100 CPU-minutes. On the resized cells, `.ci/run` of commit 6282009 took 18.3 minutes on 8 cores, and its two sign-off runs used 126 CPU-minutes (main configuration 1,056 s of wall time and 6,888 s of CPU, drawing 1,016 s and 655 s). KLU, and a gmin factor of 3 in the sign-off's own options, were dropped, because the VGA loop bench then failed its gmin stepping and fell back to source stepping at 3 to 6 times the CPU. Other gmin, iteration and source-stepping settings and nodesets of the top-level nets took as many or more Newton iterations. A nodeset of the exact solution converges in 4 iterations, but the names inside the extracted core are layout coordinates and do not survive a redraw. The all-pass bench also searches f0 from 60 kHz, because at code 0, slow_cold and 85 C f0 lies near 150 kHz, where the old search from 150 kHz found none.
