@@ -251,6 +251,8 @@ Failures on the way:
 - The 0.5/10 bias sinks xpbs and xpcs, left beside the new 0.5/20 tail units, did not copy the diode's current to their W/L, because the threshold of the kit's devices still moves between 10 and 20 um of length. The cells lagged 35 mrad at code 0 in place of 27 mrad. They are now two 0.5/20 units each.
 - At slow_cold and 85 C at code 15, xpc2 sits at the edge of saturation with the output at vcm, and the notch there is the thinnest of every corner, about 31 dB on the extracted core. It tracks gm/go, not the lead, since lead changes of 10% in either direction moved it by less than 2 dB. The tails sit 39 mV inside triode at the code-15 current at slow_cold, as they did at their old size with the same W/L.
 
+On the extracted core, `.ci/run` of commit 6282009 gave the notch position a sigma of 1.0% at code 0 at slow_cold (3 sigma edge +3.24%), 0.82% at typ and 0.71% at fast_hot, and 0.49 to 0.58% at code 8. The all-pass gain had a sigma of 0.15 dB at code 0 and 0.11 dB at code 8 at typical (edge -0.87 dB). Code 15, where the spread is smallest, is left out of the sign-off and recorded by `make code15-mismatch` (30 samples, extracted core, commit 6282009): the notch position has a sigma of 0.27% at typ, 0.57% at slow_cold and 0.24% at fast_hot, with its 3 sigma edge at +3.68% at slow_cold, because the mean there lies near +2% (the nominal notch sits +1.4 to +2.6% high at code 15 at every corner). The all-pass gain at code 15 has a sigma of 0.064 dB at typical, edge -0.50 dB.
+
 The resized cells changed f0 at the low codes by up to 11% (the fold sources no longer lose signal), so the code table was generated again (`make code-table`, 46 CPU-minutes), and the C2 lead was set again on the extracted core, to 15 triode replicas with 14.5 um of rppd. The all-pass gain read -0.16 to -0.52 dB at typical, because the C2 lead leaves a net lead in the pole loop, which has no VGA in it. A twentieth of a cell added to OTA3 (xota3f, one finger of 20 on n1 on its own bank copy) raises it by about 0.2 dB.
 
 ## The model did not see the capacitors
