@@ -108,7 +108,7 @@ With D(s) = s\ :sup:`2` C1 C2 + s C2 gm1 + gm1 gm2, gm1 = gm2 = gm and C2 = 2 C1
      - reserved
      - decoded as direct transfer
 
-The VGA gain reads 2/2.05 of its nominal value (0.971 at A = 1), because a fractional load of one twentieth of a cell corrects the notch for the capacitance on n3. The notch therefore sits within 1% of f0 rather than about 1% above it.
+The VGA gain reads 2/2.05 of its nominal value (0.973 at A = 1), because a fractional load of one twentieth of a cell corrects the notch for the capacitance on n3. The notch therefore sits within 1% of f0 rather than about 1% above it.
 
 Using the filter
 ----------------
@@ -189,7 +189,7 @@ f0 is the -90 degree point of the second-order high-pass, read at the filter nod
      - 817.3
      - 975.4
 
-The steps between codes run from about 7% to 18% (rows ``code_steps_smallest`` and ``code_steps_largest``; the largest step misses its 15% stretch row at the low codes).
+The steps between codes run from 5.3% to 14.0% at typical (rows ``code_steps_smallest`` and ``code_steps_largest``, both stretch rows met).
 
 The notch's position against f0 over mismatch
 ---------------------------------------------
@@ -251,118 +251,6 @@ Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-s
      - 0.49
      - -0.51
      - 2.41
-
-A pilot between two codes`_.
-
-In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 4 us (row ``direct_leave``).
-
-Characteristics
----------------
-
-The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
-
-.. include:: datasheet_rows.rst
-
-Passband gain of each mode
---------------------------
-
-The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.05 of the VGA's fractional load. On the model at typ and 27 C (``make model-records``, ``doc/records/model_modes.csv``) the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
-
-.. image:: responses.png
-   :width: 600
-
-The plot shows vout/vin of every mode at code 8, typ and 27 C, from the pin and not from the source (bench ``responses``, ``make responses``, on the extracted gm_core and the schematic of the other blocks; data in ``doc/records/responses_typ.csv``).
-
-Direct transfer
----------------
-
-In direct transfer vout follows vin from DC: C1 carries the signal above the keeper's corner and the keeper below it, so the gain is 1 at DC and C1/(C1 + Cp3) at high frequency. Rows ``direct_gain_flat`` and ``direct_gain_peak`` read the gain from 1 kHz to 10 f0 on the transistors; ``direct_step`` reads the least output after a 10 mV step as a fraction of the step; ``direct_offset`` is the DC offset at 3 sigma over 30 mismatch samples. On the model (``make model-records``) the gain from 1 kHz to 10 f0 stays within 0.40 dB at every code, corner and temperature end (the worst is fast_hot at code 15), and within 0.07 dB at code 8 and typ.
-
-f0 against code and temperature
--------------------------------
-
-.. image:: f0_code.png
-   :width: 600
-
-f0 is the -90 degree point of the second-order high-pass, read at the filter node on the transistors with the extracted gm_core (``make model-records``, ``doc/records/model_f0.csv``, which also gives the model's f0 at the same points):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - typ, -40 C (kHz)
-     - typ, 27 C (kHz)
-     - typ, 85 C (kHz)
-     - slow_cold (kHz)
-     - fast_hot (kHz)
-   * - 0
-     - 230.1
-     - 195.1
-     - 173.3
-     - 199.8
-     - 202.2
-   * - 4
-     - 361.6
-     - 309.9
-     - 275.8
-     - 311.8
-     - 321.8
-   * - 8
-     - 517.6
-     - 454.0
-     - 408.4
-     - 443.1
-     - 479.2
-   * - 12
-     - 723.5
-     - 658.8
-     - 606.6
-     - 613.6
-     - 720.2
-   * - 15
-     - 917.8
-     - 867.1
-     - 820.6
-     - 817.3
-     - 975.4
-
-The steps between codes run from about 7% to 18% (rows ``code_steps_smallest`` and ``code_steps_largest``; the largest step misses its 15% stretch row at the low codes).
-
-The notch's position against f0 over mismatch
----------------------------------------------
-
-.. image:: notch_position.png
-   :width: 600
-
-Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Samples
-     - Mean (%)
-     - Sigma (%)
-     - Mean - 3 sigma (%)
-     - Mean + 3 sigma (%)
-   * - typ
-     - 30
-     - -0.27
-     - 0.87
-     - -2.86
-     - 2.33
-   * - slow_cold
-     - 30
-     - -0.15
-     - 1.00
-     - -3.15
-     - 2.84
-   * - fast_hot
-     - 30
-     - -0.31
-     - 0.77
-     - -2.63
-     - 2.00
 
 A pilot between two codes
 -------------------------

@@ -48,7 +48,7 @@ With en low every block is off and every decoder output is 0. In direct transfer
 
 The VGA load is two diode-connected cells and stays on in every mode, so that n4 and the OTA2 input sit at vcm. The gain is set by the input cells alone, one, two or four of them for A = 0.5, 1 and 2, so the n4 pole and the Cp3 error are the same in every gain setting. Every VGA cell runs at the code current, and the n4 pole therefore keeps a fixed ratio to f0. A 100 fF cap_cmim on n4 holds the load-loop phase margin above 55 degrees.
 
-The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it about 1% high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the fractional load. That cell ties inq to vcm, so it adds a twentieth of a cell to the load, at the code current, and A is 2/2.05 of its nominal value in every gain and at every corner (0.971 at A = 1 in the gm_core rows).
+The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it about 1% high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the fractional load. That cell ties inq to vcm, so it adds a twentieth of a cell to the load, at the code current, and A is 2/2.05 of its nominal value in every gain and at every corner (0.973 at A = 1 in the gm_core rows).
 
 The VGA cells, the fractional load and OTA3 are gm_cell_ratio, a gm_cell whose output mirror has 16 times the area (141 um2). A and gm3/gm1 are ratios of these cells, and at code 0 each of them runs about 190 nA in weak inversion, where the mirror's Vt mismatch gives the largest current error. Their lags cancel in A, and OTA3 is off in band-stop, so the larger mirror costs no notch depth. OTA1 and OTA2 keep the 8.8 um2 mirror, because OTA1's lag acts on n3 as a negative capacitance and would move the notch. Every cell has tails of 100 um2. OTA3 carries a fraction of its own (xota3f, one finger of 20 on n1), which adds a twentieth of a cell to gm3 and raises the all-pass gain at f0 by about 0.2 dB.
 
@@ -181,7 +181,7 @@ The main configuration, `signoff/doorway_biquad.toml`, holds every locked row an
 
 The VGA gains read 2/2.05 of their nominal values, which is the fractional load at work.
 
-The mismatch rows at code 0 miss no more. The tails of every cell have four times their area, the fold-cascode bias (xpct) is 1/12 so that the fold sources stay in saturation in weak inversion, and the VGA cells, the fractional load and OTA3 are gm_cell_ratio with a 141 um2 mirror. In the CI run the notch position has a sigma of 1.0% at code 0 and slow_cold (3 sigma edge +3.24%), 0.83% at typ and 0.72% at fast_hot, and 0.6% or less at code 8. The all-pass gain has a sigma of 0.15 dB at code 0 and 0.11 dB at code 8 at typical (edge -0.87 dB), and its nominal figure lies between -0.64 and +0.39 dB over codes 0, 8 and 15, the corners and both temperature ends. `make code15-mismatch` runs the same rows at code 15, and the design notes give its figures. The code table was generated again for the resized cells: code 0 is word 6 (207.8 kHz at typical on the schematic), code 8 word 19 (457.6 kHz) and code 15 word 117 (880.4 kHz), with steps of 5.3 to 14.0% (bench `codes`, extracted core). The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead.
+The mismatch rows are met at code 0. The tails of every cell have four times their area, the fold-cascode bias (xpct) is 1/12 so that the fold sources stay in saturation in weak inversion, and the VGA cells, the fractional load and OTA3 are gm_cell_ratio with a 141 um2 mirror. In the CI run the notch position has a sigma of 1.0% at code 0 and slow_cold (3 sigma edge +3.24%), 0.83% at typ and 0.72% at fast_hot, and 0.6% or less at code 8. The all-pass gain has a sigma of 0.15 dB at code 0 and 0.11 dB at code 8 at typical (edge -0.87 dB), and its nominal figure lies between -0.64 and +0.39 dB over codes 0, 8 and 15, the corners and both temperature ends. `make code15-mismatch` runs the same rows at code 15, and the design notes give its figures. The code table was generated again for the resized cells: code 0 is word 6 (207.8 kHz at typical on the schematic), code 8 word 19 (457.6 kHz) and code 15 word 117 (880.4 kHz), with steps of 5.3 to 14.0% (bench `codes`, extracted core). The excess phase of one gm_cell misses its stretch row by design, because the cell carries no lead of its own and its lag is taken by the C2 lead.
 
 The model's figure (`model_f0`) compares the Verilog-A model with the transistors on the extracted gm_core, with C1 and C2 read from filter_caps; the logic rows come from Icarus on the RTL and the mapped netlist, and the flow rows from the routed decoder. Four planted faults were caught: a buffer zero resistor drawn at a tenth of its length (`buffer_zero_resistor`, caught by `buffer_phase_margin`), HPZ and HPZ+ swapped in the decoder (`decoder_slip`, caught by `logic_bench`), C2 built from half of its units (`c2_half_units`, caught by `f0_code_low`), and a bank copy leg drawn on the wrong drain in the layout (`vga_copy_slip` in `signoff/gm_core.toml`, caught by `vga_gain_one`). `signoff/pending` holds one item, a crossing outside the sign-off corners: with slow devices and fast passives at 85 C, the notch at code 15 is 28.0 dB against the 30 dB of the project row `notch_depth_code_ends` (`make crossings`, see the design notes). The datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum, and the records made outside CI.
 
