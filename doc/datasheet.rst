@@ -115,7 +115,7 @@ Using the filter
 
 Drive vin from a source of 1 kOhm or less, DC-coupled at vcm, and load vout with up to 2 pF. Tie vcm to a 0.60 V reference; it only drives gates. Feed iref with 2 uA into the block. Set mode and code, then raise en: the filter starts within a few microseconds (row ``startup``). With en low every block is off and the decoder outputs are all 0, whatever mode and code are.
 
-Choose the code whose f0 lies closest to the tone that you want to remove or pass. f0 depends on temperature as gm does, 1.06 to 1.18 times its value at 27 C when at -40 C and 0.89 to 0.95 times at 85 C, the larger change at the low codes (see `f0 against code and temperature`_), so a fixed tone is best placed on the code at the temperature where you need it most. If your tone lies between two codes, see `A pilot between two codes`_.
+Choose the code whose f0 lies closest to the tone that you want to remove or pass. f0 depends on temperature as gm does, 1.06 to 1.19 times its value at 27 C when at -40 C and 0.88 to 0.95 times at 85 C, the larger change at the low codes (see `f0 against code and temperature`_), so a fixed tone is best placed on the code at the temperature where you need it most. If your tone lies between two codes, see `A pilot between two codes`_.
 
 In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 4 us (row ``direct_leave``).
 
@@ -129,7 +129,7 @@ The table gives every row of the specification and of the project, with the mini
 Passband gain of each mode
 --------------------------
 
-The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.05 of the VGA's fractional load. On the model at typ and 27 C (``make model-records``, ``doc/records/model_modes.csv``) the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
+The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.05 of the VGA's fractional load. On the model of the cells before their resizing for code 0, at typ and 27 C (``make model-records`` of commit 54ac4c1, not read again from the new ``doc/records/model_modes.csv``), the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
 
 .. image:: responses.png
    :width: 600
@@ -139,7 +139,7 @@ The plot shows vout/vin of every mode at code 8, typ and 27 C, from the pin and 
 Direct transfer
 ---------------
 
-In direct transfer vout follows vin from DC: C1 carries the signal above the keeper's corner and the keeper below it, so the gain is 1 at DC and C1/(C1 + Cp3) at high frequency. Rows ``direct_gain_flat`` and ``direct_gain_peak`` read the gain from 1 kHz to 10 f0 on the transistors; ``direct_step`` reads the least output after a 10 mV step as a fraction of the step; ``direct_offset`` is the DC offset at 3 sigma over 30 mismatch samples. On the model (``make model-records``) the gain from 1 kHz to 10 f0 stays within 0.40 dB at every code, corner and temperature end (the worst is fast_hot at code 15), and within 0.07 dB at code 8 and typ.
+In direct transfer vout follows vin from DC: C1 carries the signal above the keeper's corner and the keeper below it, so the gain is 1 at DC and C1/(C1 + Cp3) at high frequency. Rows ``direct_gain_flat`` and ``direct_gain_peak`` read the gain from 1 kHz to 10 f0 on the transistors; ``direct_step`` reads the least output after a 10 mV step as a fraction of the step; ``direct_offset`` is the DC offset at 3 sigma over 30 mismatch samples. On the model of the cells before their resizing (``make model-records`` of commit 54ac4c1) the gain from 1 kHz to 10 f0 stays within 0.40 dB at every code, corner and temperature end (the worst is fast_hot at code 15), and within 0.07 dB at code 8 and typ.
 
 f0 against code and temperature
 -------------------------------
@@ -159,35 +159,35 @@ f0 is the -90 degree point of the second-order high-pass, read at the filter nod
      - slow_cold (kHz)
      - fast_hot (kHz)
    * - 0
-     - 230.1
-     - 195.1
-     - 173.3
-     - 199.8
-     - 202.2
+     - 246.7
+     - 207.3
+     - 182.9
+     - 214.6
+     - 213.6
    * - 4
-     - 361.6
-     - 309.9
-     - 275.8
-     - 311.8
-     - 321.8
+     - 357.4
+     - 304.6
+     - 270.0
+     - 308.9
+     - 315.1
    * - 8
-     - 517.6
-     - 454.0
+     - 518.3
+     - 454.4
      - 408.4
-     - 443.1
-     - 479.2
+     - 444.6
+     - 479.4
    * - 12
-     - 723.5
-     - 658.8
-     - 606.6
-     - 613.6
-     - 720.2
+     - 718.3
+     - 653.5
+     - 601.5
+     - 610.4
+     - 713.5
    * - 15
-     - 917.8
-     - 867.1
-     - 820.6
-     - 817.3
-     - 975.4
+     - 917.2
+     - 867.0
+     - 821.0
+     - 817.1
+     - 974.8
 
 The steps between codes run from 5.3% to 14.0% at typical (rows ``code_steps_smallest`` and ``code_steps_largest``, both stretch rows met).
 
@@ -268,112 +268,112 @@ A tone that lies between the f0 of two adjacent codes meets the notch's skirt on
      - slow_cold (dB)
      - fast_hot (dB)
    * - 0-1
-     - 207.6
-     - 16.9
-     - 21.7
-     - 21.7
-     - 25.1
-     - 28.9
+     - 220.4
+     - 15.4
+     - 22.8
+     - 22.0
+     - 31.0
+     - 30.4
    * - 1-2
-     - 233.0
-     - 16.5
-     - 22.9
-     - 20.7
-     - 26.0
-     - 31.2
+     - 246.7
+     - 15.1
+     - 24.2
+     - 21.1
+     - 32.2
+     - 33.9
    * - 2-3
-     - 267.0
-     - 19.3
-     - 19.2
-     - 25.6
-     - 20.6
-     - 23.4
-   * - 3-4
-     - 299.9
-     - 15.6
-     - 27.3
-     - 18.6
-     - 28.7
-     - 37.7
-   * - 4-5
-     - 328.4
-     - 17.6
-     - 22.5
-     - 21.6
-     - 22.7
-     - 30.5
-   * - 5-6
-     - 364.0
-     - 17.1
-     - 24.5
-     - 20.4
-     - 26.2
-     - 39.1
-   * - 6-7
-     - 397.2
-     - 17.2
-     - 25.5
+     - 271.3
+     - 14.7
+     - 26.4
      - 20.1
-     - 29.7
-     - 43.5
+     - 35.0
+     - 36.4
+   * - 3-4
+     - 293.8
+     - 14.5
+     - 27.9
+     - 19.5
+     - 33.9
+     - 39.6
+   * - 4-5
+     - 324.1
+     - 16.5
+     - 22.6
+     - 23.4
+     - 24.9
+     - 31.8
+   * - 5-6
+     - 353.5
+     - 14.4
+     - 32.2
+     - 18.9
+     - 33.4
+     - 29.4
+   * - 6-7
+     - 387.3
+     - 17.7
+     - 22.1
+     - 25.9
+     - 21.9
+     - 32.0
    * - 7-8
      - 433.8
-     - 18.1
-     - 24.4
-     - 21.3
-     - 31.0
-     - 37.0
-   * - 8-9
-     - 471.8
-     - 17.9
-     - 26.4
-     - 20.5
-     - 35.8
-     - 33.8
-   * - 9-10
-     - 514.5
-     - 19.7
-     - 23.8
-     - 23.1
-     - 38.7
-     - 36.6
-   * - 10-11
-     - 568.4
-     - 20.9
-     - 23.4
-     - 24.7
-     - 35.9
-     - 33.2
-   * - 11-12
-     - 628.1
-     - 22.1
-     - 23.4
+     - 16.9
+     - 25.6
+     - 23.2
      - 26.2
-     - 30.3
-     - 28.7
-   * - 12-13
-     - 691.1
-     - 23.3
-     - 23.8
-     - 27.7
-     - 25.9
-     - 24.9
-   * - 13-14
-     - 757.9
-     - 25.2
-     - 24.0
-     - 30.9
+     - 33.9
+   * - 8-9
+     - 472.5
+     - 16.6
+     - 28.2
+     - 22.3
+     - 32.4
+     - 28.1
+   * - 9-10
+     - 515.5
+     - 18.1
      - 25.3
-     - 22.6
-   * - 14-15
-     - 830.3
-     - 27.4
-     - 24.5
+     - 25.6
+     - 32.0
+     - 29.3
+   * - 10-11
+     - 569.4
+     - 19.1
+     - 25.4
+     - 28.1
+     - 36.0
+     - 26.6
+   * - 11-12
+     - 626.0
+     - 19.5
+     - 27.3
+     - 28.8
+     - 34.2
+     - 23.1
+   * - 12-13
+     - 686.0
+     - 20.9
+     - 26.9
+     - 33.3
+     - 30.8
+     - 21.8
+   * - 13-14
+     - 754.2
+     - 22.4
+     - 27.1
      - 36.8
-     - 35.0
-     - 20.5
+     - 29.0
+     - 20.2
+   * - 14-15
+     - 828.9
+     - 23.9
+     - 27.9
+     - 33.1
+     - 34.0
+     - 18.3
 
-Between codes the rejection is 19 to 27 dB at typical and falls to 15.6 dB at -40 C: for a rejection of 30 dB or more, the pilot has to sit on a code's f0 at the temperature that matters.
+Between codes the rejection is 22 to 32 dB at typical and 27 C and falls to 14.4 dB at -40 C: for a rejection of 30 dB or more, the pilot has to sit on a code's f0 at the temperature that matters.
 
 Input range
 -----------
@@ -401,7 +401,7 @@ Verilog-A model
     pre_osdi build/model/doorway_biquad.osdi
     ...
 
-The model's f0 agrees with the transistors' within 3% at every code and corner (row ``model_f0``, in the table above). In the long records (``make model-records``, ``doc/records/model_f0.csv``) the largest difference over typ at -40, 27 and 85 C and the slow_cold and fast_hot corners is 0.58%, at code 15 and slow_cold. Use the model for long records and system runs: responses at every code, f0 against temperature, a pilot between codes. It carries no noise, no distortion, no supply and no decoder: the mode is a parameter, not a pin.
+The model's f0 agrees with the transistors' within 3% at every code and corner (row ``model_f0``, in the table above). In the long records (``make model-records``, ``doc/records/model_f0.csv``) the largest difference over typ at -40, 27 and 85 C and the slow_cold and fast_hot corners is 0.57%. Use the model for long records and system runs: responses at every code, f0 against temperature, a pilot between codes. It carries no noise, no distortion, no supply and no decoder: the mode is a parameter, not a pin.
 
 Mode decoder
 ------------
