@@ -385,7 +385,7 @@ The largest swings inside the filter are not in the second-order high-pass. In a
 .. image:: distortion.png
    :width: 600
 
-Keep the swing at the source under about 50 mVpp in AP and HPZ+, and under 100 mVpp in the other modes, for harmonics below -40 dBc at every corner. Rows ``hd3_40mvpp`` and ``hd3_100mvpp`` give HD3 in HP2 at 4 f0 over the corners.
+Keep the swing at the source under about 30 mVpp in AP, 45 mVpp in HPZ+ and 95 mVpp in band-stop, and under 100 mVpp in the other modes, for harmonics below -40 dBc at every corner. Rows ``hd3_40mvpp`` and ``hd3_100mvpp`` give HD3 in HP2 at 4 f0 over the corners.
 
 Verilog-A model
 ---------------

@@ -269,3 +269,7 @@ The locked rows that run the notch position at codes 0 and 8 and the all-pass at
 - The notch, all-pass and offset benches step gmin by a factor of 3, which takes about a sixth fewer Newton iterations over 144 operating points of mismatch samples.
 
 A notch run fell from 16.9 to 9.0 s of CPU and an all-pass run from 11.4 to 8.1 s, and the runs then total about 100 CPU-minutes. On the resized cells, `.ci/run` of commit 6282009 took 18.3 minutes on 8 cores, and its two sign-off runs used 126 CPU-minutes (main configuration 1,056 s of wall time and 6,888 s of CPU, drawing 1,016 s and 655 s). KLU, and a gmin factor of 3 in the sign-off's own options, were dropped, because the VGA loop bench then failed its gmin stepping and fell back to source stepping at 3 to 6 times the CPU. Other gmin, iteration and source-stepping settings and nodesets of the top-level nets took as many or more Newton iterations. A nodeset of the exact solution converges in 4 iterations, but the names inside the extracted core are layout coordinates and do not survive a redraw. The all-pass bench also searches f0 from 60 kHz, because at code 0, slow_cold and 85 C f0 lies near 150 kHz, where the old search from 150 kHz found none.
+
+## The all-pass input range narrowed
+
+`make input-range` on the resized cells (commit 8d12d54, extracted gm_core) puts the input range of AP at 34 mVpp at slow_cold and 37 mVpp at typical, against about 58 mVpp before, and that of band-stop at 95 mVpp at slow_cold. HPZ+ keeps about 45 to 50 mVpp. The cause was not isolated. The likely one is the OTA3 fraction, whose single driven finger sees the whole input on its gate without the degeneration that a full cell's pair shares, so it adds a cubic term at a twentieth of a cell. No row asks for the input range of AP. The datasheet gives the new figures.
