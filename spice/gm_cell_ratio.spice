@@ -69,6 +69,7 @@ xpcoff pcas en vdd vdd sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=
 
 * Load the inner nodes
 * Wiring from the extracted layout of gm_core (signoff extract), read on a VGA input cell
+* m1 and m2 were read on the drawing with the 4.2/8.4 mirror and not again after the 8.4/16.8 one.
 xwire_s1 s1 vss cparasitic c=95f
 xwire_s2 s2 vss cparasitic c=76f
 xwire_f1 f1 vss cparasitic c=56f
