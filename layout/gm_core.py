@@ -960,4 +960,5 @@ def main():
     write(layout, gm_core(layout, blocks, ports, instances), out)
 
 
-main()
+if __name__ == "__main__":
+    main()
