@@ -24,3 +24,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # Fix the seed
 export OR_SEED = 1
+
+# Pin sides for the straight wires of the top level
+export IO_CONSTRAINTS = $(PROJECT_ROOT)/flow/pins.tcl

@@ -37,3 +37,27 @@ def test_bad_netlists_fail(case, message, tmp_path):
     assert done.returncode != 0
     assert message in done.stderr
     assert not output.exists()
+
+
+def write_ordered(order, tmp_path):
+    output = tmp_path / "decoder.spice"
+    done = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "inverter.json"), str(CASES / "kit_cells.spice"),
+                           str(output), "--ports-like", str(CASES / order), "--source", "routed"],
+                          capture_output=True, text=True)
+    return done, output
+
+
+def test_ports_take_the_order_of_another_netlist(tmp_path):
+    done, output = write_ordered("order.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = output.read_text().splitlines()
+    assert "routed mode_decoder" in lines[0]
+    assert lines[1] == ".subckt mode_decoder y0 a y1 vdd vss"
+    assert "x0 y0 a vdd vss sg13g2_inv_1" in lines
+
+
+def test_ports_of_another_netlist_must_be_the_same_set(tmp_path):
+    done, output = write_ordered("order_wrong.spice", tmp_path)
+    assert done.returncode != 0
+    assert "differ from the order" in done.stderr
+    assert not output.exists()

@@ -1,0 +1,3 @@
+* Port order for the inverter case
+.subckt mode_decoder y0 a y1 vdd vss
+.ends mode_decoder
