@@ -6,7 +6,8 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON := build/venv/bin/python
 CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
+KLAYOUT_TMP := build/layout/tmp
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/$(KLAYOUT_TMP) klayout -zz
 
 .PHONY: all venv decoder model model-records code15-mismatch input-range responses notch-record datasheet-plots logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
@@ -89,11 +90,17 @@ LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_cell_ratio.
 
 LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice build/spice/lvs/gm_cell_ratio.spice
 
-layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
+layout: $(LAYOUT_GDS) $(LVS_NETLISTS) build/layout/buffer.gds
 
 $(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/gm_cell_ratio.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
+
+# The buffer uses the row drawer of gm_core but not its drawing, so it has a rule and a TMPDIR of its own.
+build/layout/buffer.gds: KLAYOUT_TMP := build/layout/tmp_buffer
+build/layout/buffer.gds: layout/buffer.py layout/gm_core.py spice/buffer.spice
+	mkdir -p $(KLAYOUT_TMP)
+	$(KLAYOUT) -rd out=build/layout -r layout/buffer.py
 
 # LVS refuses ideal elements, so gm_core and gm_cell are compared without their estimated wire loads.
 build/spice/lvs/%.spice: spice/%.spice

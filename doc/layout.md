@@ -12,7 +12,7 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide. The target also runs `layout/buffer.py`, which writes `buffer.gds` with its own `TMPDIR` under `build/layout/tmp_buffer` and does not redraw gm_core.
 
 | Target or command | Result |
 |---|---|
@@ -22,8 +22,9 @@ The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.g
 | `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of the script |
 | `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell and gm_cell_ratio drawings on their own |
 | `signoff run layout/tune_bank.toml` | the tune_bank drawing on its own, with the code-current row of `benches/tune_bank_code.sp` |
+| `signoff run signoff/buffer.toml` | the output buffer: DRC, LVS, extraction and its phase-margin row |
 
-The bank and the cells are checked inside gm_core, so `signoff/` holds only `gm_core.toml` for the layout, and CI runs it after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
+The bank and the cells are checked inside gm_core, so `signoff/` holds `gm_core.toml` for gm_core and `buffer.toml` for the output buffer, and CI runs both after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
 
 The rows of `signoff/gm_core.toml` simulate Magic's own netlist. signoff refuses a netlist of the project's own that does not match the schematic, and the planted fault never matches, so the merged netlist of `make pex` would hide it. You can still sign off the merged netlist with `-D pex=build/spice/pex/gm_core.spice` after `make pex`.
 
@@ -201,9 +202,58 @@ For comparison, `signoff extract layout/gm_cell.toml gm_cell gm_cell_ratio` of t
 
 `signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone on Magic's netlist of the patched drawing, which must fail. In the last run the row read 0.486 to 0.494 at the three corners and the fault was caught.
 
+## Output buffer
+
+The output buffer is drawn by `layout/buffer.py` with the row drawer of gm_core, and is 53.4 by 113.6 um. From the bottom, its rows are the switches of the disable path and the bias input, the bias mirror array, the input pair, the mirror load, the output row (xmout, xsout, xpull and xinvp) and the passives (Cc, then Rz). The matched devices are unit arrays, one letter a unit and D a dummy:
+
+| Array | Unit (W/L, um) | Pattern | Letters |
+|---|---|---|---|
+| Input pair | 4/1 nmos | `DABBAABBAD` | A xmp, B xmn |
+| Mirror load | 4/0.5 pmos, drains down | `DABBAABBAD` | A xmlo, B xmld |
+| Bias mirror | 2/2 nmos | four rows, below | M xmdiode, T xmtail, S xmsink |
+
+```
+DSSTSSTSSD
+DSSSTMSSSD
+DSSSDTSSSD
+DSSTSSTSSD
+```
+
+The bias pattern is point-symmetric, so the six tail units and the 24 sink units share one centroid. The diode has a single unit, which sits next to the centre with a dummy in its mirrored place. Every unit is a device of its own with two end strips, so `spice/buffer.spice` gives xmp, xmn, xmld and xmlo four fingers, and the junction areas and perimeters of all arrayed devices are those of separate units. xsout is drawn with vdd on its inner strips, so that sout stays in the channel below the output row, and its as and ad are swapped to match.
+
+Each port leaves on the Metal2 track of its net that reaches furthest toward its edge, runs on to that edge and is labelled 0.15 um inside its end (10/25). The table gives the end of each exit in the block's own coordinates, with the origin at the lower left corner.
+
+| Port | Layer | x (um) | y (um) | Edge |
+|---|---|---|---|---|
+| out | Metal2 | 0 | 81.55 | left |
+| inn | Metal2 | 0 | 50.35 | left |
+| inp | Metal2 | 53.43 | 48.75 | right |
+| vdd | Metal2 | 53.43 | 62.75 | right |
+| vss | Metal2 | 53.43 | 22.45 | right |
+| en | Metal2 | 53.43 | 4.95 | right |
+| ib | Metal2 | 53.43 | 0.15 | right |
+
+The follower loop is closed outside the block, so inn and out are separate nets in the layout and in LVS. The out exit starts at the drains of xmout, which stands at the left end of the output row.
+
+### Results
+
+These results are from `signoff run signoff/buffer.toml -j 2`, which ended in SIGNOFF PASS with 0 DRC errors, an LVS match of 19 devices and 7 ports, an area of 6,070 um2 and 291.3 fF of wiring. The row `buffer_phase_margin` runs `benches/buffer_pm.sp` unchanged on Magic's netlist, at -40 and 85 C at every corner as the specification's row does. The schematic figures are from `signoff sim signoff/doorway_biquad.toml buffer_pm --corner typ,slow_cold,fast_hot` on the schematic with four-finger pair and load devices.
+
+| Corner | Temperature | Extracted layout | Schematic |
+|---|---|---|---|
+| typ | -40 C | 70.25 deg | 70.40 deg |
+| typ | 85 C | 71.05 deg | 71.57 deg |
+| slow_cold | -40 C | 75.30 deg | 75.46 deg |
+| slow_cold | 85 C | 76.40 deg | 76.98 deg |
+| fast_hot | -40 C | 64.27 deg | 64.39 deg |
+| fast_hot | 85 C | 65.05 deg | 65.49 deg |
+
+The limit is 55 degrees. In the extraction (`signoff extract signoff/buffer.toml buffer`), 54 fF of wiring touches out, most of it the two sink tracks that run the width of the bias array, and 35 fF touches first.
+
 ## Open items
 
 - The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node. The C2 lead and the fractional load were set with it.
 - `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match for both cell types), and `layout/tune_bank.toml` was not rerun. The blocks are checked in full only inside gm_core.
 - The main configuration was not run on this drawing. The tail column made gm_core 56% taller, and the s1 and s2 wire loads rose with it.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
+- The main configuration still simulates the output buffer from its schematic.
