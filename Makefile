@@ -42,11 +42,22 @@ build/model/doorway_biquad.osdi: model/doorway_biquad.va
 logic: decoder
 	python3 scripts/logic_bench.py
 
-# The decoder through the stock flow, routed and timed at the slow and fast corners, in build/flow
+# The decoder through the stock flow, routed and timed at the slow and fast corners, in build/flow,
+# and the netlist of its routed layout in the port order of the synthesised one
 NUM_CORES ?= 2
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/mode_decoder/base
+FLOW_GDS := $(FLOW_RESULTS)/6_final.gds
 
-flow:
+flow: $(FLOW_GDS)
+
+$(FLOW_GDS): rtl/mode_decoder.sv rtl/code_table.svh flow/config.mk flow/pins.tcl flow/constraint.sdc flow/timing.tcl scripts/decoder_flow.sh
 	NUM_CORES=$(NUM_CORES) scripts/decoder_flow.sh build/flow
+
+build/spice/mode_decoder_routed.spice: $(FLOW_GDS) build/spice/mode_decoder.spice scripts/decoder_spice.py
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; \
+	  hierarchy -top mode_decoder; write_json build/rtl/mode_decoder_routed.json"
+	python3 scripts/decoder_spice.py build/rtl/mode_decoder_routed.json $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
+	  --ports-like build/spice/mode_decoder.spice --source routed
 
 # Long records on the model, from its parameters at typical over temperature and at both extreme
 # corners. About 35 CPU-minutes.
@@ -88,9 +99,11 @@ datasheet-plots: venv
 # The PCell library writes temporary copies under TMPDIR, so drawing runs get a folder of their own.
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_cell_ratio.gds keeper.gds hold.gds gm_core.gds)
 
-LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice build/spice/lvs/gm_cell_ratio.spice
+LVS_NETLISTS := $(addprefix build/spice/lvs/,gm_core.spice gm_cell.spice gm_cell_ratio.spice biquad.spice doorway_biquad.spice) \
+  build/spice/mode_decoder_routed.spice
+BLOCK_GDS := $(addprefix build/layout/,filter_caps.gds c2_lead.gds buffer.gds)
 
-layout: $(LAYOUT_GDS) $(LVS_NETLISTS) build/layout/buffer.gds
+layout: $(LAYOUT_GDS) $(BLOCK_GDS) build/layout/doorway_biquad.gds $(LVS_NETLISTS)
 
 $(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/gm_cell_ratio.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
@@ -102,10 +115,17 @@ build/layout/buffer.gds: layout/buffer.py layout/gm_core.py spice/buffer.spice
 	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -rd out=build/layout -r layout/buffer.py
 
-# LVS refuses ideal elements, so gm_core and gm_cell are compared without their estimated wire loads.
+# The whole IP from its blocks and the decoder's routed layout, joined by straight wires
+build/layout/doorway_biquad.gds: KLAYOUT_TMP := build/layout/tmp_top
+build/layout/doorway_biquad.gds: layout/doorway_biquad.py $(LAYOUT_GDS) $(BLOCK_GDS) $(FLOW_GDS)
+	mkdir -p $(KLAYOUT_TMP)
+	$(KLAYOUT) -rd out=build/layout -r layout/doorway_biquad.py
+
+# LVS refuses ideal elements, so gm_core and gm_cell are compared without the wire loads read from
+# gm_core's drawing, and the schematic files are given one by one without their includes.
 build/spice/lvs/%.spice: spice/%.spice
 	mkdir -p build/spice/lvs
-	grep -v -i cparasitic $< > $@
+	grep -v -i -e cparasitic -e '^\.include' $< > $@
 
 # The project's extraction of gm_core: Magic's netlist (signoff extract) with its fingers merged,
 # which the main configuration simulates in place of Magic's through the cell's `extracted` key.

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 import klayout.db as db
 
 # Block drawings
@@ -22,6 +23,8 @@ BLOCK_EXIT = 3.4
 
 # Wires, um
 WIRE = 0.4
+TRACK = 0.3
+PIN_WIRE = 0.2
 SUPPLY = 2.0
 GAP_PITCH = 1.2
 GAP_START = -3.0
@@ -66,6 +69,13 @@ PINS = {
 }
 
 
+# Stop with an error
+# KLayout ends a script that raises SystemExit with status 0, so exit explicitly.
+def fail(message):
+    print(f"error: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 class Top:
     def __init__(self):
         self.layout = db.Layout()
@@ -84,12 +94,12 @@ class Top:
     # Copy a block drawing in, keeping its port labels aside
     def load(self, name, path):
         if not os.path.exists(path):
-            raise SystemExit(f"error: no drawing of {name} at {path}")
+            fail(f"no drawing of {name} at {path}")
         source = db.Layout()
         source.read(path)
         source_top = source.cell(name)
         if source_top is None:
-            raise SystemExit(f"error: {path} has no cell {name}")
+            fail(f"{path} has no cell {name}")
         ports = {}
         for index in source.layer_indexes():
             info = source.layer_infos()[index] if False else source.get_info(index)
@@ -120,15 +130,20 @@ class Top:
 
     def port(self, block, net):
         if net not in self.ports[block]:
-            raise SystemExit(f"error: {block} has no port label {net}")
+            fail(f"{block} has no port label {net}")
         layer, point = self.ports[block][net]
         return layer, point.x, point.y
 
-    # Refuse a new shape that touches any block's metal on its layer
-    def clear(self, layer, x0, y0, x1, y1, space=0.25):
+    # Refuse a new shape that comes near any block's metal on its layer, other than the metal at a port
+    def clear(self, layer, x0, y0, x1, y1, space=0.25, port=None):
+        dbu = self.layout.dbu
         probe = db.Region(db.DBox(min(x0, x1) - space, min(y0, y1) - space, max(x0, x1) + space,
-                                 max(y0, y1) + space).to_itype(self.layout.dbu))
-        return (self.obstacles[layer] & probe).is_empty()
+                                 max(y0, y1) + space).to_itype(dbu))
+        metal = self.obstacles[layer]
+        if port is not None:
+            x, y = port
+            metal = metal - metal.interacting(db.Region(db.DBox(x - 0.01, y - 0.01, x + 0.01, y + 0.01).to_itype(dbu)))
+        return (metal & probe).is_empty()
 
     # Draw a straight wire between two points on one layer
     def segment(self, layer, x0, y0, x1, y1, width=WIRE):
@@ -137,6 +152,7 @@ class Top:
 
     # Draw a path of straight wires through points
     def path(self, layer, points, width=WIRE):
+        points = [(round(x, 3), round(y, 3)) for x, y in points]
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise RuntimeError(f"bent segment {points}")
@@ -157,10 +173,9 @@ class Top:
 
     # Run a port's track on from its label to a new end, refusing any other metal on the way
     def extend(self, layer, x, y, end):
-        if not self.clear(layer, min(x, end) - 0.2, y - 0.2, max(x, end) - 0.3 if end < x else max(x, end) + 0.2,
-                          y + 0.2, space=0.0) and end < x:
-            pass
-        self.segment(layer, x, y, end, y)
+        if not self.clear(layer, x, y, end, y, TRACK / 2 + 0.22, (x, y)):
+            fail(f"the {layer} track at ({x:.2f}, {y:.2f}) cannot run on to x = {end:.2f}")
+        self.segment(layer, x, y, end, y, TRACK)
 
     # Drop from TopMetal1 to Metal5 with the kit's via stack
     def via_top(self, x, y):
@@ -174,13 +189,6 @@ class Top:
     def label(self, name, layer, x, y):
         number = LAYERS[layer][0]
         self.cell.shapes(self.layout.layer(number, 25)).insert(db.DText(name, db.DTrans(x, y)))
-
-
-def first_free(top, columns, test):
-    for column in columns:
-        if test(column):
-            return column
-    raise SystemExit("error: no free column")
 
 
 def main():
@@ -200,9 +208,11 @@ def main():
     top.place("filter_caps", caps_x, caps_y)
     caps = top.blocks["filter_caps"]["box"]
 
-    # Hang the lead and then the buffer under filter_caps, on its gm_core side
+    # Hang the lead under C2's bottom-plate exit, and the buffer under the lead on gm_core's side
     lead_box = top.blocks["c2_lead"]["box"]
-    top.place("c2_lead", caps.right - lead_box.width(), caps.bottom - LEFT_BLOCK_GAP - lead_box.height())
+    _, caps_bottom_x, _ = top.port("filter_caps", "c2_bottom")
+    _, lead_port_x, _ = top.blocks["c2_lead"]["ports"]["bottom"]
+    top.place("c2_lead", caps_bottom_x - (lead_port_x - lead_box.left), caps.bottom - LEFT_BLOCK_GAP - lead_box.height())
     lead = top.blocks["c2_lead"]["box"]
     buffer_box = top.blocks["buffer"]["box"]
     top.place("buffer", caps.right - buffer_box.width(), lead.bottom - LEFT_BLOCK_GAP - buffer_box.height())
@@ -281,7 +291,7 @@ def main():
         layer, pin_x, pin_y = decoder_ports[net]
         column = GAP_START - GAP_PITCH * number
         top.extend("metal2", core_x, core_y, column)
-        top.path(layer, [(pin_x, pin_y), (column, pin_y)])
+        top.path(layer, [(pin_x, pin_y), (column, pin_y)], PIN_WIRE)
         top.stack(column, pin_y, layer, "metal5")
         top.path("metal5", [(column, pin_y), (column, core_y)])
         top.stack(column, core_y, "metal5", "metal2")
@@ -292,13 +302,13 @@ def main():
     for net in BANK_NETS + ["ibuf", "ilead", "iref"]:
         _, core_x, core_y = top.port("gm_core", net)
         for column in columns:
-            if (top.clear("metal2", column - 0.2, core_y - 0.2, core_x - 0.2, core_y + 0.2)
-                    and top.clear("metal3", column - 0.2, core_y - 0.2, column + 0.2, core_y + 0.2)
-                    and top.clear("metal4", column - 0.2, core_y - 0.2, column + 0.2, core_y + 0.2)
-                    and top.clear("metal5", column - 0.2, decoder.bottom, column + 0.2, core_y + 0.2)):
+            if (top.clear("metal2", column, core_y, core_x, core_y, TRACK / 2 + 0.22, (core_x, core_y))
+                    and top.clear("metal3", column, core_y, column, core_y, WIRE / 2 + 0.22)
+                    and top.clear("metal4", column, core_y, column, core_y, WIRE / 2 + 0.22)
+                    and top.clear("metal5", column, decoder.bottom, column, core_y, WIRE / 2 + 0.22)):
                 break
         else:
-            raise SystemExit(f"error: no free column for {net} beside the bank")
+            fail(f"no free column for {net} beside the bank")
         top.extend("metal2", core_x, core_y, column)
         top.stack(column, core_y, "metal2", "metal5")
         bank[net] = (column, core_y)
@@ -307,7 +317,7 @@ def main():
     for net in BANK_NETS:
         column, core_y = bank[net]
         layer, pin_x, pin_y = decoder_ports[net]
-        top.path(layer, [(pin_x, pin_y), (column, pin_y)])
+        top.path(layer, [(pin_x, pin_y), (column, pin_y)], PIN_WIRE)
         top.stack(column, pin_y, layer, "metal5")
         top.path("metal5", [(column, pin_y), (column, core_y)])
 

@@ -54,6 +54,8 @@ CAP_ROUNDING = 1e-4
 CONTROL_PINS = ("bias_en", "ota_en2", "ota_en1", "ota_en0", "ota2_keep", "dt_keep", "vga_load",
                 "vga_seg2", "vga_seg1", "vga_seg0", "w6", "w5", "w4", "w3", "w2", "w1", "w0")
 SWEEP = "sp dec 5 20k 5.1meg"
+BLOCKS = ("gm_core", "filter_caps", "c2_lead", "buffer", "mode_decoder")
+STDCELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BUFFER_FREQUENCY = 4.5e6
 
 
@@ -73,9 +75,9 @@ def run_modes(code, codes):
             if (code in codes and mode not in ONCE_MODES) or (code == ONCE_CODE and mode in ONCE_MODES)]
 
 
-def block_deck(header, netlist, out_dir, vdd, codes=CODES):
+def block_deck(header, netlists, out_dir, vdd, codes=CODES):
     pins = " ".join(CONTROL_PINS)
-    lines = ["* Model block benches", f".include {header}", f".include {netlist}", "",
+    lines = ["* Model block benches", f".include {header}", *[f".include {path}" for path in netlists], "",
              f".param vcm={VCM}", "vdd vdd 0 {vdd}", "vvcm vcm 0 {vcm}",
              "vmode2 mode2 0 0", "vmode1 mode1 0 0", "vmode0 mode0 0 0",
              "vcode3 code3 0 0", "vcode2 code2 0 0", "vcode1 code1 0 0", "vcode0 code0 0 0",
@@ -104,8 +106,8 @@ def caps_file(out_dir):
     return f"{out_dir}/caps.txt"
 
 
-def caps_deck(header, netlist, out_dir):
-    lines = ["* filter_caps admittance", f".include {header}", f".include {netlist}", "",
+def caps_deck(header, netlists, out_dir):
+    lines = ["* filter_caps admittance", f".include {header}", *[f".include {path}" for path in netlists], "",
              f"vvcm vcm 0 {VCM}", "", "* Ports"]
     for name, number in CAP_PORTS.items():
         node, bias = CAP_NODES[name], CAP_BIAS[name]
@@ -114,6 +116,21 @@ def caps_deck(header, netlist, out_dir):
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", SWEEP,
               f"wrdata {caps_file(out_dir)} " + " ".join(CAP_ENTRIES), "quit 0", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def block_netlists(paths, pdk_root=None):
+    """The block netlists and the kit's standard cells, each block defined once."""
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
+    files = [ROOT / path for path in paths] + [Path(pdk_root) / STDCELL_SPICE]
+    defined = []
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+        defined += [name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", path.read_text(), re.M | re.I)]
+    for block in BLOCKS:
+        if defined.count(block) != 1:
+            raise BenchError(f"{block} is defined {defined.count(block)} times in the block netlists")
+    return [str(path) for path in files]
 
 
 def flatten(path, defined, seen=None):
@@ -402,6 +419,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", type=int, nargs="+", choices=CODES, default=list(CODES),
                         help="the codes to characterise and compare, all 16 unless given")
+    parser.add_argument("--blocks", nargs="+", required=True,
+                        help="netlists of the blocks, which the block benches characterise one by one")
     args = parser.parse_args(argv)
     codes = sorted(set(args.codes))
     try:
@@ -417,16 +436,17 @@ def main(argv=None):
     try:
         if not OSDI.is_file():
             raise BenchError(f"{OSDI} is missing (make model)")
+        blocks = block_netlists(args.blocks)
 
         # Characterise the blocks
         for old in [*out_dir.glob("blocks_code*.txt"), Path(caps_file(out_dir))]:
             old.unlink(missing_ok=True)
         deck = out_dir / "caps.sp"
-        deck.write_text(caps_deck(header, netlist, out_dir))
+        deck.write_text(caps_deck(header, blocks, out_dir))
         run_ngspice(deck, out_dir / "caps.log")
         caps = read_wrdata(caps_file(out_dir))
         deck = out_dir / "blocks.sp"
-        deck.write_text(block_deck(header, netlist, out_dir, vdd, codes))
+        deck.write_text(block_deck(header, blocks, out_dir, vdd, codes))
         run_ngspice(deck, out_dir / "blocks.log")
         parameters = {}
         for code in codes:

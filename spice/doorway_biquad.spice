@@ -12,7 +12,4 @@ xfilter vin n3 vcm iref ibuf bias_en ota_en2 ota_en1 ota_en0 ota2_keep dt_keep v
 * unity-gain output buffer
 xbuffer n3 vout vout ibuf bias_en vdd vss buffer
 
-* estimated output wiring
-xwire_vout vout vss cparasitic c=50f
-
 .ends doorway_biquad

@@ -36,7 +36,7 @@ def circuit_admittance(tmp_path, netlist):
     header = tmp_path / "header.spice"
     header.write_text(f".lib {library} cap_typ\n")
     deck = tmp_path / "caps.sp"
-    deck.write_text(model_bench.caps_deck(header, netlist, tmp_path))
+    deck.write_text(model_bench.caps_deck(header, [netlist], tmp_path))
     model_bench.run_ngspice(deck, tmp_path / "caps.log")
     return model_bench.read_wrdata(model_bench.caps_file(tmp_path))
 

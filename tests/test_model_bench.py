@@ -282,9 +282,34 @@ def test_model_puts_cbottom_in_series_with_c2(tmp_path):
 def test_bench_without_its_environment_fails(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main([]) == 1
+    blocks = ["--blocks", str(CASES / "blocks_core.spice")]
+    assert model_bench.main(blocks) == 1
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(model_bench, "OSDI", tmp_path / "absent.osdi")
-    assert model_bench.main([]) == 1
+    assert model_bench.main(blocks) == 1
+
+
+def kit_root(tmp_path):
+    cells = tmp_path / model_bench.STDCELL_SPICE
+    cells.parent.mkdir(parents=True)
+    cells.write_text("* kit cells\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends sg13g2_inv_1\n")
+    return tmp_path
+
+
+def test_block_netlists_take_every_block_once_and_the_kit_cells(tmp_path):
+    paths = model_bench.block_netlists([CASES / "blocks_core.spice", CASES / "blocks_rest.spice"], kit_root(tmp_path))
+    print(paths)
+    assert len(paths) == 3
+    assert paths[-1].endswith("sg13g2_stdcell.spice")
+
+
+@pytest.mark.parametrize("cases, message", [
+    (["blocks_core.spice"], "buffer is defined 0 times"),
+    (["blocks_core.spice", "blocks_rest.spice", "blocks_twice.spice"], "gm_core is defined 2 times"),
+    (["blocks_core.spice", "absent.spice"], "missing"),
+])
+def test_block_netlists_refuse_a_missing_or_doubled_block(cases, message, tmp_path):
+    with pytest.raises(model_bench.BenchError, match=message):
+        model_bench.block_netlists([CASES / case for case in cases], kit_root(tmp_path))

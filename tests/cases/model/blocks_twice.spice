@@ -1,0 +1,3 @@
+* A second gm_core
+.subckt gm_core a b
+.ends gm_core
