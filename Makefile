@@ -6,7 +6,8 @@ LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON := build/venv/bin/python
 CONFIG := signoff/doorway_biquad.toml
 CORNER ?= typ
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/tmp klayout -zz
+LAYOUT_TMP = tmp
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/layout/$(LAYOUT_TMP) klayout -zz
 
 .PHONY: all venv decoder model model-records code15-mismatch input-range responses notch-record datasheet-plots logic flow layout pex layout-signoff layout-image test budget signoff sim bandstop code-table crossings magic-extracted clean
 
@@ -89,13 +90,19 @@ LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_cell_ratio.
 
 LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice build/spice/lvs/gm_cell_ratio.spice
 
-layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
+layout: $(LAYOUT_GDS) $(LVS_NETLISTS) build/layout/filter_caps.gds build/spice/lvs/filter_caps.spice
 
 $(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/gm_cell_ratio.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
 
-# LVS refuses ideal elements, so gm_core and gm_cell are compared without their estimated wire loads.
+# Blocks drawn by a script of their own, each in its own TMPDIR
+build/layout/filter_caps.gds: LAYOUT_TMP = tmp_filter_caps
+build/layout/filter_caps.gds: layout/filter_caps.py layout/gm_core.py
+	mkdir -p build/layout/$(LAYOUT_TMP)
+	$(KLAYOUT) -rd out=build/layout -r layout/filter_caps.py
+
+# LVS refuses ideal elements, so gm_core, gm_cell and filter_caps are compared without their estimated wire loads.
 build/spice/lvs/%.spice: spice/%.spice
 	mkdir -p build/spice/lvs
 	grep -v -i cparasitic $< > $@

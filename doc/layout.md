@@ -207,3 +207,65 @@ For comparison, `signoff extract layout/gm_cell.toml gm_cell gm_cell_ratio` of t
 - `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match for both cell types), and `layout/tune_bank.toml` was not rerun. The blocks are checked in full only inside gm_core.
 - The main configuration was not run on this drawing. The tail column made gm_core 56% taller, and the s1 and s2 wire loads rose with it.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
+
+## filter_caps
+
+filter_caps is drawn by `layout/filter_caps.py` from the kit's cmim PCell, one 25.765 um square unit (about 1 pF) for every capacitor of `spice/filter_caps.spice`. `make build/layout/filter_caps.gds` draws it on its own, and `make layout` draws it with the rest. The units stand on one grid, given by one pattern string with the top line drawn at the top:
+
+```
+DDDDDDD.
+DBBABBD.
+DBAAABD.
+DBBABBDV
+DDDDDDDV
+```
+
+| Letter | Units | Top plate | Bottom plate |
+|---|---|---|---|
+| A | 5 (C1) | n3 | n1 |
+| B | 10 (C2) | n2 | c2_bottom |
+| D | 20 (dummy) | vss | vss |
+| V | 2 (vcm decoupling) | vcm | vss |
+
+C1 is a plus at the centre of the 5 by 3 core and C2 fills the other ten places, so both share the centroid of the array. The bottom plates (Metal5) carry the nodes that are driven or held at low impedance, and the top plates (TopMetal1) carry the high-impedance nodes n2 and n3. Neighbouring units whose plates share a net are joined by bridges across the gap, on TopMetal1 for the top plates and on Metal5 for the bottom plates. The plus splits C2 into two halves. Their top plates are joined by a TopMetal1 strip in the gap above the plus, and their bottom plates by a Metal2 wire below the array. The dummy ring is tied to vss at its lower left unit.
+
+Every exit leaves the core below its lower row, comes down to Metal4 in the gap and runs down a column gap of the dummy row into the band below the array. n1, n2, n3 and vcm then run straight to the right edge, each from its own column, and vcm crosses n1 and n2 on Metal3. No two filter nodes share a gap or a column.
+
+| Item | Value |
+|---|---|
+| Unit pitch | 30.405 um (a gap of 4.64 um, which holds a 1.64 um TopMetal1 strip 1.64 um from the plates on both sides) |
+| Bridge width | 2.0 um |
+| Exit and port wires | 0.3 um |
+| Size | 239.8 by 184.0 um |
+
+The ports end on Metal4 at the block edge, labelled on 50/25. The four filter-node ports are spaced as the Metal4 tracks of the gm_core channel, so with both blocks at the same height they line up with those tracks.
+
+| Port | Edge | x (um) | y (um) |
+|---|---|---|---|
+| n3 | right | 239.8 | 3.4 |
+| vcm | right | 239.8 | 10.2 |
+| n1 | right | 239.8 | 23.2 |
+| n2 | right | 239.8 | 30.0 |
+| c2_bottom | bottom | 59.09 | 0 |
+| vss | bottom | 3.6 | 0 |
+
+`signoff/filter_caps.toml` checks the drawing against the schematic without its n1 wire load (`build/spice/lvs/filter_caps.spice`, written by `make layout`) and holds one row, C2/C1 between 1.96 and 2.04. Q is half the square root of C2/C1, so the row holds Q within 1% of 0.707. The bench `benches/filter_caps_ratio.sp` drives n3 and then n2 at 100 kHz, with every other node held by a source, and reads C1 from the current into n1 and C2 from the current into c2_bottom. The planted fault `tests/faults/c1_unit_in_c2.patch` draws the upper arm of the plus as a C2 unit.
+
+| Figure (extracted layout, `signoff run signoff/filter_caps.toml -j 2`) | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| C1 | 5.010 pF | 5.507 pF | 4.513 pF |
+| C2 | 10.020 pF | 11.014 pF | 9.027 pF |
+| C2/C1 | 2.0000 | 2.0000 | 2.0000 |
+| C2/C1 with the planted fault | 2.7504 | 2.7503 | 2.7504 |
+
+The wiring that Magic extracts (`signoff extract signoff/filter_caps.toml filter_caps`), apart from the units themselves:
+
+| Node | Wiring | Of it to the other plate of its own capacitor |
+|---|---|---|
+| n1 | 58.8 fF | 10.8 fF (n3) |
+| n2 | 66.7 fF | 21.7 fF (c2_bottom) |
+| n3 | 41.7 fF | 10.8 fF (n1) |
+| c2_bottom | 111.3 fF | 21.7 fF (n2) |
+| vcm | 13.0 fF | |
+
+n2 and n3 couple to each other by 9.3 fF. Their plates face each other across ten gaps of the array, and the strip that joins the C2 halves runs 1.78 um from the top plate of the upper C1 arm. The rest of their wiring goes to vss (14.9 fF on n2, 1.9 fF on n3) and to the substrate (19.3 and 19.4 fF). The port wire of n3 runs 150 um along the band below the array. n1 carries 42.4 fF to vss and the substrate, against the 100 fF estimate of `xc1_bottom` that the schematic still holds.
