@@ -100,7 +100,7 @@ datasheet-plots: venv
 LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_cell_ratio.gds keeper.gds hold.gds gm_core.gds)
 
 LVS_NETLISTS := $(addprefix build/spice/lvs/,gm_core.spice gm_cell.spice gm_cell_ratio.spice biquad.spice doorway_biquad.spice) \
-  build/spice/mode_decoder_routed.spice
+  build/spice/mode_decoder_routed.spice build/spice/lvs/filter_caps.spice
 BLOCK_GDS := $(addprefix build/layout/,filter_caps.gds c2_lead.gds buffer.gds)
 
 layout: $(LAYOUT_GDS) $(BLOCK_GDS) build/layout/doorway_biquad.gds $(LVS_NETLISTS)
@@ -120,6 +120,12 @@ build/layout/doorway_biquad.gds: KLAYOUT_TMP := build/layout/tmp_top
 build/layout/doorway_biquad.gds: layout/doorway_biquad.py $(LAYOUT_GDS) $(BLOCK_GDS) $(FLOW_GDS)
 	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -rd out=build/layout -r layout/doorway_biquad.py
+
+# filter_caps draws cap_cmim units only and takes LAYERS from gm_core's script
+build/layout/filter_caps.gds: KLAYOUT_TMP := build/layout/tmp_filter_caps
+build/layout/filter_caps.gds: layout/filter_caps.py layout/gm_core.py
+	mkdir -p $(KLAYOUT_TMP)
+	$(KLAYOUT) -rd out=build/layout -r layout/filter_caps.py
 
 # LVS refuses ideal elements, so gm_core and gm_cell are compared without the wire loads read from
 # gm_core's drawing, and the schematic files are given one by one without their includes.
