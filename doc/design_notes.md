@@ -273,3 +273,17 @@ A notch run fell from 16.9 to 9.0 s of CPU and an all-pass run from 11.4 to 8.1 
 ## The all-pass input range narrowed
 
 `make input-range` on the resized cells (commit 8d12d54, extracted gm_core) puts the input range of AP at 34 mVpp at slow_cold and 37 mVpp at typical, against about 58 mVpp before, and that of band-stop at 95 mVpp at slow_cold. HPZ+ keeps about 45 to 50 mVpp. The cause was not isolated. The likely one is the OTA3 fraction, whose single driven finger sees the whole input on its gate without the degeneration that a full cell's pair shares, so it adds a cubic term at a twentieth of a cell. No row asks for the input range of AP. The datasheet gives the new figures.
+
+## Identical fingers lengthened the C2 lead
+
+The drawn C2 lead interdigitates the replica and the triode device from one 2/1 unit finger, so the replica is now two fingers of 2 um and the triode device thirty, in place of four fingers of 1 um and fifteen of 4 um. The lead had rested on that difference in finger width as well as on the ratio of 15. With identical fingers, the resistance from bottom to vss at the code-8 current is 5.19 kOhm at typical (benches/c2_lead.sp on the schematic, and the same to four digits on Magic's extraction) against 4.04 kOhm before, and 4.91 against 3.24 kOhm at slow_cold. Units of 0.5, 1 and 4 um give 5.08 to 5.18 kOhm, so no other unit restores the old value.
+
+The lead was not set again. `signoff sim` of the bench `notch` at typical over codes 0, 8 and 15 (schematic lead, extracted gm_core, no mismatch) gave these depths:
+
+| Code | Before, 27 C | After, 27 C | Before, -40 and 85 C | After, -40 and 85 C |
+|---|---|---|---|---|
+| 0 | 46.2 dB | 28.7 dB | 51.1 and 48.0 dB | 27.2 and 30.6 dB |
+| 8 | 85.4 dB | 33.1 dB | 57.0 and 51.8 dB | 31.0 and 36.1 dB |
+| 15 | 41.3 dB | 36.5 dB | 35.8 and 70.6 dB | 32.6 and 45.5 dB |
+
+The notch position moved by at most 0.14% (code 0, 0.56% to 0.70% from f0). The row `notch_depth` misses at code 0 and -40 C (27.2 dB against 30 dB). `benches/lag_budget.sp` on the schematic gives a net lead of +51, +26 and +7 mrad at codes 0, 8 and 15, where it gave +3, -7 and -2 mrad before.
