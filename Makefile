@@ -89,11 +89,16 @@ LAYOUT_GDS := $(addprefix build/layout/,tune_bank.gds gm_cell.gds gm_cell_ratio.
 
 LVS_NETLISTS := build/spice/lvs/gm_core.spice build/spice/lvs/gm_cell.spice build/spice/lvs/gm_cell_ratio.spice
 
-layout: $(LAYOUT_GDS) $(LVS_NETLISTS)
+layout: $(LAYOUT_GDS) $(LVS_NETLISTS) build/layout/c2_lead.gds
 
 $(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice/gm_cell_ratio.spice spice/keeper.spice spice/hold.spice spice/tune_bank.spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
+
+# The C2 lead borrows the row drawer of gm_core, but draws in a TMPDIR of its own.
+build/layout/c2_lead.gds: layout/c2_lead.py layout/gm_core.py
+	mkdir -p build/layout/tmp_c2_lead
+	$(KLAYOUT:build/layout/tmp=build/layout/tmp_c2_lead) -rd out=build/layout -r layout/c2_lead.py
 
 # LVS refuses ideal elements, so gm_core and gm_cell are compared without their estimated wire loads.
 build/spice/lvs/%.spice: spice/%.spice

@@ -12,7 +12,7 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. `layout/c2_lead.py` writes `c2_lead.gds` in the same target, with the row drawer of the gm_core script and a `TMPDIR` of its own under `build/layout/tmp_c2_lead`. GDS files are never committed. The gm_core script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
 
 | Target or command | Result |
 |---|---|
@@ -21,9 +21,10 @@ The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.g
 | `make layout-image` | `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
 | `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of the script |
 | `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell and gm_cell_ratio drawings on their own |
+| `signoff run signoff/c2_lead.toml` | DRC, LVS, extraction and the resistance row of the C2 lead |
 | `signoff run layout/tune_bank.toml` | the tune_bank drawing on its own, with the code-current row of `benches/tune_bank_code.sp` |
 
-The bank and the cells are checked inside gm_core, so `signoff/` holds only `gm_core.toml` for the layout, and CI runs it after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
+The bank and the cells are checked inside gm_core, so `signoff/` holds `gm_core.toml` and `c2_lead.toml` for the layout, and CI runs both after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
 
 The rows of `signoff/gm_core.toml` simulate Magic's own netlist. signoff refuses a netlist of the project's own that does not match the schematic, and the planted fault never matches, so the merged netlist of `make pex` would hide it. You can still sign off the merged netlist with `-D pex=build/spice/pex/gm_core.spice` after `make pex`.
 
@@ -148,6 +149,31 @@ The tail mirror is the bottom array, 0.5/20 nmos units in one column of 36 rows,
 The gm_cell_ratio (55.2 by 322.5 um) is the gm_cell with an output mirror of 8.4/16.8, whose row is wider than the input pair and sets the width of the cell. It widens gm_core to 802.2 um. Its mirror row is drawn in the order mir2, nc2, nc1, mir1, sm1, sm2, so that out leaves the cell in the same column as in the gm_cell, and the exits of both cell types take the same places in gm_core.
 
 The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows of 6/0.5 fingers, `DABBAABBAD`, and its output mirror as two rows of 9/2 pmos fingers, `DABBAD`. The tail and the tail switch are one row with ten fingers each. The hold (34.5 by 26.6 um) is three rows of single devices.
+
+## C2 lead
+
+The C2 lead (77.4 by 17.3 um) is one paired array of 2/1 nmos unit fingers, in which R is a replica finger (ilead) and T a triode finger (inner), with a dummy at each row end:
+
+```
+DTTTTTTTRTTTTTTTTD
+DTTTTTTTTRTTTTTTTD
+```
+
+The two rows are point-symmetric about the centre, so the two replica fingers and the thirty triode fingers share one centroid, and a tap takes the middle slot of each row. The array sends its drains down beside the sources, which keeps the shared channel for the gates. It is drawn with its tracks leaving to the left and then mirrored, so that inner, ilead and vss leave it to the right. The 4 by 14.5 um rppd stands upright beside it, its lower head on the inner track. The ilead and vss tracks pass under and over the rppd body to the right edge.
+
+| Port | Layer | Position (um) | Edge |
+|---|---|---|---|
+| bottom | Metal2 | 74.165, 17.19 | top |
+| ilead | Metal2 | 77.215, 0.15 | right |
+| vss | Metal2 | 77.215, 1.75 | right |
+
+`signoff run signoff/c2_lead.toml -j 2` ended in SIGNOFF PASS with 0 DRC errors, an LVS match against `spice/c2_lead.spice`, 1,341.5 um2 and 75.0 fF of extracted wiring. Its row reads the small-signal resistance from bottom to vss at 1 kHz with 0.594 uA (code 8) into ilead, on Magic's extraction:
+
+| Row | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| lead_resistance_code8 | 4.4 to 6.0 kOhm | 5.194 kOhm | 4.906 kOhm | 5.301 kOhm |
+
+The limit lies 15% either side of the typical schematic value. Half of the triode fingers give 9.43 kOhm and half of the replica fingers 3.30 kOhm at typical on the schematic, so a lost half of either device fails the row.
 
 ## Results
 
