@@ -10,15 +10,15 @@ from gm_core import LAYERS, array, draw, write
 # Unit finger, width and length in um
 UNIT = (2.0, 1.0)
 
-# Replica (R, 2 units) and triode device (T, 30 units), point-symmetric about the centre, D a dummy
+# Replica (R, 2 units) and triode device (T, 44 units), point-symmetric about the centre, D a dummy
 PATTERN = """
-DTTTTTTTRTTTTTTTTD
-DTTTTTTTTRTTTTTTTD
+DTTTTTTTTTTTRTTTTTTTTTTTD
+DTTTTTTTTTTTRTTTTTTTTTTTD
 """
 LEGS = {"R": ("ilead", "ilead", "vss"), "T": ("inner", "ilead", "vss")}
 
 # Fixed resistor, um
-RESISTOR = (4.0, 14.5)
+RESISTOR = (4.0, 18.0)
 RESISTOR_GAP = 2.0
 EDGE_MARGIN = 1.0
 RISE = 1.0

@@ -8,7 +8,7 @@ xreplica ilead ilead vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=1.36p ps=9.
 * Hold the bottom plate through the triode device
 * At Vds = 0 the device conducts about n times the replica gm for each replica width, so
 * the lead w C2 R follows the 1/gm part of 1/Gm. rppd in series follows the degeneration part.
-xtriode inner ilead vss vss sg13_lv_nmos w=60u l=1u ng=30 as=20.4p ad=20.4p ps=140.4u pd=140.4u $ 15 replicas, 30 unit fingers interdigitated with the replica's
-xfixed bottom inner vss rppd w=4u l=14.5u b=0 $ about 940 Ohm, the same sheet as xrdeg, takes the lag that grows with f0
+xtriode inner ilead vss vss sg13_lv_nmos w=88u l=1u ng=44 as=29.92p ad=29.92p ps=205.92u pd=205.92u $ 22 replicas, 44 unit fingers interdigitated with the replica's
+xfixed bottom inner vss rppd w=4u l=18u b=0 $ about 1.18 kOhm, the same sheet as xrdeg, takes the lag that grows with f0
 
 .ends c2_lead

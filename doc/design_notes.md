@@ -278,7 +278,7 @@ A notch run fell from 16.9 to 9.0 s of CPU and an all-pass run from 11.4 to 8.1 
 
 The drawn C2 lead interdigitates the replica and the triode device from one 2/1 unit finger, so the replica is now two fingers of 2 um and the triode device thirty, in place of four fingers of 1 um and fifteen of 4 um. The lead had rested on that difference in finger width as well as on the ratio of 15. With identical fingers, the resistance from bottom to vss at the code-8 current is 5.19 kOhm at typical (benches/c2_lead.sp on the schematic, and the same to four digits on Magic's extraction) against 4.04 kOhm before, and 4.91 against 3.24 kOhm at slow_cold. Units of 0.5, 1 and 4 um give 5.08 to 5.18 kOhm, so no other unit restores the old value.
 
-The lead was not set again. `signoff sim` of the bench `notch` at typical over codes 0, 8 and 15 (schematic lead, extracted gm_core, no mismatch) gave these depths:
+Before the lead was set again, `signoff sim` of the bench `notch` at typical over codes 0, 8 and 15 (schematic lead, extracted gm_core, no mismatch) gave these depths:
 
 | Code | Before, 27 C | After, 27 C | Before, -40 and 85 C | After, -40 and 85 C |
 |---|---|---|---|---|
@@ -286,4 +286,43 @@ The lead was not set again. `signoff sim` of the bench `notch` at typical over c
 | 8 | 85.4 dB | 33.1 dB | 57.0 and 51.8 dB | 31.0 and 36.1 dB |
 | 15 | 41.3 dB | 36.5 dB | 35.8 and 70.6 dB | 32.6 and 45.5 dB |
 
-The notch position moved by at most 0.14% (code 0, 0.56% to 0.70% from f0). The row `notch_depth` misses at code 0 and -40 C (27.2 dB against 30 dB). `benches/lag_budget.sp` on the schematic gives a net lead of +51, +26 and +7 mrad at codes 0, 8 and 15, where it gave +3, -7 and -2 mrad before.
+The notch position moved by at most 0.14% (code 0, 0.56% to 0.70% from f0). The row `notch_depth` missed at code 0 and -40 C (27.2 dB against 30 dB). `benches/lag_budget.sp` on the schematic gave a net lead of +51, +26 and +7 mrad at codes 0, 8 and 15, where it gave +3, -7 and -2 mrad before.
+
+The replica stays at two units, so the count of triode units and the rppd length set the lead again. The count must be even, because the two rows hold the same number of units with a replica finger in the middle of each. A sweep of `benches/lag_budget.sp` (plain ngspice, schematic, typical, 27 C) gave these net figures at codes 0, 8 and 15, with the resistance from `benches/c2_lead.sp` (schematic, typical):
+
+| Triode units | rppd length | Resistance at code 8 | Net at code 0 | Net at code 8 | Net at code 15 |
+|---|---|---|---|---|---|
+| 30 | 14.5 um | 5.19 kOhm | +50.7 mrad | +25.7 mrad | +7.0 mrad |
+| 38 | 14.5 um | 4.30 kOhm | +18.5 mrad | +0.6 mrad | -4.0 mrad |
+| 42 | 14.5 um | 3.98 kOhm | +7.0 mrad | -8.5 mrad | -8.0 mrad |
+| 46 | 14.5 um | 3.72 kOhm | -2.6 mrad | -16.0 mrad | -11.2 mrad |
+| 40 | 12 um | 3.97 kOhm | +10.4 mrad | -8.8 mrad | -15.0 mrad |
+| 42 | 16 um | 4.08 kOhm | +8.2 mrad | -5.7 mrad | -2.6 mrad |
+| 44 | 16 um | 3.94 kOhm | +3.2 mrad | -9.6 mrad | -4.3 mrad |
+| 42 | 18 um | 4.21 kOhm | +9.9 mrad | -2.0 mrad | +4.5 mrad |
+| 44 | 18 um | 4.07 kOhm | +4.9 mrad | -5.9 mrad | +2.8 mrad |
+| 46 | 18 um | 3.95 kOhm | +0.3 mrad | -9.5 mrad | +1.2 mrad |
+| 50 | 24 um | 4.12 kOhm | -2.7 mrad | -4.7 mrad | +19.7 mrad |
+
+A longer rppd narrows the gap between codes 0 and 8 but lifts code 15 faster (50 units with 24 um), so no setting brings all three to zero. Two settings near the middle were run on the whole filter with `signoff sim signoff/doorway_biquad.toml notch --corner typ,slow_cold,fast_hot --samples 0 --at code=0,8,15 --at temp=-40,85 -j 3` (schematic lead, extracted gm_core, no mismatch). The worst depth of each code over the three corners and both temperature ends:
+
+| Attempt | Lead | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|---|
+| L1 | 42 units, 18 um | 32.4 dB (slow_cold, -40 C) | 34.8 dB (slow_cold, -40 C) | 32.8 dB (typical, -40 C) |
+| L2, kept | 44 units, 18 um | 33.8 dB (slow_cold, -40 C) | 34.9 dB (fast_hot, 85 C) | 33.1 dB (slow_cold, 85 C) |
+
+Comparing the two runs gives the sign of each residual. The residual moves from lead towards lag as the temperature rises, and at code 8 it runs from about +22 mrad at slow_cold and -40 C to about -25 mrad at fast_hot and 85 C. The lead count only shifts this spread, so the 40 dB stretch at code 8 cannot be met at both ends. Scratch copies of `benches/lag_budget.sp` with `.temp` show the same at typical. The net at code 8 falls by 18 to 24 mrad from -40 to 85 C at every setting tried, and the smallest fall (36 units, 8 um) came with -25 mrad at code 15 at 27 C. Code 15 at slow_cold and 85 C moved by under 2 mrad between L1 and L2, because it is set by the headroom of xpc2 (see "Crossings").
+
+The lead is now 44 triode units (22 replicas) with 18 um of rppd (about 1.18 kOhm), which puts the net at +4.9, -5.9 and +2.8 mrad at codes 0, 8 and 15 in `benches/lag_budget.sp`. The whole filter (schematic lead, extracted gm_core, the command above with `--out build/signoff/lead/notch_44_18`, and at 27 C a typical run of the same bench) gives these depths and notch errors:
+
+| Corner | Temperature | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|---|
+| typ | 27 C | 44.4 dB, +0.57% | 63.0 dB, +0.82% | 38.4 dB, +2.21% |
+| typ | -40 C | 38.1 dB, +0.65% | 42.1 dB, +1.03% | 33.2 dB, +2.32% |
+| typ | 85 C | 70.4 dB, +0.55% | 44.4 dB, +0.74% | 58.3 dB, +2.18% |
+| slow_cold | -40 C | 33.8 dB, +0.48% | 36.1 dB, +0.77% | 41.7 dB, +2.14% |
+| slow_cold | 85 C | 41.6 dB, +0.35% | 51.0 dB, +0.49% | 33.1 dB, +1.48% |
+| fast_hot | -40 C | 53.7 dB, +0.89% | 51.2 dB, +1.27% | 36.5 dB, +2.63% |
+| fast_hot | 85 C | 38.2 dB, +0.84% | 34.9 dB, +0.96% | 47.8 dB, +2.20% |
+
+The rows `notch_depth`, `notch_depth_code_ends` and `notch_position_code_ends` are met on this run, with 33.1 dB worst and a notch error of at most +2.63%. The stretch row `notch_depth_stretch` misses at 8 of the 18 points, among them code 8 at slow_cold and -40 C (36.1 dB) and at fast_hot and 85 C (34.9 dB). The resistance row of the lead was set again around the new typical value (see the layout guide, section "C2 lead").

@@ -152,28 +152,28 @@ The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows 
 
 ## C2 lead
 
-The C2 lead (77.4 by 17.3 um) is one paired array of 2/1 nmos unit fingers, in which R is a replica finger (ilead) and T a triode finger (inner), with a dummy at each row end:
+The C2 lead (104.0 by 20.8 um) is one paired array of 2/1 nmos unit fingers, in which R is a replica finger (ilead) and T a triode finger (inner), with a dummy at each row end:
 
 ```
-DTTTTTTTRTTTTTTTTD
-DTTTTTTTTRTTTTTTTD
+DTTTTTTTTTTTRTTTTTTTTTTTD
+DTTTTTTTTTTTRTTTTTTTTTTTD
 ```
 
-The two rows are point-symmetric about the centre, so the two replica fingers and the thirty triode fingers share one centroid, and a tap takes the middle slot of each row. The array sends its drains down beside the sources, which keeps the shared channel for the gates. It is drawn with its tracks leaving to the left and then mirrored, so that inner, ilead and vss leave it to the right. The 4 by 14.5 um rppd stands upright beside it, its lower head on the inner track. The ilead and vss tracks pass under and over the rppd body to the right edge.
+The two rows are point-symmetric about the centre, so the two replica fingers and the 44 triode fingers share one centroid. Two taps split each row into three runs. The array sends its drains down beside the sources, which keeps the shared channel for the gates. It is drawn with its tracks leaving to the left and then mirrored, so that inner, ilead and vss leave it to the right. The 4 by 18 um rppd stands upright beside it, its lower head on the inner track. The ilead and vss tracks pass under and over the rppd body to the right edge.
 
 | Port | Layer | Position (um) | Edge |
 |---|---|---|---|
-| bottom | Metal2 | 74.165, 17.19 | top |
-| ilead | Metal2 | 77.215, 0.15 | right |
-| vss | Metal2 | 77.215, 1.75 | right |
+| bottom | Metal2 | 100.805, 20.69 | top |
+| ilead | Metal2 | 103.855, 0.15 | right |
+| vss | Metal2 | 103.855, 1.75 | right |
 
-`signoff run signoff/c2_lead.toml -j 2` ended in SIGNOFF PASS with 0 DRC errors, an LVS match against `spice/c2_lead.spice`, 1,341.5 um2 and 75.0 fF of extracted wiring. Its row reads the small-signal resistance from bottom to vss at 1 kHz with 0.594 uA (code 8) into ilead, on Magic's extraction:
+`signoff run signoff/c2_lead.toml -j 2` ended in SIGNOFF PASS with 0 DRC errors, an LVS match against `spice/c2_lead.spice`, 2,167.5 um2 and 103.3 fF of extracted wiring. Its row reads the small-signal resistance from bottom to vss at 1 kHz with 0.594 uA (code 8) into ilead, on Magic's extraction:
 
 | Row | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| lead_resistance_code8 | 4.4 to 6.0 kOhm | 5.194 kOhm | 4.906 kOhm | 5.301 kOhm |
+| lead_resistance_code8 | 3.5 to 4.7 kOhm | 4.073 kOhm | 3.924 kOhm | 4.098 kOhm |
 
-The limit lies 15% either side of the typical schematic value. Half of the triode fingers give 9.43 kOhm and half of the replica fingers 3.30 kOhm at typical on the schematic, so a lost half of either device fails the row.
+The limit lies 15% either side of the typical schematic value (4.07 kOhm). Half of the triode fingers give 6.96 kOhm and half of the replica fingers 2.78 kOhm at typical on the schematic (`benches/c2_lead.sp` on scratch copies of the lead), so a lost half of either device fails the row.
 
 ## Results
 
