@@ -121,6 +121,12 @@ build/layout/doorway_biquad.gds: layout/doorway_biquad.py $(LAYOUT_GDS) $(BLOCK_
 	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -rd out=build/layout -r layout/doorway_biquad.py
 
+# The C2 lead uses the row drawer of gm_core, in a TMPDIR of its own
+build/layout/c2_lead.gds: KLAYOUT_TMP := build/layout/tmp_c2_lead
+build/layout/c2_lead.gds: layout/c2_lead.py layout/gm_core.py spice/c2_lead.spice
+	mkdir -p $(KLAYOUT_TMP)
+	$(KLAYOUT) -rd out=build/layout -r layout/c2_lead.py
+
 # filter_caps draws cap_cmim units only and takes LAYERS from gm_core's script
 build/layout/filter_caps.gds: KLAYOUT_TMP := build/layout/tmp_filter_caps
 build/layout/filter_caps.gds: layout/filter_caps.py layout/gm_core.py
