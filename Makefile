@@ -139,21 +139,34 @@ build/spice/lvs/%.spice: spice/%.spice
 	mkdir -p build/spice/lvs
 	grep -v -i -e cparasitic -e '^\.include' $< > $@
 
-# The project's extraction of gm_core: Magic's netlist (signoff extract) with its fingers merged,
-# which the main configuration simulates in place of Magic's through the cell's `extracted` key.
-pex: build/spice/pex/gm_core.spice
+# The project's extractions: Magic's netlist (signoff extract) with its fingers merged and its
+# floating metal dropped. The main configuration simulates the whole IP's through the cell's
+# `extracted` key, and the model bench characterises each block on its own.
+BLOCKS := gm_core filter_caps c2_lead buffer
+PEX_NETLISTS := $(addprefix build/spice/pex/,$(addsuffix .spice,$(BLOCKS) doorway_biquad))
 
-build/spice/pex/gm_core.spice: $(LAYOUT_GDS) $(LVS_NETLISTS) scripts/merge_fingers.py signoff/gm_core.toml
+pex: $(PEX_NETLISTS)
+
+$(addprefix build/spice/pex/,$(addsuffix .spice,$(BLOCKS))): build/spice/pex/%.spice: build/layout/%.gds signoff/%.toml $(LVS_NETLISTS) scripts/merge_fingers.py
 	mkdir -p build/spice/pex build/extracted/magic
-	signoff extract signoff/gm_core.toml gm_core --to build/extracted/magic
-	python3 scripts/merge_fingers.py build/extracted/magic/gm_core.spice $@
+	signoff extract signoff/$*.toml $* --to build/extracted/magic
+	python3 scripts/merge_fingers.py build/extracted/magic/$*.spice $@
+
+build/spice/pex/doorway_biquad.spice: build/layout/doorway_biquad.gds signoff/doorway_biquad_layout.toml $(LVS_NETLISTS) scripts/merge_fingers.py
+	mkdir -p build/spice/pex build/extracted/magic
+	signoff extract signoff/doorway_biquad_layout.toml doorway_biquad --to build/extracted/magic
+	python3 scripts/merge_fingers.py build/extracted/magic/doorway_biquad.spice $@
+
+# Every drawing's own configuration: DRC, LVS, extraction, its row and its planted fault
+DRAWN_CONFIGS := gm_core filter_caps c2_lead buffer doorway_biquad_layout
 
 layout-signoff: layout pex
-	signoff run signoff/gm_core.toml
+	status=0; for config in $(DRAWN_CONFIGS); do signoff run signoff/$$config.toml || status=1; done; exit $$status
 
-layout-image: build/layout/tune_bank.gds build/layout/gm_core.gds scripts/layout_png.py
+layout-image: build/layout/tune_bank.gds build/layout/gm_core.gds build/layout/doorway_biquad.gds scripts/layout_png.py
 	$(KLAYOUT) -rd gds=build/layout/tune_bank.gds -rd png=doc/tune_bank.png -r scripts/layout_png.py
 	$(KLAYOUT) -rd gds=build/layout/gm_core.gds -rd png=doc/gm_core.png -rd width=800 -rd height=520 -r scripts/layout_png.py
+	$(KLAYOUT) -rd gds=build/layout/doorway_biquad.gds -rd png=doc/doorway_biquad.png -rd width=800 -rd height=620 -r scripts/layout_png.py
 
 test: venv decoder
 	$(PYTHON) -m pytest -ra model/tests tests
@@ -167,8 +180,11 @@ signoff: decoder layout pex model
 sim: decoder layout pex model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-bandstop: decoder layout pex
-	signoff sim $(CONFIG) function --corner typ
+# The band-stop function at typical, and the plot of its input and output
+bandstop: decoder layout pex model venv
+	signoff sim $(CONFIG) function --corner typ --out build/signoff/bandstop
+	$(PYTHON) scripts/datasheet_plots.py waves build/signoff/bandstop/spec/function/typ doc/bandstop.png \
+	  --run "make bandstop, extracted whole cell, commit $$(git rev-parse --short HEAD)"
 
 # The mismatch rows at code 15, where the spread is smallest, which the sign-off leaves out.
 # About 25 CPU-minutes.
@@ -188,7 +204,7 @@ crossings: decoder layout pex
 	exit $$status
 
 # Every bench and row of the main configuration on Magic's own extraction, as a check of the merge
-MAGIC := -D core_extracted=
+MAGIC := -D ip_extracted=
 
 magic-extracted: decoder layout pex
 	signoff sim $(CONFIG) $(shell sed -n 's/^deck = "benches\/\(.*\)\.sp"/\1/p' $(CONFIG)) $(MAGIC) -j $(shell nproc) --out build/signoff/magic_extracted

@@ -42,10 +42,16 @@ reset
 * A reset drops the list of saved vectors, so the list follows it.
 save v(pilot_in_i) v(pilot_in_q) v(pilot_out_i) v(pilot_out_q)
 save v(pass_in_i) v(pass_in_q) v(pass_out_i) v(pass_out_q)
+save v(sig) v(vout)
 let stop_time = 20e-6 + 10/$notch_value
 set window_stop = "$&stop_time"
 set window_start = 20e-6
 tran 20n $window_stop 0 20n
+
+* Write the input and output waveforms for the plot of make bandstop
+set wr_singlescale
+set wr_vecnames
+wrdata function_waves.txt v(sig) v(vout)
 meas tran pilot_in_c avg v(pilot_in_i) from=$window_start to=$window_stop
 meas tran pilot_in_s avg v(pilot_in_q) from=$window_start to=$window_stop
 meas tran pilot_out_c avg v(pilot_out_i) from=$window_start to=$window_stop

@@ -3,6 +3,7 @@
     python3 scripts/datasheet_plots.py responses RUN CSV --commit HASH   every mode's response, from bench responses
     python3 scripts/datasheet_plots.py notch SPEC CSV --run WORDS        notch position of every Monte Carlo sample
     python3 scripts/datasheet_plots.py plot RECORDS OUT                  the PNG plots, from the CSV records
+    python3 scripts/datasheet_plots.py waves RUN PNG --run WORDS         input and output of bench function
 """
 
 import argparse
@@ -15,6 +16,10 @@ MODE_NAMES = {0: "DT", 1: "HP1", 2: "HP2", 3: "BS", 4: "HPZ", 5: "HPZ+", 6: "AP"
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 SAMPLE = re.compile(r"^([a-z_]+?)_code_(\d+)(?:\.0)?_sample_(\d+)$")
 NOTCH = re.compile(rf"^\s*notch_error_pct\s*=\s*({NUMBER})\s*$", re.MULTILINE)
+
+
+# The function bench reads its tones from 20 us on, after the enable edge and the settling
+SETTLED = 20e-6
 
 
 class PlotError(Exception):
@@ -53,7 +58,7 @@ def collect_responses(run, out, commit):
             raise PlotError(f"{run}: mode {MODE_NAMES[mode]} is on another frequency grid")
     with open(out, "w", newline="") as handle:
         handle.write("# gain from vin to vout of every mode at code 8, typ, 27 C, 2 pF load\n")
-        handle.write(f"# bench responses on the extracted gm_core and the schematic of the other blocks, commit {commit}\n")
+        handle.write(f"# bench responses on the extraction of the whole drawn cell, commit {commit}\n")
         handle.write("# made by: make responses (scripts/datasheet_plots.py responses)\n")
         writer = csv.writer(handle)
         writer.writerow(["frequency_hz"] + [f"{MODE_NAMES[mode]}_db" for mode in MODE_NAMES])
@@ -188,6 +193,54 @@ def plot(records, out):
     plt.close(figure)
 
 
+def read_waves(path):
+    """Time, input and output columns that wrdata wrote with one scale and vector names."""
+    if not path.is_file():
+        raise PlotError(f"{path}: no waveforms")
+    lines = path.read_text().split("\n")
+    if lines[0].split() != ["time", "v(sig)", "v(vout)"]:
+        raise PlotError(f"{path}: not the waveforms of time, v(sig) and v(vout)")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields):
+            raise PlotError(f"{path}:{number}: unreadable line")
+        rows.append(tuple(float(field) for field in fields))
+    if len(rows) < 100:
+        raise PlotError(f"{path}: {len(rows)} points")
+    times = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise PlotError(f"{path}: the times do not rise")
+    return rows
+
+
+def plot_waves(run, out, run_words):
+    """Input and output of the band-stop run, each about its own mean."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = [row for row in read_waves(Path(run) / "function_waves.txt") if row[0] >= SETTLED]
+    if len(rows) < 100:
+        raise PlotError(f"{run}: {len(rows)} points after {SETTLED*1e6:g} us")
+    times = [row[0]*1e6 for row in rows]
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
+    for axis, column, name in ((axes[0], 1, "input (vin source)"), (axes[1], 2, "output (vout)")):
+        values = [row[column] for row in rows]
+        middle = sum(values[len(values)//2:])/len(values[len(values)//2:])
+        axis.plot(times, [(value - middle)*1e3 for value in values], linewidth=0.7)
+        axis.set_ylabel(f"{name}, mV")
+        axis.grid(True, alpha=0.3)
+    axes[1].set_xlabel("time, us")
+    axes[0].set_title(f"Band-stop at code 8: pilot at the notch and a tone a decade below, after {SETTLED*1e6:g} us\n"
+                      f"{run_words}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    return len(rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     commands = parser.add_subparsers(dest="command", required=True)
@@ -202,12 +255,18 @@ def main(argv=None):
     plots = commands.add_parser("plot")
     plots.add_argument("records")
     plots.add_argument("out")
+    waves = commands.add_parser("waves")
+    waves.add_argument("run")
+    waves.add_argument("png")
+    waves.add_argument("--run", dest="words", required=True, help="the run that made the waveforms, in words")
     args = parser.parse_args(argv)
     try:
         if args.command == "responses":
             print(f"{collect_responses(args.run, args.csv, args.commit)} frequencies written")
         elif args.command == "notch":
             print(f"{collect_notch(args.spec, args.csv, args.run)} samples written")
+        elif args.command == "waves":
+            print(f"{plot_waves(args.run, args.png, args.words)} points drawn in {args.png}")
         else:
             plot(args.records, args.out)
             print(f"plots written to {args.out}")

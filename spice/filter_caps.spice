@@ -14,9 +14,6 @@ xc1c n3 n1 cap_cmim w=25.765u l=25.765u $ plus arm
 xc1d n3 n1 cap_cmim w=25.765u l=25.765u $ plus arm
 xc1e n3 n1 cap_cmim w=25.765u l=25.765u $ plus arm
 
-* Load the bottom plate of C1
-xc1_bottom n1 vss cparasitic c=100f $ bottom plate and wiring to substrate, estimate; lands on the driven node
-
 * C2, top plate on n2
 * Every bottom plate returns to c2_bottom. On vss C2 would bypass the lead and take the
 * notch below 30 dB.

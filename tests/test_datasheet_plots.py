@@ -64,3 +64,25 @@ def test_plots_are_drawn_from_the_records(tmp_path):
 def test_plot_without_a_record_fails(tmp_path):
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.plot(tmp_path, tmp_path)
+
+
+def test_waves_keep_input_and_output_apart():
+    rows = datasheet_plots.read_waves(CASES / "waves" / "function_waves.txt")
+    assert len(rows) == 400
+    # the case output is half the input about 0.6 V, so swapped columns show
+    peak_in = max(row[1] for row in rows) - 0.6
+    peak_out = max(row[2] for row in rows) - 0.6
+    assert peak_in == pytest.approx(0.01, rel=0.01)
+    assert peak_out == pytest.approx(0.005, rel=0.01)
+
+
+def test_waves_plot_is_written(tmp_path):
+    out = tmp_path / "bandstop.png"
+    assert datasheet_plots.plot_waves(CASES / "waves", out, "case") == 400
+    assert out.stat().st_size > 1000
+
+
+@pytest.mark.parametrize("case", ["waves_garbled", "absent"])
+def test_bad_waves_fail(case):
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.read_waves(CASES / case / "function_waves.txt")

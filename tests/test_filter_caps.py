@@ -44,7 +44,9 @@ def circuit_admittance(tmp_path, netlist):
 def patched_copy(tmp_path):
     copy = tmp_path / "copy"
     (copy / "spice").mkdir(parents=True)
+    (copy / "layout").mkdir()
     shutil.copy(ROOT / "spice/filter_caps.spice", copy / "spice")
+    shutil.copy(ROOT / "layout/filter_caps.py", copy / "layout")
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=copy, check=True, capture_output=True)
     return copy / "spice/filter_caps.spice"
 

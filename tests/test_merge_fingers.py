@@ -74,3 +74,21 @@ def test_bad_netlists_fail(case, message, tmp_path):
     assert done.returncode != 0
     assert message in done.stderr
     assert not output.exists()
+
+
+def test_floating_nets_go_with_their_capacitors(tmp_path):
+    done, output = merge("floating.spice", tmp_path)
+    assert done.returncode == 0, done.stderr
+    print(done.stdout)
+    text = output.read_text()
+    assert "piece" not in text
+    assert "Cw2 a vss 1.0e-15" in text
+    # A net with a device on it stays, although Magic gave it a floating-node resistor
+    assert "Rfloat1 tied 0 1e15" in text and "Cw3 tied vss" in text
+    assert "1 floating nets dropped with 0.5 fF" in text.splitlines()[0]
+
+
+def test_a_floating_resistor_off_ground_fails(tmp_path):
+    done, output = merge("floating_garbled.spice", tmp_path)
+    assert done.returncode != 0
+    assert "not to ground" in done.stderr
