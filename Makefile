@@ -154,7 +154,7 @@ $(addprefix build/spice/pex/,$(addsuffix .spice,$(BLOCKS))): build/spice/pex/%.s
 
 build/spice/pex/doorway_biquad.spice: build/layout/doorway_biquad.gds signoff/doorway_biquad_layout.toml $(LVS_NETLISTS) scripts/merge_fingers.py
 	mkdir -p build/spice/pex build/extracted/magic
-	signoff extract signoff/doorway_biquad_layout.toml doorway_biquad --to build/extracted/magic
+	signoff extract signoff/doorway_biquad_layout.toml doorway_biquad -D ip_extracted= --to build/extracted/magic
 	python3 scripts/merge_fingers.py build/extracted/magic/doorway_biquad.spice $@
 
 # Every drawing's own configuration: DRC, LVS, extraction, its row and its planted fault

@@ -15,11 +15,11 @@ SOURCES = {
     "buffer_pm": "schematic block bench",
     "vga_pm": "schematic block bench",
     "gm_cell": "schematic block bench",
-    "model": "model against extracted gm_core",
+    "model": "model against the extracted whole cell",
     "logic": "RTL and mapped netlist",
     "flow": "routed decoder",
 }
-DEFAULT_SOURCE = "extracted gm_core"
+DEFAULT_SOURCE = "extracted whole cell"
 
 
 class TableError(Exception):

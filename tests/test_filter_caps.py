@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-PATCH = ROOT / "tests/faults/c2_half_units.patch"
+PATCH = ROOT / "tests/faults/caps_half_area.patch"
 sys.path.insert(0, str(ROOT / "model"))
 
 import model_bench  # noqa: E402
@@ -103,15 +103,15 @@ def test_filter_caps_at_typical(tmp_path):
         assert caps[f"shunt_{node}"] < 1e-15, node
 
 
-def test_planted_slip_halves_the_card_c2(tmp_path):
+def test_planted_slip_halves_the_card_c1_and_c2(tmp_path):
     runs = known_data(KNOWN)
     runs["caps"] = circuit_admittance(tmp_path / "design", ROOT / "spice/filter_caps.spice")
     design = card(model_bench.fit_code(runs))
     runs["caps"] = circuit_admittance(tmp_path / "slip", patched_copy(tmp_path))
     slip = card(model_bench.fit_code(runs))
-    print(f"card c2 {design['c2']:.4g} F, with the slip {slip['c2']:.4g} F")
-    assert slip["c2"] == pytest.approx(design["c2"]/2, rel=1e-3)
-    assert slip["c1"] == pytest.approx(design["c1"], rel=1e-6)
+    print(f"card c1 {design['c1']:.4g} and c2 {design['c2']:.4g} F, with the slip {slip['c1']:.4g} and {slip['c2']:.4g} F")
+    assert slip["c2"] == pytest.approx(design["c2"]/2, rel=2e-3)
+    assert slip["c1"] == pytest.approx(design["c1"]/2, rel=2e-3)
 
 
 def test_decks_keep_the_port_counts():

@@ -326,3 +326,21 @@ The lead is now 44 triode units (22 replicas) with 18 um of rppd (about 1.18 kOh
 | fast_hot | 85 C | 38.2 dB, +0.84% | 34.9 dB, +0.96% | 47.8 dB, +2.20% |
 
 The rows `notch_depth`, `notch_depth_code_ends` and `notch_position_code_ends` are met on this run, with 33.1 dB worst and a notch error of at most +2.63%. The stretch row `notch_depth_stretch` misses at 8 of the 18 points, among them code 8 at slow_cold and -40 C (36.1 dB) and at fast_hot and 85 C (34.9 dB). The resistance row of the lead was set again around the new typical value (see the layout guide, section "C2 lead").
+
+## Floating metal in the decoder tripled the cost of a run
+
+Before the rows moved onto the extraction of the whole cell, one notch run (bench `notch` at typical and code 8, with the -40 and 85 C runs of the project rows) was taken on both netlists with `signoff sim ... --samples 0`. On the netlist that the sign-off used until then (gm_core extracted and merged, the other blocks from their schematics) the three runs took 39.1 s of CPU. On the first merged extraction of the whole cell they took 122.6 s, 3.1 times as much, with the same readings within the change of the C2 lead.
+
+Magic gives every piece of metal that touches no device a net of its own, tied to ground by a 1e15 Ohm resistor. The routed decoder holds 2,749 fill cells, and their floating pieces made 2,887 such nets and 12,696 of the whole cell's 19,568 capacitors (949 fF of 18.7 pF). A piece of floating metal only puts a few attofarads in series between its neighbours, so `scripts/merge_fingers.py` now drops every net that no device touches, with its resistor and its capacitors, and reports what it dropped. The notch run then read the same depth to 0.001 dB and the same notch to 0.001%, and took 54.4 s in `signoff sim`. Each run replayed alone in plain ngspice took 12.5, 10.9 and 9.9 s on the old netlist (27, -40 and 85 C) and 12.8, 10.9 and 12.8 s on the whole cell. Lumping coupling capacitors under 10 aF or 100 aF to ground as well made the run no faster (13.9 and 13.8 s), so the remaining capacitors stay as Magic wrote them.
+
+## Decoder pins on every side of its block
+
+The stock flow placed the decoder's pins on all four sides of its 141 by 151 um block, mixed between inputs and outputs, so no set of straight wires could reach them from one side. `flow/pins.tcl` (the flow's IO constraints) now puts the inputs on the left side and the outputs on the right side, which faces gm_core. The routed decoder then matched its netlist in signoff's LVS and passed DRC on its own and inside the whole cell, so it is placed inside the top cell.
+
+## A failing drawing script ended with status 0
+
+The first top-level script stopped with `raise SystemExit("error: ...")` when a wire could not be placed. KLayout ends a script that raises SystemExit with status 0 and prints nothing, so make would have gone on with an old GDS. The script now prints the error and calls `sys.exit(1)`, which KLayout passes on.
+
+## The capacitor slip could no longer be planted in the schematic alone
+
+The planted fault `c2_half_units` took five C2 units out of the schematic of filter_caps. With the whole cell signed off on its extraction, the schematic must match the drawing, so that fault would have broken LVS rather than a row. A version that turned the left half of C2 in the array into dummy units, in both views, shorted n1, n3 and c2_bottom in the drawing, because the exits of filter_caps leave through the dummy row in a fixed order and the C2 port moved across the other exits. The fault is now `caps_half_area`: every unit is drawn and captured at 18.22 um square in place of 25.765 um, half its area, so the two views still match. It is built with `make layout pex`. In a patched copy, `signoff sim` of the bench `f0` at fast_hot read 547.2 kHz at code 0 and -40 C against the limit of 300 kHz.
