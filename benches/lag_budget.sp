@@ -37,13 +37,15 @@ xvload_a vcm n4 n4 n4 ib_load_a vdd vdd 0 gm_cell_ratio
 xvload_b vcm n4 n4 n4 ib_load_b vdd vdd 0 gm_cell_ratio
 ifrac vdd ib_frac {word*31.25n}
 xvfrac vcm n4 vcm n4 ib_frac vdd vdd 0 gm_cell_ratio
+ifrac2 vdd ib_frac2 {word*31.25n}
+xvfrac2 vcm n4 vcm n4 ib_frac2 vdd vdd 0 gm_cell_ratio
 vn2 n2 0 {vcm}
 iota2_a vdd ib_ota2_a {word*31.25n}
 iota2_b vdd ib_ota2_b {word*31.25n}
 xota2_a n4 vcm vcm n2 ib_ota2_a vdd vdd 0 gm_cell
 xota2_b n4 vcm vcm n2 ib_ota2_b vdd vdd 0 gm_cell
 xcn4 n4 0 cap_cmim w=8.2u l=8.2u
-cwire_n4 n4 0 201f
+cwire_n4 n4 0 217f
 
 * C2 and its lead, driven by a current
 ic2 0 c2_top dc 0 ac 1

@@ -38,7 +38,7 @@ ren en_drive en 1k
 rkeep keep_drive ota2_keep 1k
 
 xbank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik
-+ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd 0 tune_bank
++ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ivc7 ilead vdd 0 tune_bank
 
 * Load outputs with a cell input diode
 vm_i1a i1a load_i1a 0
@@ -57,6 +57,7 @@ vm_ivc3 ivc3 load_ivc3 0
 vm_ivc4 ivc4 load_ivc4 0
 vm_ivc5 ivc5 load_ivc5 0
 vm_ivc6 ivc6 load_ivc6 0
+vm_ivc7 ivc7 load_ivc7 0
 vm_ilead ilead load_ilead 0
 xload_i1a load_i1a load_i1a 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_i1b load_i1b load_i1b 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -74,6 +75,7 @@ xload_ivc3 load_ivc3 load_ivc3 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4
 xload_ivc4 load_ivc4 load_ivc4 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ivc5 load_ivc5 load_ivc5 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ivc6 load_ivc6 load_ivc6 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc7 load_ivc7 load_ivc7 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ilead load_ilead load_ilead 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 .control
@@ -92,8 +94,8 @@ op
 let icode = i(vm_i1a)*1e6
 echo "icode_w64_ua = $&icode"
 
-* Compare the fifteen copies
-let copies = vector(15)
+* Compare the sixteen copies
+let copies = vector(16)
 let copies[0] = i(vm_i1a)
 let copies[1] = i(vm_i1b)
 let copies[2] = i(vm_i2a)
@@ -109,6 +111,7 @@ let copies[11] = i(vm_ivc5)
 let copies[12] = i(vm_ivc6)
 let copies[13] = i(vm_ilead)
 let copies[14] = i(vm_i3f)
+let copies[15] = i(vm_ivc7)
 let center = mean(copies)
 let spread = 100*vecmax(abs(copies - center))/center
 echo "copy_spread_pct = $&spread"
@@ -138,7 +141,7 @@ let icode = i(vm_i1a)*1e6
 echo "icode_w127_ua = $&icode"
 
 * Subtract delivered currents and iref from the supply
-let delivered = i(vm_i1a) + i(vm_i1b) + i(vm_i2a) + i(vm_i2b) + i(vm_i3a) + i(vm_i3b) + i(vm_i3f) + i(vm_ik) + i(vm_ibuf) + i(vm_ivc0) + i(vm_ivc1) + i(vm_ivc2) + i(vm_ivc3) + i(vm_ivc4) + i(vm_ivc5) + i(vm_ivc6) + i(vm_ilead)
+let delivered = i(vm_i1a) + i(vm_i1b) + i(vm_i2a) + i(vm_i2b) + i(vm_i3a) + i(vm_i3b) + i(vm_i3f) + i(vm_ik) + i(vm_ibuf) + i(vm_ivc0) + i(vm_ivc1) + i(vm_ivc2) + i(vm_ivc3) + i(vm_ivc4) + i(vm_ivc5) + i(vm_ivc6) + i(vm_ivc7) + i(vm_ilead)
 let bank = (-i(vdd) - 2e-6 - delivered)*1e6
 echo "idd_bank_ua = $&bank"
 

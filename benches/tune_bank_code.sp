@@ -26,7 +26,7 @@ ven en 0 {vdd}
 vkeep ota2_keep 0 0
 
 xbank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik
-+ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd 0 tune_bank
++ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ivc7 ilead vdd 0 tune_bank
 
 * Load every output with a cell input diode, and sense i1a
 vsense_i1a i1a load_i1a 0
@@ -45,6 +45,7 @@ xload_ivc3 ivc3 ivc3 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.
 xload_ivc4 ivc4 ivc4 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ivc5 ivc5 ivc5 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ivc6 ivc6 ivc6 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xload_ivc7 ivc7 ivc7 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ilead ilead ilead 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xload_ibuf ibuf ibuf 0 0 sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 

@@ -54,7 +54,7 @@ rkeep ota2_keep 0 1k
 
 * bias bank, with the outputs this bench does not use loaded by 100 kOhm
 xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik ibuf
-+ ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd 0 tune_bank
++ ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ivc7 ilead vdd 0 tune_bank
 rspare_i1a i1a 0 100k
 rspare_i1b i1b 0 100k
 rspare_i3a i3a 0 100k
@@ -78,6 +78,7 @@ vinject inject 0 dc 0 ac 1
 xload_a vcm n4_feedback n4_feedback n4 ivc4 bias_en vdd 0 gm_cell_ratio
 xload_b vcm n4_feedback n4_feedback n4 ivc5 bias_en vdd 0 gm_cell_ratio
 xload_frac vcm n4_feedback vcm n4 ivc6 bias_en vdd 0 gm_cell_ratio
+xload_frac2 vcm n4_feedback vcm n4 ivc7 bias_en vdd 0 gm_cell_ratio
 
 * Replicas of the load cells keep their negative-input capacitance on n4, which
 * the opened loop would otherwise drop. A single series voltage source cannot open
@@ -89,6 +90,8 @@ xreplica_a vcm n4 n4 replica_out replica_ib_a bias_en vdd 0 gm_cell_ratio
 xreplica_b vcm n4 n4 replica_out replica_ib_b bias_en vdd 0 gm_cell_ratio
 ireplica_frac vdd replica_ib_frac {word*31.25n}
 xreplica_frac vcm n4 vcm replica_out replica_ib_frac bias_en vdd 0 gm_cell_ratio
+ireplica_frac2 vdd replica_ib_frac2 {word*31.25n}
+xreplica_frac2 vcm n4 vcm replica_out replica_ib_frac2 bias_en vdd 0 gm_cell_ratio
 
 * n4 load: OTA2 input gates, the load-loop capacitor and the wiring of the drawn core
 vn3 n3 0 {vcm}
@@ -96,7 +99,7 @@ vn2 n2 0 {vcm}
 xota2a n4 n3 n3 n2 i2a bias_en vdd 0 gm_cell
 xota2b n4 n3 n3 n2 i2b bias_en vdd 0 gm_cell
 xcn4 n4 0 cap_cmim w=8.2u l=8.2u
-xwire_n4 n4 0 cparasitic c=201f
+xwire_n4 n4 0 cparasitic c=217f
 
 .control
 set num_threads=1
@@ -123,6 +126,7 @@ foreach word_value 6 19 117
   alter ireplica_a dc = $&replica_current
   alter ireplica_b dc = $&replica_current
   alter ireplica_frac dc = $&replica_current
+  alter ireplica_frac2 dc = $&replica_current
 
 * Step the gain through A = 0.5, 1 and 2
   foreach gain_case 0.5 1 2

@@ -71,12 +71,13 @@ SOURCE_LEGS = {"R": "pfref_top", "B": "ibuf_top", "K": "ik_top"}
 
 # Code-current copies, two fingers each
 COPY_PATTERN = """
-DABCEFGHR0123456LD
-DL6543210RHGFECBAD
+DABCEFGHR01234567LD
+DL76543210RHGFECBAD
 """
 COPY_LEGS = {
     "R": "pref_top", "A": "i1a_top", "B": "i1b_top", "C": "i2a_top", "E": "i2b_top", "F": "i3a_top", "G": "i3b_top", "H": "i3f_top",
     "0": "ivc0_top", "1": "ivc1_top", "2": "ivc2_top", "3": "ivc3_top", "4": "ivc4_top", "5": "ivc5_top", "6": "ivc6_top",
+    "7": "ivc7_top",
     "L": "ilead_top",
 }
 
@@ -153,6 +154,7 @@ sw_ivc3           4     0.5   1  ivc3_mid      en_b       ivc3_top
 sw_ivc4           4     0.5   1  ivc4_mid      en_b       ivc4_top
 sw_ivc5           4     0.5   1  ivc5_mid      en_b       ivc5_top
 sw_ivc6           4     0.5   1  ivc6_mid      en_b       ivc6_top
+sw_ivc7           4     0.5   1  ivc7_mid      en_b       ivc7_top
 sw_ilead          4     0.5   1  ilead_mid     en_b       ilead_top
 sw_keep2a         0.3   1.5   1  keep2a_mid    keeper_b   keep2a_top
 sw_keep2b         0.3   1.5   1  keep2b_mid    keeper_b   keep2b_top
@@ -173,6 +175,7 @@ cas_ivc3          20    1     2  ivc3          pcas       ivc3_mid
 cas_ivc4          20    1     2  ivc4          pcas       ivc4_mid
 cas_ivc5          20    1     2  ivc5          pcas       ivc5_mid
 cas_ivc6          20    1     2  ivc6          pcas       ivc6_mid
+cas_ivc7          20    1     2  ivc7          pcas       ivc7_mid
 cas_ilead         20    1     2  ilead         pcas       ilead_mid
 cas_keep2a        0.5   1     1  i2a           pcas       keep2a_mid
 cas_keep2b        0.5   1     1  i2b           pcas       keep2b_mid
@@ -367,13 +370,13 @@ in2               0.5   8     1  out           inn        t
 
 # gm_core cell array, point-symmetric, one letter a cell and D a dummy cell
 GM_CORE_PATTERN = """
-DABC2LF0KD
-DH1GL2CBAD
+DABC2LF0KGD
+DDH1FL2CBAD
 """
 GM_CORE_CELLS = {
     "A": ["xota1a", "xota1b"], "B": ["xota2a", "xota2b"], "C": ["xota3a", "xota3b"],
     "0": ["xvgain0"], "1": ["xvgain1"], "2": ["xvgain2a", "xvgain2b"], "L": ["xvload_a", "xvload_b"],
-    "F": ["xvfrac"], "G": ["xota3f"], "K": ["xkeep"], "H": ["xhold"],
+    "F": ["xvfrac", "xvfrac2"], "G": ["xota3f"], "K": ["xkeep"], "H": ["xhold"],
 }
 GM_CORE_BANK = "xbank"
 GM_CORE_CAP = "xcn4"

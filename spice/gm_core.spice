@@ -5,7 +5,7 @@
 
 * bias and tuning bank
 xbank iref bias_en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik ibuf
-+ ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd vss tune_bank
++ ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ivc7 ilead vdd vss tune_bank
 
 * OTA1, gm1 (v2 - v3) into n3
 xota1a n2 n3 n3 n3 i1a ota_en0 vdd vss gm_cell
@@ -38,10 +38,12 @@ xvload_a vcm n4 n4 n4 ivc4 vga_load vdd vss gm_cell_ratio
 xvload_b vcm n4 n4 n4 ivc5 vga_load vdd vss gm_cell_ratio
 
 * Fractional load
-* One finger of 20 on n4 adds a twentieth of a cell to the load, so A = 2/2.05 of its nominal value
-* in every gain. This takes the Cp3 error, sqrt((C1 + Cp3)/C1), as a ratio of identical units at the
-* code current.
+* Two cells, each with one finger of 20 on n4, add a tenth of a cell to the load, so A = 2/2.1 of
+* its nominal value in every gain. This takes the Cp3 error, sqrt((C1 + Cp3)/C1), as a ratio of
+* identical units at the code current. The drawn filter_caps, buffer input and top wiring put Cp3
+* near 0.34 pF plus about 70 fF of wiring, which one cell left about 1% high.
 xvfrac vcm n4 vcm n4 ivc6 vga_load vdd vss gm_cell_ratio
+xvfrac2 vcm n4 vcm n4 ivc7 vga_load vdd vss gm_cell_ratio
 
 * Slow the load loop
 * 100 fF on n4 lifts the load-loop phase margin from 55 to about 65 degrees. The lag it adds at f0
@@ -56,10 +58,10 @@ xhold vcm n2 n2 ik dt_keep vdd vss hold
 
 * Load the filter nodes
 * Wiring from the extracted layout of gm_core (signoff extract), cells included
-xwire_n1 n1 vss cparasitic c=198f
-xwire_n2 n2 vss cparasitic c=103f
-xwire_n3 n3 vss cparasitic c=205f
-xwire_n4 n4 vss cparasitic c=201f
-xwire_vcm vcm vss cparasitic c=317f
+xwire_n1 n1 vss cparasitic c=203f
+xwire_n2 n2 vss cparasitic c=104f
+xwire_n3 n3 vss cparasitic c=208f
+xwire_n4 n4 vss cparasitic c=217f
+xwire_vcm vcm vss cparasitic c=357f
 
 .ends gm_core

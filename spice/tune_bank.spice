@@ -63,7 +63,7 @@ x2 d g vdd tune_source8
 .ends
 
 .subckt tune_bank iref en w0 w1 w2 w3 w4 w5 w6 ota2_keep i1a i1b i2a i2b i3a i3b i3f ik
-+ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ilead vdd vss
++ ibuf ivc0 ivc1 ivc2 ivc3 ivc4 ivc5 ivc6 ivc7 ilead vdd vss
 
 * Decode enables
 * minimum-length nmos for the lowest off leakage at fast_hot, 0.5 um pmos for about 0.2 nA
@@ -247,6 +247,9 @@ xcas_ivc5 ivc5 pcas ivc5_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps
 xcopy_ivc6 ivc6_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xsw_ivc6 ivc6_mid en_b ivc6_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcas_ivc6 ivc6 pcas ivc6_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xcopy_ivc7 ivc7_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xsw_ivc7 ivc7_mid en_b ivc7_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcas_ivc7 ivc7 pcas ivc7_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xcopy_ilead ilead_top pcode vdd vdd sg13_lv_pmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xsw_ilead ilead_mid en_b ilead_top vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcas_ilead ilead pcas ilead_mid vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
