@@ -108,7 +108,7 @@ With D(s) = s\ :sup:`2` C1 C2 + s C2 gm1 + gm1 gm2, gm1 = gm2 = gm and C2 = 2 C1
      - reserved
      - decoded as direct transfer
 
-The VGA gain reads 2/2.05 of its nominal value (0.973 at A = 1), because a fractional load of one twentieth of a cell corrects the notch for the capacitance on n3. The notch therefore sits within 1% of f0 rather than about 1% above it.
+The VGA gain reads 2/2.1 of its nominal value (0.949 at A = 1), because a fractional load of one tenth of a cell, drawn as two cells of one twentieth each, corrects the notch for the capacitance on n3.
 
 Using the filter
 ----------------
@@ -129,7 +129,7 @@ The table gives every row of the specification and of the project, with the mini
 Passband gain of each mode
 --------------------------
 
-The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.05 of the VGA's fractional load. On the model of the cells before their resizing for code 0, at typ and 27 C (``make model-records`` of commit 54ac4c1, not read again from the new ``doc/records/model_modes.csv``), the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
+The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.1 of the VGA's fractional load. On the model of the cells before their resizing for code 0, at typ and 27 C (``make model-records`` of commit 54ac4c1, not read again from the new ``doc/records/model_modes.csv``), the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
 
 .. image:: responses.png
    :width: 600

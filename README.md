@@ -48,7 +48,7 @@ With en low every block is off and every decoder output is 0. In direct transfer
 
 The VGA load is two diode-connected cells and stays on in every mode, so that n4 and the OTA2 input sit at vcm. The gain is set by the input cells alone, one, two or four of them for A = 0.5, 1 and 2, so the n4 pole and the Cp3 error are the same in every gain setting. Every VGA cell runs at the code current, and the n4 pole therefore keeps a fixed ratio to f0. A 100 fF cap_cmim on n4 holds the load-loop phase margin above 55 degrees.
 
-The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it about 1% high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the fractional load. That cell ties inq to vcm, so it adds a twentieth of a cell to the load, at the code current, and A is 2/2.05 of its nominal value in every gain and at every corner (0.973 at A = 1 in the gm_core rows).
+The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the two fractional-load cells (xvfrac and xvfrac2). These tie inq to vcm, so each adds a twentieth of a cell to the load, at the code current, and A is 2/2.1 of its nominal value in every gain and at every corner (0.949 at A = 1 in the gm_core rows).
 
 The VGA cells, the fractional load and OTA3 are gm_cell_ratio, a gm_cell whose output mirror has 16 times the area (141 um2). A and gm3/gm1 are ratios of these cells, and at code 0 each of them runs about 190 nA in weak inversion, where the mirror's Vt mismatch gives the largest current error. Their lags cancel in A, and OTA3 is off in band-stop, so the larger mirror costs no notch depth. OTA1 and OTA2 keep the 8.8 um2 mirror, because OTA1's lag acts on n3 as a negative capacitance and would move the notch. Every cell has tails of 100 um2. OTA3 carries a fraction of its own (xota3f, one finger of 20 on n1), which adds a twentieth of a cell to gm3 and raises the all-pass gain at f0 by about 0.2 dB.
 
@@ -56,11 +56,11 @@ The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C
 
 | Code | f0 | One cell | VGA | C2 lead | Net |
 |---|---|---|---|---|---|
-| 0 | 207.8 kHz | -29.3 mrad | -58.2 mrad | +120.0 mrad | +3.2 mrad |
-| 8 | 457.6 kHz | -30.4 mrad | -61.8 mrad | +115.7 mrad | -6.9 mrad |
-| 15 | 880.4 kHz | -13.6 mrad | -71.4 mrad | +96.4 mrad | -2.2 mrad |
+| 0 | 207.8 kHz | -29.3 mrad | -60.5 mrad | +121.6 mrad | +2.6 mrad |
+| 8 | 457.6 kHz | -30.4 mrad | -64.2 mrad | +116.7 mrad | -8.4 mrad |
+| 15 | 880.4 kHz | -13.6 mrad | -74.1 mrad | +101.4 mrad | +0.1 mrad |
 
-These figures come from the schematic cells with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 15 triode replicas and 14.5 um of rppd, chosen on the extracted core, where it gives the widest notch over codes 8 and 15 at every corner and both temperature ends.
+These figures come from the schematic cells with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 44 triode units and 18 um of rppd, chosen on the extracted core, where it gives the widest notch over codes 8 and 15 at every corner and both temperature ends.
 
 OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks `lag_budget.sp` and `vga_pm.sp` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
 
@@ -118,7 +118,7 @@ The sign-off bench `model` (`model/model_bench.py`) takes its parameters from bl
 
 ## Layout
 
-gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 802.2 by 678.3 um (544,168 um2) and carries 198, 103, 205 and 201 fF of wiring on n1 to n4 (Magic's extraction of `make pex`, every capacitor on the node). C1, C2 (filter_caps), c2_lead, the buffer and the decoder are not drawn, and are simulated from their schematics. The layout guide (`doc/layout.md`) describes the drawing. The schematic of gm_core carries the drawn wiring as wire loads, for block decks and for runs without the layout.
+gm_core is drawn by `layout/gm_core.py` from the kit's PCells: two rows of cells in common centroid from one pattern string, with dummy cells at the row ends, the filter nodes on Metal4 in a shared channel, and the tune_bank as a unit array beside them. It measures 863.1 by 678.9 um (585,997 um2) and carries 203, 104, 208 and 217 fF of wiring on n1 to n4 (Magic's extraction of `make pex`, every capacitor on the node). C1, C2 (filter_caps), c2_lead, the buffer and the decoder are not drawn, and are simulated from their schematics. The layout guide (`doc/layout.md`) describes the drawing. The schematic of gm_core carries the drawn wiring as wire loads, for block decks and for runs without the layout.
 
 ![gm_core layout](doc/gm_core.png)
 

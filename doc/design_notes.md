@@ -326,3 +326,27 @@ The lead is now 44 triode units (22 replicas) with 18 um of rppd (about 1.18 kOh
 | fast_hot | 85 C | 38.2 dB, +0.84% | 34.9 dB, +0.96% | 47.8 dB, +2.20% |
 
 The rows `notch_depth`, `notch_depth_code_ends` and `notch_position_code_ends` are met on this run, with 33.1 dB worst and a notch error of at most +2.63%. The stretch row `notch_depth_stretch` misses at 8 of the 18 points, among them code 8 at slow_cold and -40 C (36.1 dB) and at fast_hot and 85 C (34.9 dB). The resistance row of the lead was set again around the new typical value (see the layout guide, section "C2 lead").
+
+## The drawn cell put the notch high
+
+Once the whole IP was drawn and extracted as one cell, the notch of band-stop sat 0.8 to 1.5% above f0 at codes 0 and 8, against 0.2 to 0.9% on the older netlist. The drawn filter_caps, the buffer input and the top-level wiring add about 70 fF to n3, on top of the Cp3 of about 0.34 pF that one fractional load (A = 2/2.05 of nominal) had been set for. On the extraction of the whole cell the notch error was +0.95% at slow_cold and code 0, +1.42% at fast_hot and code 0 and +1.27% at slow_cold and code 8. The 30-sample row `notch_position` was expected to reach its 3 sigma edge at about +3.95% at slow_cold and code 0, against its limit of 4%.
+
+An extracted netlist of the whole cell with every device of xvfrac and of its bank copy leg doubled, which is electrically two identical fraction cells on two copies of the code current, moved the notch error at code 0 from +0.95 to +0.12% at slow_cold and from +1.42 to +0.60% at fast_hot, and at code 8 and slow_cold from +1.27 to +0.74%. The notch depth did not change.
+
+The fractional load is now two identical cells, xvfrac and xvfrac2, each with one finger of 20 on n4 and each on its own copy leg of the bank (ivc6 and ivc7), so A is 2/2.1 of nominal. The cell array of gm_core gained a column so that the two cells sit on mirrored places, and gm_core is now 863.1 by 678.9 um. The bank columns of the top level moved right by one cell pitch with the array. The extracted wiring of gm_core is now 203, 104, 208 and 217 fF on n1 to n4 and 357 fF on vcm, and the schematic wire loads follow it.
+
+On the extracted whole cell, `signoff sim signoff/doorway_biquad.toml notch allpass --corner typ,slow_cold,fast_hot --samples 0 --at code=0,8,15 -j 3` (with `--out build/signoff/frac/nominal`, and typical at 27 C from the same run) gives these depths and notch errors:
+
+| Corner | Temperature | Code 0 | Code 8 | Code 15 |
+|---|---|---|---|---|
+| typ | 27 C | 45.4 dB, -0.07% | 79.0 dB, +0.14% | 39.1 dB, +1.47% |
+| typ | -40 C | 38.8 dB, 0.00% | 43.0 dB, +0.34% | 33.7 dB, +1.58% |
+| typ | 85 C | 60.8 dB, -0.04% | 43.7 dB, +0.06% | 67.6 dB, +1.43% |
+| slow_cold | -40 C | 34.3 dB, -0.27% | 36.7 dB, +0.05% | 42.8 dB, +1.31% |
+| slow_cold | 85 C | 42.4 dB, -0.35% | 53.2 dB, -0.22% | 33.0 dB, +0.64% |
+| fast_hot | -40 C | 57.2 dB, +0.28% | 49.6 dB, +0.64% | 37.2 dB, +1.95% |
+| fast_hot | 85 C | 37.8 dB, +0.36% | 34.8 dB, +0.38% | 46.5 dB, +1.54% |
+
+The all-pass gain at f0 of the same run lies between -0.51 dB (slow_cold, code 0, -40 C) and +0.36 dB (slow_cold, code 15, -40 C). The rows `notch_depth`, `notch_position_code_ends` and `allpass_gain` are met, and the stretch row `notch_depth_stretch` still misses, at 5 of its 9 points. The drawn cells moved the notch further down than the doubled netlist did (-0.27 against +0.12% at slow_cold and code 0, +0.05 against +0.74% at code 8). The cause of that difference was not isolated.
+
+The mismatch row at its worst place, `signoff sim signoff/doorway_biquad.toml notch --corner slow_cold --at code=0 --samples 30 -j 3` on the extracted whole cell, gives a notch error of -0.44% mean with a sigma of 0.92%, so the 3 sigma edges lie at -3.21% and +2.33% and the row `notch_position` is met. The VGA load loop keeps at least 72.0 degrees of phase margin (`vga_pm`, schematic cells, slow_cold and -40 C), and the gm_core rows read A = 0.949 to 0.950 at A = 1 on Magic's extraction of gm_core.

@@ -1,6 +1,6 @@
 # Layout
 
-gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its four gm_cell and nine gm_cell_ratio instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
+gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its four gm_cell and ten gm_cell_ratio instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
 
 ![gm_core layout](gm_core.png)
 
@@ -36,8 +36,8 @@ The rows of `signoff/gm_core.toml` simulate Magic's own netlist. signoff refuses
 The cell array is one pattern string, one letter a cell and D a dummy cell:
 
 ```
-DABC2LF0KD
-DH1GL2CBAD
+DABC2LF0KGD
+DDH1FL2CBAD
 ```
 
 | Letter | Instances | Cell |
@@ -49,12 +49,12 @@ DH1GL2CBAD
 | 0, 1 | xvgain0, xvgain1 (VGA input, segments 0 and 1) | gm_cell_ratio |
 | 2 | xvgain2a, xvgain2b (VGA input, segment 2) | gm_cell_ratio |
 | L | xvload_a, xvload_b (VGA load) | gm_cell_ratio |
-| F | xvfrac (fractional VGA load) | gm_cell_ratio |
+| F | xvfrac, xvfrac2 (fractional VGA load) | gm_cell_ratio |
 | K | xkeep (direct-transfer keeper) | keeper |
 | H | xhold (n2 hold) | hold |
 | D | dummy | gm_cell |
 
-The pattern is point-symmetric, so both halves of every OTA, of segment 2 and of the VGA load share the centroid of the array, and so do segments 0 and 1 together. The keeper and the hold sit on mirrored places. The fractional load sits beside the VGA load, and a dummy cell fills its mirrored place. A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
+The pattern is point-symmetric, so both halves of every OTA, of segment 2, of the VGA load and of the fractional load share the centroid of the array, and so do segments 0 and 1 together. The keeper and the hold sit on mirrored places. The two fractional-load cells sit on either side of the VGA load, one in each row. The script gives the instances of a letter its places in reading order, the lower row first, so xvfrac stands in the lower row and xvfrac2 in the upper one. The OTA3 fraction sits at the end of the lower row, and a dummy cell fills its mirrored place. A dummy cell is drawn from the gm_cell tables with every device terminal on its row's supply (vss for nmos rows and passives, vdd for pmos rows), so LVS drops it as a shorted device.
 
 The lower row is placed upright and the upper row is mirrored, so that the ports of both rows face the channel. Each port of a cell leaves it on a Metal3 exit that runs from its lowest track to the cell's channel edge and on across the channel to the port's track. Exits take even spine columns in their cell. Every upper cell is placed an odd number of spine columns along from the cell below, so that no two exits meet, and of the shifts of one, three and five columns each way the script takes the one that puts the fewest exits within 1 um of a filter-node exit of the other row.
 
@@ -62,12 +62,13 @@ Each net has one track in the channel. The filter nodes n1, n2, n3, n4 and vcm r
 
 The MIM xcn4 (8.2 by 8.2 um) lies over the channel in the gap after column 3. Its plates come down through via stacks to Metal3 and on to the vss and n4 tracks. The stacks are moved up or down in 0.1 um steps until their Metal4 pads lie more than 1 um from every Metal4 track.
 
-The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the fifteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
+The tune_bank leaves its ports to the left on Metal2, each on its lowest track. A column of Metal3 buses between the array and the bank brings every bank output that a cell uses (the sixteen cell currents, vdd and vss) to its channel track. The bank is moved up or down in 0.1 um steps until none of these exits lies within the channel. The bank inputs (iref, bias_en, w0 to w6, ota2_keep) and the outputs ibuf and ilead end at the bank edge.
 
 | Item | Value |
 |---|---|
-| Cell pitch | 42.0 um (the widest cell with 5 um of spacing, on a 1.4 um grid) |
-| Channel height | 32.8 um for 29 tracks |
+| Cell pitch | 60.2 um (the widest cell with 5 um of spacing, on a 1.4 um grid) |
+| Array | 11 columns in two rows |
+| Channel height | 34.0 um for 31 tracks |
 | Static and bias track pitch in the channel | 0.6 um |
 | Gap beside a filter-node track | 1.6 um |
 | Bus pitch | 0.7 um |
@@ -123,11 +124,11 @@ The 235 sink units (0.5/4 nmos) form one array of ten rows, point-symmetric abou
 | C | nfcas | 4 |
 | D | vss | 25 |
 
-The code-current reference and its fifteen copies (i1a to i3b, i3f, ivc0 to ivc6 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
+The code-current reference and its sixteen copies (i1a to i3b, i3f, ivc0 to ivc7 and ilead) are drawn as 10/4 pmos units in two rows, each leg with one unit in each row on mirrored places:
 
 ```
-DABCEFGHR0123456LD
-DL6543210RHGFECBAD
+DABCEFGHR01234567LD
+DL76543210RHGFECBAD
 ```
 
 The 28 fixed-current source units (2/4 pmos) form two rows of the same pattern, `DBRBKBRBBRBKBRBD`, with 16 units for ibuf, 8 for the fixed reference and 4 for ik. The HP1 keeper copies keep2a and keep2b are an eighth of a code copy and are drawn as single devices in the row of the enable gates. Switches, cascodes and the enable gates follow in rows of their own.
@@ -149,7 +150,7 @@ Every row holds five units of each side, so the two sides share their centroid i
 
 The tail mirror is the bottom array, 0.5/20 nmos units in one column of 36 rows, one unit a row: ten units each for the diode (I) and both tails (P, Q), two each for the bias sinks xpbs (b) and xpcs (c), and a dummy at each end. Read from the top, the column holds `DIPQIQPbIPQIQPcIPQ` and then the same letters in reverse order. Every other row is moved half a unit along, as in every paired array, and a place and its mirrored place lie in rows of opposite parity, so every leg has half its units in the moved rows and all five legs share one centroid. A unit is 22.3 um wide, so two units a row would make the cell about 59 um wide and lengthen the channel of gm_core by half.
 
-The gm_cell_ratio (55.2 by 322.5 um) is the gm_cell with an output mirror of 8.4/16.8, whose row is wider than the input pair and sets the width of the cell. It widens gm_core to 802.2 um. Its mirror row is drawn in the order mir2, nc2, nc1, mir1, sm1, sm2, so that out leaves the cell in the same column as in the gm_cell, and the exits of both cell types take the same places in gm_core.
+The gm_cell_ratio (55.2 by 322.5 um) is the gm_cell with an output mirror of 8.4/16.8, whose row is wider than the input pair and sets the width of the cell. It sets the cell pitch of gm_core. Its mirror row is drawn in the order mir2, nc2, nc1, mir1, sm1, sm2, so that out leaves the cell in the same column as in the gm_cell, and the exits of both cell types take the same places in gm_core.
 
 The keeper (32.3 by 96.9 um) has its input pair and its cascodes as single rows of 6/0.5 fingers, `DABBAABBAD`, and its output mirror as two rows of 9/2 pmos fingers, `DABBAD`. The tail and the tail switch are one row with ten fingers each. The hold (34.5 by 26.6 um) is three rows of single devices.
 
@@ -180,35 +181,35 @@ The limit lies 15% either side of the typical schematic value (4.07 kOhm). Half 
 
 ## Results
 
-These results are from `signoff run signoff/gm_core.toml -j 3` on the drawing of the resized cells, which ended in SIGNOFF PASS, where each bench is simulated on the netlist extracted by Magic (capacitance only).
+These results are from `signoff run signoff/gm_core.toml -j 3` on the drawing with two fractional-load cells, which ended in SIGNOFF PASS with 922 devices and 27 ports matched, where each bench is simulated on the netlist extracted by Magic (capacitance only).
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck (antenna and density rules not run) | 0 errors |
 | LVS | match against `spice/gm_core.spice` without its wire loads, with `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice` |
-| Area (bounding box) | 426,841 um2 (637.7 by 669.3 um) |
-| Extracted wiring capacitance (`gm_core.wiring_fF`) | 14,129 fF |
+| Area (bounding box) | 585,997 um2 (863.1 by 678.9 um) |
+| Extracted wiring capacitance (`gm_core.wiring_fF`) | 16,707 fF |
 
 | Row | Netlist | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| ota1_gm_code8 | extracted | 15 to 30 uS | 27.00 uS | 28.18 uS | 26.23 uS |
-| ota1_gm_code8 | schematic | | 27.15 uS | 28.34 uS | 26.36 uS |
-| vga_gain_half | extracted | 0.45 to 0.55 | 0.4866 | 0.4864 | 0.4868 |
-| vga_gain_half | schematic | | 0.4866 | 0.4864 | 0.4868 |
-| vga_gain_one | extracted | 0.9 to 1.1 | 0.9725 | 0.9721 | 0.9729 |
-| vga_gain_one | schematic | | 0.9725 | 0.9722 | 0.9729 |
+| ota1_gm_code8 | extracted | 15 to 30 uS | 26.87 uS | 28.03 uS | 26.08 uS |
+| ota1_gm_code8 | schematic | | 27.01 uS | 28.20 uS | 26.21 uS |
+| vga_gain_half | extracted | 0.45 to 0.55 | 0.4750 | 0.4747 | 0.4754 |
+| vga_gain_half | schematic | | 0.4750 | 0.4747 | 0.4754 |
+| vga_gain_one | extracted | 0.9 to 1.1 | 0.9495 | 0.9488 | 0.9502 |
+| vga_gain_one | schematic | | 0.9495 | 0.9488 | 0.9502 |
 
-The schematic figures are from `signoff sim signoff/gm_core.toml gm_core_gm1 gm_core_vga --schematic --corner typ,slow_cold,fast_hot`, with the wire loads below. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1). Both VGA rows read 2/2.05 of their nominal gain, because the fractional load adds a twentieth of a cell to the two load cells.
+The schematic figures are from `signoff sim signoff/gm_core.toml gm_core_gm1 gm_core_vga --schematic --corner typ,slow_cold,fast_hot`, with the wire loads below. Every row uses bank word 33, between codes 10 and 11 of the code table, with 2 uA into iref. The bench `gm_core_gm1` holds n1 to n4 at vcm, drives n2 and senses the current into n3 at 1 kHz with every cell enabled. Only OTA1 sees the drive, so the figure is its Gm. The bench `gm_core_vga` drives n1, holds n2 and n3 at vcm and reads n4 at 1 kHz, with the VGA load on and segment 0 on alone (A = 0.5) and then with segment 1 as well (A = 1). Both VGA rows read 2/2.1 of their nominal gain, because the two fractional-load cells add a tenth of a cell to the two load cells.
 
 The wiring on each node was summed from the capacitors of the extracted netlist (`build/extracted/magic/gm_core.spice`, written by `make pex`) that touch it. On a filter node it includes the wiring inside the cells on that node. The schematic carries these sums, rounded to 1 fF, as wire loads to vss.
 
 | Node | Cell ports | Wiring, extracted | Of it to vss | Wire load in `spice/gm_core.spice` |
 |---|---|---|---|---|
-| n1 | 9 | 187.5 fF | 111.7 fF | 187 fF |
-| n2 | 6 | 94.4 fF | 57.3 fF | 94 fF |
-| n3 | 14 | 181.0 fF | 89.2 fF | 181 fF |
-| n4 | 14 | 182.6 fF | 91.5 fF | 183 fF |
-| vcm | 15 | 267.8 fF | 166.5 fF | 268 fF |
+| n1 | 10 | 203.3 fF | 115.6 fF | 203 fF |
+| n2 | 6 | 103.5 fF | 67.5 fF | 104 fF |
+| n3 | 15 | 207.5 fF | 101.8 fF | 208 fF |
+| n4 | 16 | 217.3 fF | 106.3 fF | 217 fF |
+| vcm | 19 | 357.1 fF | 229.7 fF | 357 fF |
 
 The inner nodes of the gm_cell were read on the two OTA1 cells, which give the same figures within 0.2 fF, and those of the gm_cell_ratio on the VGA input cell xvgain1. xvgain0 and xvfrac give the same figures within 0.1 fF. Magic's netlist names the nets of the OTA1 cells by position, so they were found from the input devices on n2 and the tail units on their ib.
 
@@ -228,7 +229,7 @@ For comparison, `signoff extract layout/gm_cell.toml gm_cell gm_cell_ratio` of t
 
 ## Planted fault
 
-`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone on Magic's netlist of the patched drawing, which must fail. In the last run the row read 0.486 to 0.494 at the three corners and the fault was caught.
+`signoff/gm_core.toml` plants one layout fault, `tests/faults/vga_copy_slip.patch`. It maps the letter of the ivc1 copy in `COPY_LEGS` to the drain of ivc2, a slip in one entry of the table. The ivc1 units are then drawn on the ivc2 leg, so the VGA input cell of segment 1 gets no current. signoff builds the patched copy with `make layout` and simulates the row `vga_gain_one` alone on Magic's netlist of the patched drawing, which must fail. In the last run the row read 0.475 to 0.482 at the three corners and the fault was caught.
 
 ## Output buffer
 
@@ -280,7 +281,7 @@ The limit is 55 degrees. In the extraction (`signoff extract signoff/buffer.toml
 
 ## Open items
 
-- The wiring is 181 to 188 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node. The C2 lead and the fractional load were set with it.
+- The wiring is 203 to 217 fF on n1, n3 and n4, well above the 100 fF aimed for on each filter node. The C2 lead and the fractional load were set with it.
 - `layout/gm_cell.toml` was run with `--only drc,lvs` on this drawing (0 DRC errors and an LVS match for both cell types), and `layout/tune_bank.toml` was not rerun. The blocks are checked in full only inside gm_core.
 - The main configuration was not run on this drawing. The tail column made gm_core 56% taller, and the s1 and s2 wire loads rose with it.
 - The rows of a block are stacked without packing, so the middle rows of tune_bank leave empty space on their right.
