@@ -110,6 +110,50 @@ With D(s) = s\ :sup:`2` C1 C2 + s C2 gm1 + gm1 gm2, gm1 = gm2 = gm and C2 = 2 C1
 
 The VGA gain reads 2/2.1 of its nominal value (0.949 at A = 1), because a fractional load of one tenth of a cell, drawn as two cells of one twentieth each, corrects the notch for the capacitance on n3.
 
+VGA and notch compensation
+--------------------------
+
+The VGA load is two diode-connected cells and stays on in every mode, so that n4 and the OTA2 input sit at vcm. The gain is set by the input cells alone, one, two or four of them for A = 0.5, 1 and 2, so the n4 pole and the Cp3 error are the same in every gain setting. Every VGA cell runs at the code current, and the n4 pole therefore keeps a fixed ratio to f0. A 100 fF cap_cmim on n4 holds the load-loop phase margin above 55 degrees.
+
+The notch sits at sqrt(A (C1 + Cp3)/C1) f0, so the capacitance on n3 would put it high. A fractional load corrects A as a ratio of identical units. The inn side of every gm_cell is 20 identical fingers, one on inn and 19 on the cell's inq pin, which every cell ties to inn except the two fractional-load cells (xvfrac and xvfrac2). These tie inq to vcm, so each adds a twentieth of a cell to the load, at the code current, and A is 2/2.1 of its nominal value in every gain and at every corner (0.949 at A = 1 in the gm_core rows).
+
+The VGA cells, the fractional load and OTA3 are gm_cell_ratio, a gm_cell whose output mirror has 16 times the area (141 um2). A and gm3/gm1 are ratios of these cells, and at code 0 each of them runs about 190 nA in weak inversion, where the mirror's Vt mismatch gives the largest current error. Their lags cancel in A, and OTA3 is off in band-stop, so the larger mirror costs no notch depth. OTA1 and OTA2 keep the 8.8 um2 mirror, because OTA1's lag acts on n3 as a negative capacitance and would move the notch. Every cell has tails of 100 um2. OTA3 carries a fraction of its own (xota3f, one finger of 20 on n1), which adds a twentieth of a cell to gm3 and raises the all-pass gain at f0 by about 0.2 dB.
+
+The notch depth rests on the net excess phase at f0 of OTA1, OTA2 and the VGA. C2's bottom plate returns to vss through c2_lead, an nmos in triode at Vds = 0 in series with rppd. The triode device is biased from a diode-connected replica of the gm_cell input device that carries a copy of the code current, so the lead w C2 R follows the 1/gm part of a cell's 1/Gm, and the rppd follows the degeneration part. No lead is placed inside the cells. The block deck ``benches/lag_budget.sp`` prints each lag and the lead at codes 0, 8 and 15 at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - f0
+     - One cell
+     - VGA
+     - C2 lead
+     - Net
+   * - 0
+     - 207.8 kHz
+     - -29.3 mrad
+     - -60.5 mrad
+     - +121.6 mrad
+     - +2.6 mrad
+   * - 8
+     - 457.6 kHz
+     - -30.4 mrad
+     - -64.2 mrad
+     - +116.7 mrad
+     - -8.4 mrad
+   * - 15
+     - 880.4 kHz
+     - -13.6 mrad
+     - -74.1 mrad
+     - +101.4 mrad
+     - +0.1 mrad
+
+
+These figures come from the schematic cells with the wiring of the drawn core as wire loads (plain ngspice of the deck, typical). The lead is set by 44 triode units and 18 um of rppd, chosen on the extracted core, where it gives the widest notch over codes 8 and 15 at every corner and both temperature ends.
+
+OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 capacitance or the bank, rerun this deck first and set the triode width and the rppd length of c2_lead so that the net stays near zero at all three codes. The decks ``lag_budget.sp`` and ``vga_pm.sp`` name the bank words of codes 0, 8 and 15, so update them whenever you regenerate the code table.
+
 Using the filter
 ----------------
 
@@ -390,7 +434,7 @@ Keep the swing at the source under about 30 mVpp in AP, 45 mVpp in HPZ+ and 95 m
 Verilog-A model
 ---------------
 
-``model/doorway_biquad.va`` is the biquad's nodal equations in continuous time: n1 to n4 with C1, C2 and Cp3, gm1 to gm3 and the keeper as voltage-controlled currents, the VGA's ratio A, the node conductances, each transconductor's excess phase as a pole, and the buffer as a follower with its own pole. ``make model`` compiles it with OpenVAF to ``build/model/doorway_biquad.osdi``. Its parameters come from block benches at the same corner (bench ``model``, ``model/model_bench.py``), which write one model card for each code, ``model_cards.spice``, into the run's folder. To use it, load the OSDI file in ngspice (``pre_osdi``), include the cards of your corner and instance the model with the mode as an instance parameter. Its pins are vin, vout, vcm and the filter node n3; every voltage is taken against vcm, so drive vcm from a voltage source:
+``model/doorway_biquad.va`` is the biquad's nodal equations in continuous time: n1 to n4 with C1, C2 and Cp3, gm1 to gm3 and the keeper as voltage-controlled currents, the VGA's ratio A, the node conductances, each transconductor's excess phase as a pole, and the buffer as a follower with its own pole. ``make model`` compiles it with OpenVAF to ``build/model/doorway_biquad.osdi``. Its parameters come from block benches at the same corner (bench ``model``, ``model/model_bench.py``) on the extraction of each drawn block (``make pex``), which write one model card for each code, ``model_cards.spice``, into the run's folder. The wiring of the top cell, under 15 fF on each filter node, is the only part of the drawing that the model does not see; the f0 it is compared with comes from the extraction of the whole cell. To use it, load the OSDI file in ngspice (``pre_osdi``), include the cards of your corner and instance the model with the mode as an instance parameter. Its pins are vin, vout, vcm and the filter node n3; every voltage is taken against vcm, so drive vcm from a voltage source:
 
 ::
 
@@ -406,7 +450,72 @@ The model's f0 agrees with the transistors' within 3% at every code and corner (
 Mode decoder
 ------------
 
-The decoder is synthesised by Yosys to sg13g2 standard cells and simulated at transistor level in the whole circuit. Its testbench drives all 256 combinations of en, mode and code on the RTL and on the mapped netlist and compares every output with a reference of its own (row ``logic_bench``); the reset test starts with every input unknown and fails on any unknown output (row ``logic_reset``). Placed and routed by the kit's stock OpenROAD flow (``make flow``), it takes a die of 141.1 by 151.2 um with 75 cells and routes with no violation; the setup slack is 10.76 ns at the slow corner and the hold slack 0.28 ns at the fast corner, with a 5% derate, against a virtual clock of 20 ns (rows ``flow_violations``, ``flow_setup_slack`` and ``flow_hold_slack``).
+The decoder (``rtl/mode_decoder.sv``) is combinational. Yosys maps it to sg13g2 standard cells (``make decoder``) for the logic bench, and the kit's stock OpenROAD flow places and routes it (``make flow``). The whole cell holds the routed layout, so the sign-off simulates the decoder's extracted transistors, and LVS matches them against the netlist of the routed design (``build/spice/mode_decoder_routed.spice``). With en low every output is 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output
+     - Drives
+     - High, with en high
+   * - bias_en
+     - tune_bank and buffer
+     - always
+   * - ota_en[0], ota_en[1], ota_en[2]
+     - the cells of OTA1, OTA2 and OTA3
+     - as in the mode table
+   * - ota2_keep
+     - tune_bank, which sets OTA2 to a fortieth of the code current
+     - HP1
+   * - dt_keep
+     - keeper and hold
+     - DT and the reserved mode 111
+   * - vga_load
+     - VGA load and fractional load
+     - always
+   * - vga_seg[0], vga_seg[1], vga_seg[2]
+     - VGA input cells, 1, 1 and 2 of them
+     - 001 for A = 0.5, 011 for A = 1, 111 for A = 2
+   * - word[6:0]
+     - tune_bank
+     - the bank word of the code table
+
+
+``make logic`` (the sign-off bench ``logic``) runs two Icarus testbenches, each on the RTL and on the mapped netlist of ``make decoder`` with the kit's cell models, and adds the counts of the two netlists. The testbench drives all 256 combinations of en, mode and code and compares every output with a mode table of its own and with the words that it reads from the committed code table (``failures``). The reset test starts with every input unknown and counts the outputs that are still X or Z where they must be known (``unknown_outputs``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - en
+     - mode
+     - code
+     - Outputs that must be known
+   * - 1
+     - X
+     - X
+     - X
+     - none
+   * - 2
+     - 0
+     - X
+     - X
+     - every output
+   * - 3
+     - 1
+     - 000 to 111 in turn
+     - X
+     - every output but word
+   * - 4
+     - 1
+     - 000 to 111 in turn
+     - 8
+     - every output
+
+
+Note that the RTL sends an unknown mode to the default branch of its case statement, so an ungated output can look known there. The mapped netlist carries X through its gates and is the stricter of the two.
+
+``make flow`` runs the kit's stock OpenROAD flow on the decoder into ``build/flow`` (``scripts/decoder_flow.sh``, with ``flow/config.mk``, ``flow/constraint.sdc`` and ``flow/pins.tcl``, which puts the inputs on the left side and the outputs on the right side of the block), then times the routed netlist with OpenSTA at the slow and the fast corner with a 5% derate (``flow/timing.tcl``). The decoder is combinational, so the constraint times its paths against a virtual clock of 20 ns with 4 ns of input and output delay. The bench prints the routing violations and the worst setup and hold slack (rows ``flow_violations``, ``flow_setup_slack``, ``flow_hold_slack``). The sign-off bench ``flow`` runs the same script into a folder of its own, with the same seed and inputs, so that the block placed in the top cell is never rebuilt during a sign-off.
 
 Layout
 ------
