@@ -12,7 +12,9 @@ set num_threads=1
 save v(vout)
 
 * Ramp the supply over 10 us and watch vout settle
-tran 100n 120u 0 100n
+* At slow_cold and -40 C the extracted whole cell stops with a timestep too small near vcm during
+* the ramp when the step may grow to 100 ns, so the step is held to 50 ns.
+tran 50n 120u 0 50n
 meas tran final_v avg v(vout) from=110u to=120u
 let deviation = abs(v(vout) - final_v)
 meas tran last_out when deviation=10m cross=last

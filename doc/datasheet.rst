@@ -5,7 +5,7 @@ doorway-biquad is a second-order gm-C filter for IHP SG13G2 whose function is se
 
 The IP is meant for removing a pilot tone from a low-speed monitor channel. It runs from 1.08 to 1.32 V over -40 to 85 C, draws about 320 uW at the top code, and needs a 2 uA reference current and a 0.60 V reference.
 
-Every figure below names its source: the extracted layout of gm_core with the schematics of the other blocks (marked "extracted"), a block bench on schematic cells (marked "schematic"), or the Verilog-A model (marked "model"). It also names the run that made it.
+Every figure below names its source: the extraction of the whole drawn cell (marked "extracted"), a block bench on schematic cells (marked "schematic"), or the Verilog-A model (marked "model"). It also names the run that made it. Figures from records made before the whole cell was drawn say so.
 
 Block diagram
 -------------
@@ -29,9 +29,9 @@ Block diagram
     en, mode[2:0], code[3:0] --[mode_decoder]--> enables, VGA setting, 7-bit bank word
     iref 2 uA --[tune_bank]--> code current to the OTA and VGA cells
 
-The three OTAs and the VGA are built from one transconductor cell, a degenerated NMOS-input folded cascode, and are drawn in one common-centroid array (gm_core, 802.2 by 678.3 um). The VGA cells and OTA3, whose ratios set the notch position and the all-pass gain, use a variant of the cell with a 141 um2 output mirror, and OTA3 carries a twentieth of a cell more than OTA1. The code sets the current of every OTA and VGA cell through a binary-weighted mirror bank, so gm, and with it f0, follows the code while the ratios between the transconductors stay fixed. C1 and C2 are built from one 1 pF cap_cmim unit, 5 units for C1 and 10 for C2, and the vcm decoupling from 2 more. The model's card carries C1, C2 and their capacitance to ground as read from the circuit, so a change of the capacitors moves the model's f0 with the transistors'. The output buffer is a two-stage follower for a 2 pF load.
+The three OTAs and the VGA are built from one transconductor cell, a degenerated NMOS-input folded cascode, and are drawn in one common-centroid array (gm_core, 863.1 by 678.9 um), which with the capacitors, the C2 lead, the buffer and the decoder makes one drawn cell of 1170.6 by 835.3 um. The VGA cells and OTA3, whose ratios set the notch position and the all-pass gain, use a variant of the cell with a 141 um2 output mirror, and OTA3 carries a twentieth of a cell more than OTA1. The code sets the current of every OTA and VGA cell through a binary-weighted mirror bank, so gm, and with it f0, follows the code while the ratios between the transconductors stay fixed. C1 and C2 are built from one 1 pF cap_cmim unit, 5 units for C1 and 10 for C2, and the vcm decoupling from 2 more. The model's card carries C1, C2 and their capacitance to ground as read from the circuit, so a change of the capacitors moves the model's f0 with the transistors'. The output buffer is a two-stage follower for a 2 pF load.
 
-.. image:: gm_core.png
+.. image:: doorway_biquad.png
    :width: 600
 
 Ports
@@ -178,7 +178,7 @@ The passband gain of the high-pass modes is read from the source through its 1 k
 .. image:: responses.png
    :width: 600
 
-The plot shows vout/vin of every mode at code 8, typ and 27 C, from the pin and not from the source (bench ``responses``, ``make responses``, on the extracted gm_core and the schematic of the other blocks; data in ``doc/records/responses_typ.csv``).
+The plot shows vout/vin of every mode at code 8, typ and 27 C, from the pin and not from the source (bench ``responses``, ``make responses``, before the whole cell was drawn, on the extracted gm_core and the schematic of the other blocks; data in ``doc/records/responses_typ.csv``).
 
 Direct transfer
 ---------------
@@ -191,7 +191,7 @@ f0 against code and temperature
 .. image:: f0_code.png
    :width: 600
 
-f0 is the -90 degree point of the second-order high-pass, read at the filter node on the transistors with the extracted gm_core (``make model-records``, ``doc/records/model_f0.csv``, which also gives the model's f0 at the same points):
+f0 is the -90 degree point of the second-order high-pass, read at the filter node on the transistors with the extracted gm_core, before the whole cell was drawn (``make model-records``, ``doc/records/model_f0.csv``, which also gives the model's f0 at the same points):
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +422,7 @@ Between codes the rejection is 22 to 32 dB at typical and 27 C and falls to 14.4
 Input range
 -----------
 
-The largest swings inside the filter are not in the second-order high-pass. In all-pass at f0, OTA2 sees twice the input, and in HPZ+ at low frequency n3 carries twice the input, which also takes the buffer's tail close to the edge of saturation at slow_cold. Bench ``input_range`` plays each mode at code 8 at the tone where its nodes swing most, at 25, 50, 75 and 100 mVpp at the source, and reads HD2 to HD5 of vout and the least saturation margin of the buffer's devices (``make input-range``, on the extracted gm_core and the schematic of the other blocks; every figure in ``doc/records/input_range.csv``). The input range is the swing at the source at which the largest harmonic reaches -40 dBc, interpolated between the swings; ">= 100" means that it stays below -40 dBc at 100 mVpp.
+The largest swings inside the filter are not in the second-order high-pass. In all-pass at f0, OTA2 sees twice the input, and in HPZ+ at low frequency n3 carries twice the input, which also takes the buffer's tail close to the edge of saturation at slow_cold. Bench ``input_range`` plays each mode at code 8 at the tone where its nodes swing most, at 25, 50, 75 and 100 mVpp at the source, and reads HD2 to HD5 of vout and the least saturation margin of the buffer's devices (``make input-range`` before the whole cell was drawn, on the extracted gm_core and the schematic of the other blocks; every figure in ``doc/records/input_range.csv``). The input range is the swing at the source at which the largest harmonic reaches -40 dBc, interpolated between the swings; ">= 100" means that it stays below -40 dBc at 100 mVpp.
 
 .. include:: input_range_rows.rst
 
@@ -520,7 +520,47 @@ Note that the RTL sends an unknown mode to the default branch of its case statem
 Layout
 ------
 
-gm_core holds the 15 transconductor cells, the keeper and the hold cell in two rows in common centroid, with the tune_bank beside them, and measures 802.2 by 678.3 um. C1, C2, the C2 lead, the buffer and the decoder are not drawn yet and are simulated from their schematics.
+The IP is one drawn cell, ``doorway_biquad``, which the main configuration simulates from its extraction. The top-level script (``layout/doorway_biquad.py``) places gm_core, filter_caps to its left at the end of the filter-node channel, the C2 lead under C2's bottom-plate exit, the buffer under the lead beside the n3 wire, and the decoder's routed layout from the stock flow below and to the left, and joins them with straight wires. The filter nodes leave gm_core's channel on Metal4 straight into filter_caps, whose ports sit at the heights of the channel tracks. The decoder's outputs run under gm_core on Metal3 and rise on Metal5 to the bank, or up the gap beside gm_core to the channel, and the bank currents for the buffer and the lead run back above the decoder. The wiring that the top cell adds is 14.5, 6.9, 14.9 and 0.6 fF on n1 to n4 (row ``top_wiring_filter_nodes``, under 40 fF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 20 30
+
+   * - Block
+     - Size
+     - Area
+     - Drawn by
+   * - gm_core
+     - 863.1 by 678.9 um
+     - 585,997 um2
+     - ``layout/gm_core.py``
+   * - filter_caps
+     - 239.8 by 184.0 um
+     - 44,120 um2
+     - ``layout/filter_caps.py``
+   * - c2_lead
+     - 104.0 by 20.8 um
+     - 2,168 um2
+     - ``layout/c2_lead.py``
+   * - buffer
+     - 53.4 by 113.6 um
+     - 6,070 um2
+     - ``layout/buffer.py``
+   * - mode_decoder
+     - 141.1 by 151.2 um
+     - 21,337 um2
+     - the stock flow (``make flow``)
+   * - doorway_biquad, the whole cell
+     - 1170.6 by 835.3 um
+     - 977,870 um2
+     - ``layout/doorway_biquad.py``
+
+The blocks take 659,700 um2, two thirds of the whole cell's bounding box. The rest is the space below filter_caps and around the decoder, which sits under the level of gm_core so that its outputs reach the bank along straight wires below gm_core. The figures are the bounding boxes of the layouts that ``make layout`` writes; the area of each drawn block is also the figure ``CELL.area_um2`` of its sign-off configuration.
+
+.. image:: doorway_biquad.png
+   :width: 600
+
+gm_core holds the 15 transconductor cells, the keeper and the hold cell in two rows in common centroid, with the tune_bank beside them. The layout guide (``doc/layout.md``) describes each drawing.
 
 .. image:: gm_core.png
    :width: 600

@@ -159,7 +159,8 @@ def transistor_deck(header, netlist, codes=CODES):
              ".param mode=2 code=0", "vdd vdd 0 {vdd}", "vsig sig 0 dc {vcm} ac 1", "rsig sig vin 1k",
              ".control", "set num_threads=1"]
     for code in codes:
-        lines += [f"alterparam code={code}", "reset", "ac dec 40 60k 3meg",
+        lines += [f"alter vcode{k}_level dc = {(code >> k) & 1}" for k in range(4)]
+        lines += ["ac dec 40 60k 3meg",
                   "let phase_deg = 180/pi*cph(v(xdut.n3)/v(vin))",
                   f"meas ac f0_code{code} when phase_deg=90",
                   f'echo "transistor_f0 {code} $&f0_code{code}"']

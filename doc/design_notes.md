@@ -368,3 +368,27 @@ On the extracted whole cell, `signoff sim signoff/doorway_biquad.toml notch allp
 The all-pass gain at f0 of the same run lies between -0.51 dB (slow_cold, code 0, -40 C) and +0.36 dB (slow_cold, code 15, -40 C). The rows `notch_depth`, `notch_position_code_ends` and `allpass_gain` are met, and the stretch row `notch_depth_stretch` still misses, at 5 of its 9 points. The drawn cells moved the notch further down than the doubled netlist did (-0.27 against +0.12% at slow_cold and code 0, +0.05 against +0.74% at code 8). The cause of that difference was not isolated.
 
 The mismatch row at its worst place, `signoff sim signoff/doorway_biquad.toml notch --corner slow_cold --at code=0 --samples 30 -j 3` on the extracted whole cell, gives a notch error of -0.44% mean with a sigma of 0.92%, so the 3 sigma edges lie at -3.21% and +2.33% and the row `notch_position` is met. The VGA load loop keeps at least 72.0 degrees of phase margin (`vga_pm`, schematic cells, slow_cold and -40 C), and the gm_core rows read A = 0.949 to 0.950 at A = 1 on Magic's extraction of gm_core.
+
+## The HPZ+ zero fell under 30 dB at fast_hot
+
+On the extraction of the whole cell, with the C2 lead of 44 triode units and 18 um of rppd and the second fractional load, the HPZ+ zero (A = 2, code 8) reads 26.4 dB at fast_hot and 34.7 dB at slow_cold against the project row's 30 dB (`.ci/run` of commit 51fc804). On the netlist before the whole cell was drawn it read 31.3 and 44.1 dB. The zero sits at 1.41 f0, where the lags and the lead both grow, and the net residual there changes sign between slow_cold at -40 C and fast_hot at 85 C, as it does for the band-stop notch at f0.
+
+The rppd of the C2 lead moves the lead at every corner alike. Three lengths were run with `signoff sim signoff/doorway_biquad.toml modes notch --corner slow_cold,fast_hot --samples 0` on the extracted whole cell (records in `doc/records/hpzp_attempts/`):
+
+| rppd | HPZ+ zero, slow_cold | HPZ+ zero, fast_hot | Band-stop notch, worst | Notch at codes 0 and 15, worst |
+|---|---|---|---|---|
+| 12 um | 51.1 dB | 24.4 dB | 32.1 dB (fast_hot, 85 C) | 28.5 dB (slow_cold, code 15, 85 C) |
+| 18 um, kept | 34.7 dB | 26.4 dB | 34.8 dB (fast_hot, 85 C) | 33.0 dB (slow_cold, code 15, 85 C) |
+| 24 um | 29.4 dB | 28.8 dB | 32.7 dB (slow_cold, -40 C) | 30.9 dB (fast_hot, code 15, -40 C) |
+
+At 24 um the two corners are nearly balanced and both stay under 30 dB, so no length of the lead meets the row at both corners, and the longer lead takes the band-stop rows towards their limits. The design keeps 18 um, and the row stands in `signoff/pending` with its three attempts. Meeting it needs a residual that changes less with temperature, which is the same work that the 40 dB stretch of the notch at code 8 needs.
+
+## Start-up stopped on a timestep at slow_cold
+
+On the extraction of the whole cell, the start-up bench at slow_cold and -40 C stopped 4.06 us into the supply ramp with a timestep too small at vcm, in `.ci/run` of commit 51fc804, so the row `startup` had no value there. Replaying the run with `abstol` and `vntol` raised stopped at 4.25 us instead. Holding the largest step to 50 ns, or a `trtol` of 1, carried the run through with the same 4.14 us of settling. The bench now holds the step to 50 ns, and `signoff sim` of the bench at the three corners and both temperature ends gives 0.67 to 4.14 us.
+
+## The whole cell took the sign-off over 150 CPU-minutes
+
+`.ci/run` of commit 51fc804, the first with every row on the extraction of the whole cell, used 152 CPU-minutes in its sign-off runs (main configuration 8,177 s of user and 110 s of system CPU, gm_core 603 s, the whole cell's drawing 179 s, the three other drawings 77 s). Against the previous record the main configuration's runs took 34% longer for the notch, 35% for the all-pass, 21% for the offset and 70% for the model (sums of the time of each run from its files). Replayed alone, one notch run with mismatch took 15.4 s on the whole cell against 13.8 s on the old netlist, and one all-pass run 14.6 against 13.4 s.
+
+The model bench sets each mode of its block benches through a decoder. With the routed decoder (72 cells, 27 of them port buffers) the block deck took 362 s at typical against 242 s with the mapped decoder of `make decoder` (45 cells and the same logic, which the bench `logic` checks); the other blocks' extractions account for the rest of the rise (200 s before the drawing). Its transistor deck changed the code with `alterparam` and a reset 16 times; it now alters the level sources of the code pins, as the benches do, and reads the same f0 at every code. The model bench now uses the mapped decoder for its block decks, and the whole cell, whose f0 the model is compared with, keeps the routed one. Dropping the decoder's own coupling capacitors from the whole cell made a notch run no faster (16.4 s against 15.4 s with other jobs running), so they stay.

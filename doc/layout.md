@@ -1,6 +1,10 @@
 # Layout
 
-gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its four gm_cell and ten gm_cell_ratio instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
+The IP is one drawn cell, `doorway_biquad`, which `layout/doorway_biquad.py` assembles from the drawings of gm_core, filter_caps, c2_lead and the buffer and from the decoder's routed layout, joined by straight wires. Each analog block is drawn by a klayout.db script of its own.
+
+![Whole cell](doorway_biquad.png)
+
+gm_core is drawn by one klayout.db script, `layout/gm_core.py`, from the PCells of the kit's SG13_dev library. Its four gm_cell and eleven gm_cell_ratio instances, the direct-transfer keeper and the n2 hold stand in two rows, in common centroid with a dummy cell at each end of each row, and the tune_bank stands beside them. Straight Metal2, Metal3 and Metal4 wires placed by the script join the cells and the bank through a channel between the two rows, and the 100 fF MIM on n4 sits over that channel. The script reads the port lists and the gm_core instances from `spice/gm_core.spice`, `spice/gm_cell.spice`, `spice/gm_cell_ratio.spice`, `spice/keeper.spice`, `spice/hold.spice` and `spice/tune_bank.spice`, so the wiring follows the schematic without a table of its own.
 
 ![gm_core layout](gm_core.png)
 
@@ -12,24 +16,53 @@ You build every GDS from source into `build/layout/` with:
 make layout
 ```
 
-The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. GDS files are never committed. The script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide. The target also runs `layout/buffer.py`, which writes `buffer.gds` with its own `TMPDIR` under `build/layout/tmp_buffer` and does not redraw gm_core.
-The script writes `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds`. The target also writes copies of gm_core, gm_cell and gm_cell_ratio without their `cparasitic` wire loads to `build/spice/lvs/`. LVS refuses ideal elements, so `signoff/gm_core.toml` compares the drawing with those copies, and the wire loads stay in `spice/` for the schematic runs of the filter benches. `layout/c2_lead.py` writes `c2_lead.gds` in the same target, with the row drawer of the gm_core script and a `TMPDIR` of its own under `build/layout/tmp_c2_lead`. GDS files are never committed. The gm_core script runs with a `TMPDIR` of its own under `build/layout/tmp`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide.
+The target runs the decoder through the stock flow (`make flow`) if its routed layout is missing, then the drawing scripts, each with a `TMPDIR` of its own under `build/layout/`, because the PCell library writes temporary copies under `TMPDIR` by module name and two drawing runs in one folder would collide:
+
+| Script | Writes |
+|---|---|
+| `layout/gm_core.py` | `tune_bank.gds`, `gm_cell.gds`, `gm_cell_ratio.gds`, `keeper.gds`, `hold.gds` and `gm_core.gds` |
+| `layout/filter_caps.py` | `filter_caps.gds` |
+| `layout/c2_lead.py` | `c2_lead.gds`, with the row drawer of the gm_core script |
+| `layout/buffer.py` | `buffer.gds`, with the row drawer of the gm_core script |
+| `layout/doorway_biquad.py` | `doorway_biquad.gds`, the whole cell |
+
+The target also writes the schematic files without their `cparasitic` wire loads and without their includes to `build/spice/lvs/`, because LVS refuses ideal elements and takes the files one by one, and the netlist of the routed decoder. The wire loads of gm_core's drawing stay in `spice/` for the block benches that run on schematic cells. GDS files are never committed.
 
 | Target or command | Result |
 |---|---|
-| `make layout-signoff` | `signoff run signoff/gm_core.toml`: DRC, LVS, extraction, the bench rows on the extracted netlist and the planted fault |
-| `make pex` | `build/spice/pex/gm_core.spice`, Magic's netlist of gm_core with its fingers merged |
-| `make layout-image` | `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
-| `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of the script |
+| `make layout-signoff` | `signoff run` of `signoff/gm_core.toml`, `filter_caps.toml`, `c2_lead.toml`, `buffer.toml` and `doorway_biquad_layout.toml`: DRC, LVS, extraction, each drawing's row and its planted fault |
+| `make pex` | `build/spice/pex/`, Magic's netlist of each drawing with its fingers merged and its floating metal dropped |
+| `make layout-image` | `doc/doorway_biquad.png`, `doc/tune_bank.png` and `doc/gm_core.png`, drawn with KLayout's LayoutView |
+| `signoff extract signoff/gm_core.toml gm_core` | the match and `build/extracted/gm_core.spice` in seconds, for use after every change of a script (likewise for the other drawings) |
 | `signoff run layout/gm_cell.toml --only drc,lvs` | the gm_cell and gm_cell_ratio drawings on their own |
-| `signoff run signoff/c2_lead.toml` | DRC, LVS, extraction and the resistance row of the C2 lead |
 | `signoff run layout/tune_bank.toml` | the tune_bank drawing on its own, with the code-current row of `benches/tune_bank_code.sp` |
-| `signoff run signoff/buffer.toml` | the output buffer: DRC, LVS, extraction and its phase-margin row |
 
-The bank and the cells are checked inside gm_core, so `signoff/` holds `gm_core.toml` for gm_core and `buffer.toml` for the output buffer, and CI runs both after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
-The bank and the cells are checked inside gm_core, so `signoff/` holds `gm_core.toml` and `c2_lead.toml` for the layout, and CI runs both after `make layout`. The two configurations under `layout/` are run by hand while a block is being changed.
+The bank and the cells are checked inside gm_core, and CI runs every configuration in `signoff/` after `make layout` and `make pex`. The two configurations under `layout/` are run by hand while a block is being changed.
 
-The rows of `signoff/gm_core.toml` simulate Magic's own netlist. signoff refuses a netlist of the project's own that does not match the schematic, and the planted fault never matches, so the merged netlist of `make pex` would hide it. You can still sign off the merged netlist with `-D pex=build/spice/pex/gm_core.spice` after `make pex`.
+The rows of `signoff/gm_core.toml`, `filter_caps.toml`, `c2_lead.toml` and `buffer.toml` simulate Magic's own netlist. signoff refuses a netlist of the project's own that does not match the schematic, and a planted layout fault never matches, so the merged netlist of `make pex` would hide it. The whole cell carries no layout fault of its own, so `signoff/doorway_biquad_layout.toml` and the main configuration simulate the merged netlist.
+
+## Whole cell
+
+`layout/doorway_biquad.py` reads each block's GDS, copies it into the top cell with its port labels set aside, and places the blocks in gm_core's frame before it moves the origin to the lower left corner:
+
+| Block | Place |
+|---|---|
+| gm_core | at the origin of its own frame |
+| filter_caps | 26 um to the left of gm_core, at the height where its n3 port meets gm_core's n3 track |
+| c2_lead | 12 um under filter_caps, with its bottom port under C2's bottom-plate exit |
+| buffer | 12 um under the lead, its right edge in line with filter_caps |
+| mode_decoder | 30 um to the left of gm_core and 5 um under its lower edge, so that its output pins lie below gm_core |
+
+The wires follow a few fixed rules, and every wire that enters a block's area is checked against that block's metal before it is drawn:
+
+- The filter nodes n1, n2, n3 and vcm leave gm_core's channel on Metal4 at the ends of their tracks and run straight into filter_caps, whose ports sit at the heights of the tracks. n3 turns down at a jog 22 um left of gm_core to the buffer's input.
+- The decoder's outputs that gm_core takes in its channel run east on Metal3 from the decoder's right side to a column of Metal5 risers in the gap beside gm_core, and reach their channel tracks on Metal2. The outputs that the bank takes run east under gm_core and rise on Metal5 in free columns between the cell array and the bank, where the bank's Metal2 inputs end.
+- The bank's ibuf and ilead outputs drop on Metal5 in the same columns and run west on Metal3 above the decoder to risers beside the buffer and the lead. iref drops straight to the lower edge.
+- vdd and vss run down two 2 um Metal5 spines in the gap beside gm_core from its channel tracks. The decoder's ring and the supply ports of the other blocks join the spines on Metal5 and Metal3.
+
+Every port of the IP is labelled in the top cell, on the metal it ends on: vin on the n1 wire and vcm on the vcm wire (Metal4), vout on the buffer's output (Metal2), en, mode and code on the decoder's input pins (Metal3), and iref, vdd and vss at the lower ends of their Metal5 wires. KLayout ends a script that raises SystemExit with status 0, so the script stops on an error with `sys.exit(1)`.
+
+`signoff/doorway_biquad_layout.toml` checks the whole cell: DRC, LVS against the schematic files with the netlist of the routed decoder (`build/spice/mode_decoder_routed.spice`, written from the flow's netlist in the port order of the synthesised one), the band-stop function at typical, and the row `top_wiring_filter_nodes`, which reads the wiring that the top cell adds to n1 to n4 from the extractions of the whole cell and of its blocks (`scripts/top_wiring.py`).
 
 ## gm_core
 
