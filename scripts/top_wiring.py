@@ -2,6 +2,7 @@
 """Top-level wiring on the filter nodes."""
 
 import argparse
+import os
 import re
 import sys
 from pathlib import Path
@@ -60,7 +61,8 @@ def top_wiring(whole, blocks):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--whole", default=WHOLE)
+    parser.add_argument("--whole", default=os.environ.get("SIGNOFF_NETLIST", WHOLE),
+                        help="the whole cell's netlist, by default the one that signoff supplies")
     parser.add_argument("--block", action="append", default=[], metavar="NAME=PATH",
                         help="a block's netlist in place of the built one")
     args = parser.parse_args(argv)
@@ -72,6 +74,7 @@ def main(argv=None):
             return 1
         blocks[name] = Path(path)
     try:
+        print(f"reading the whole cell from {args.whole}")
         added = top_wiring(ROOT / args.whole, blocks)
     except WiringError as error:
         print(f"error: {error}", file=sys.stderr)

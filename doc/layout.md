@@ -62,7 +62,7 @@ The wires follow a few fixed rules, and every wire that enters a block's area is
 
 Every port of the IP is labelled in the top cell, on the metal it ends on: vin on the n1 wire and vcm on the vcm wire (Metal4), vout on the buffer's output (Metal2), en, mode and code on the decoder's input pins (Metal3), and iref, vdd and vss at the lower ends of their Metal5 wires. KLayout ends a script that raises SystemExit with status 0, so the script stops on an error with `sys.exit(1)`.
 
-`signoff/doorway_biquad_layout.toml` checks the whole cell: DRC, LVS against the schematic files with the netlist of the routed decoder (`build/spice/mode_decoder_routed.spice`, written from the flow's netlist in the port order of the synthesised one), the band-stop function at typical, and the row `top_wiring_filter_nodes`, which reads the wiring that the top cell adds to n1 to n4 from the extractions of the whole cell and of its blocks (`scripts/top_wiring.py`).
+`signoff/doorway_biquad_layout.toml` checks the whole cell: DRC, LVS against the schematic files with the netlist of the routed decoder (`build/spice/mode_decoder_routed.spice`, written from the flow's netlist in the port order of the synthesised one), the band-stop function at typical, and the row `top_wiring_filter_nodes`, which reads the wiring that the top cell adds to n1 to n4 from the extraction of the whole cell that signoff supplies and from those of its blocks (`scripts/top_wiring.py`).
 
 ## gm_core
 
