@@ -22,12 +22,14 @@ build/venv/.done:
 
 decoder: build/spice/mode_decoder.spice
 
-build/rtl/mode_decoder.json: rtl/mode_decoder.sv rtl/code_table.svh
+# The mapped netlist, in JSON for the transistor netlist and in Verilog for the stock flow
+build/rtl/mode_decoder.json build/rtl/mode_decoder_mapped.v &: rtl/mode_decoder.sv rtl/code_table.svh
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang -I rtl rtl/mode_decoder.sv; \
 	  synth -top mode_decoder -flatten; abc -liberty $(LIBERTY); \
 	  hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean -purge; \
-	  insbuf -buf sg13g2_buf_1 A X; opt_clean; stat -liberty $(LIBERTY); write_json $@"
+	  insbuf -buf sg13g2_buf_1 A X; opt_clean; stat -liberty $(LIBERTY); write_json build/rtl/mode_decoder.json; \
+	  write_verilog -noattr build/rtl/mode_decoder_mapped.v"
 
 build/spice/mode_decoder.spice: build/rtl/mode_decoder.json scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
@@ -50,7 +52,7 @@ FLOW_GDS := $(FLOW_RESULTS)/6_final.gds
 
 flow: $(FLOW_GDS)
 
-$(FLOW_GDS): rtl/mode_decoder.sv rtl/code_table.svh flow/config.mk flow/pins.tcl flow/constraint.sdc flow/timing.tcl scripts/decoder_flow.sh
+$(FLOW_GDS): build/rtl/mode_decoder_mapped.v flow/config.mk flow/pins.tcl flow/constraint.sdc flow/timing.tcl scripts/decoder_flow.sh
 	NUM_CORES=$(NUM_CORES) scripts/decoder_flow.sh build/flow
 
 build/spice/mode_decoder_routed.spice: $(FLOW_GDS) build/spice/mode_decoder.spice scripts/decoder_spice.py

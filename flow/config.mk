@@ -8,6 +8,14 @@ export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# Place the mapped netlist of make decoder, which the logic bench checks, without port buffers
+# The whole cell simulates the routed decoder in every operating point, and 27 port buffers made
+# each notch run about 15% slower. The mapped netlist already buffers the outputs that copy an input,
+# and placement that is not timing-driven keeps those buffers.
+export SYNTH_NETLIST_FILES = $(PROJECT_ROOT)/build/rtl/mode_decoder_mapped.v
+export DONT_BUFFER_PORTS = 1
+export GPL_TIMING_DRIVEN = 0
+
 # Repair at both corners
 # The hold margin covers the 5% derate of the timing after the flow, which the flow itself does not apply.
 export CORNERS = slow fast

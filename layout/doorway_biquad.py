@@ -102,7 +102,7 @@ class Top:
             fail(f"{path} has no cell {name}")
         ports = {}
         for index in source.layer_indexes():
-            info = source.layer_infos()[index] if False else source.get_info(index)
+            info = source.get_info(index)
             if info.datatype != 25:
                 continue
             for shape in source_top.shapes(index).each():
@@ -113,7 +113,7 @@ class Top:
             source.clear_layer(index)
         cell = self.layout.create_cell(name)
         cell.copy_tree(source_top)
-        self.blocks[name] = {"cell": cell, "ports": ports, "box": cell.dbbox(), "source": source_top}
+        self.blocks[name] = {"cell": cell, "ports": ports, "box": cell.dbbox()}
         print(f"{name}: {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um, {len(ports)} ports")
 
     # Place a block with its lower left corner at (x, y)

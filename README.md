@@ -37,7 +37,7 @@ RESULTS_SECTION
 
 You need the tools of this machine: ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Yosys with `read_slang`, Icarus Verilog 13, OpenVAF, OpenROAD with OpenSTA and the OpenROAD flow scripts under `FLOW_HOME`, KLayout, Magic and Netgen, Python 3.11, and the sign-off command `signoff`, which the project needs and does not ship. Only a `signoff run` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
-Set up the Python packages and build the decoder netlist, then run the main job, the band-stop transient of the whole cell at typical with a pilot at the notch and a tone a decade below it. It runs the decoder through the stock flow, draws every block and the top cell and extracts the whole cell first, because the main configuration simulates the drawn IP, and it draws the input and output waveforms into `doc/bandstop.png`.
+Set up the Python packages and build the decoder netlist, then run the main job, the band-stop transient of the whole cell at typical with a pilot at the notch and a tone a decade below it. It maps the decoder and runs it through the stock flow, draws every block and the top cell and extracts the whole cell first, because the main configuration simulates the drawn IP, and it draws the input and output waveforms into `doc/bandstop.png`.
 
 ```
 make venv decoder

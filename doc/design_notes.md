@@ -392,3 +392,5 @@ On the extraction of the whole cell, the start-up bench at slow_cold and -40 C s
 `.ci/run` of commit 51fc804, the first with every row on the extraction of the whole cell, used 152 CPU-minutes in its sign-off runs (main configuration 8,177 s of user and 110 s of system CPU, gm_core 603 s, the whole cell's drawing 179 s, the three other drawings 77 s). Against the previous record the main configuration's runs took 34% longer for the notch, 35% for the all-pass, 21% for the offset and 70% for the model (sums of the time of each run from its files). Replayed alone, one notch run with mismatch took 15.4 s on the whole cell against 13.8 s on the old netlist, and one all-pass run 14.6 against 13.4 s.
 
 The model bench sets each mode of its block benches through a decoder. With the routed decoder (72 cells, 27 of them port buffers) the block deck took 362 s at typical against 242 s with the mapped decoder of `make decoder` (45 cells and the same logic, which the bench `logic` checks); the other blocks' extractions account for the rest of the rise (200 s before the drawing). Its transistor deck changed the code with `alterparam` and a reset 16 times; it now alters the level sources of the code pins, as the benches do, and reads the same f0 at every code. The model bench now uses the mapped decoder for its block decks, and the whole cell, whose f0 the model is compared with, keeps the routed one. Dropping the decoder's own coupling capacitors from the whole cell made a notch run no faster (16.4 s against 15.4 s with other jobs running), so they stay.
+
+The second `.ci/run` (commit 78263e6) passed, with the sign-off at 172 CPU-minutes (main configuration 9,309 s of user and 122 s of system CPU, gm_core 666 s, the whole cell's drawing 191 s, the three other drawings 82 s). The same benches took 14 to 27% longer than in the run before, on the same netlist, so the figure moves by several percent from run to run. The routed decoder was the one part of the whole cell that the old netlist did not have: the flow synthesised the RTL again and added 27 port buffers, 72 cells against the 48 of `make decoder`. Replacing it by the mapped decoder in a replay of one notch run with mismatch took the run from 16.9 to 14.3 s. The flow now places the mapped netlist of `make decoder` (`SYNTH_NETLIST_FILES`) without port buffers (`DONT_BUFFER_PORTS`), and its placement is not timing-driven (`GPL_TIMING_DRIVEN = 0`), which would otherwise remove the netlist's own buffers on the outputs that copy an input and leave two output pins on one net. The routed decoder now holds 50 cells, routes with no violation, and keeps 10.80 ns of setup and 0.17 ns of hold slack. The whole cell has 926 devices after the merge, against 1,038, and the replayed notch run took 16.0 s against 19.8 s on the netlist before, replayed side by side.
