@@ -450,7 +450,7 @@ The model's f0 agrees with the transistors' within 3% at every code and corner (
 Mode decoder
 ------------
 
-The decoder (``rtl/mode_decoder.sv``) is combinational. Yosys maps it to 48 sg13g2 standard cells (``make decoder``), and the kit's stock OpenROAD flow places and routes that mapped netlist without port buffers (``make flow``), adding two cells. The whole cell holds the routed layout, so the sign-off simulates the decoder's extracted transistors, and LVS matches them against the netlist of the routed design (``build/spice/mode_decoder_routed.spice``). With en low every output is 0.
+The decoder (``rtl/mode_decoder.sv``) is combinational. Yosys maps it to 48 sg13g2 standard cells (``make decoder``), and the kit's stock OpenROAD flow places and routes that mapped netlist without port buffers (``make flow``), which adds two buffers. The whole cell holds the routed layout, so the sign-off simulates the decoder's extracted transistors, and LVS matches them against the netlist of the routed design (``build/spice/mode_decoder_routed.spice``). With en low every output is 0.
 
 .. list-table::
    :header-rows: 1
