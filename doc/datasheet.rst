@@ -166,7 +166,7 @@ In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the 
 Characteristics
 ---------------
 
-The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME, on the extracted gm_core and the schematics of the other blocks. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
+The table gives every row of the specification and of the project, with the minimum, typical and maximum over the corners typ, slow_cold and fast_hot, over -40 and 85 C, codes and mismatch samples where the row asks for them. The minimum and the maximum each name where they were found, and each row names its source. The figures come from ``.ci/run`` on a clean clone of commit 62babb7 with an empty HOME, on the extraction of the whole drawn cell. The table is generated from that run's ``spec/values.csv`` by ``scripts/datasheet_table.py``. Stretch rows are marked, and ``gm_cell_excess_phase`` misses its own (see the README).
 
 .. include:: datasheet_rows.rst
 
@@ -241,7 +241,7 @@ The notch's position against f0 over mismatch
 .. image:: notch_position.png
    :width: 600
 
-Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 6282009 with an empty HOME (extracted gm_core; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
+Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-seed mismatch samples at each corner, and holds mean plus and minus 3 sigma within 4%. The histogram shows every sample of ``.ci/run`` on a clean clone of commit 62babb7 with an empty HOME (extracted whole cell; data in ``doc/records/notch_position_samples.csv``, written by ``make notch-record``). The bench takes the notch from a complex quadratic through the lowest point of its sweep and its two neighbours.
 
 .. list-table::
    :header-rows: 1
@@ -256,45 +256,45 @@ Row ``notch_position`` reads the notch against f0 at codes 0 and 8 on 30 fixed-s
    * - typ
      - 0
      - 30
-     - 0.48
-     - 0.82
-     - -1.99
-     - 2.95
+     - 0.08
+     - 0.77
+     - -2.22
+     - 2.39
    * - typ
      - 8
      - 30
-     - 0.75
-     - 0.51
-     - -0.79
-     - 2.29
+     - 0.23
+     - 0.52
+     - -1.34
+     - 1.80
    * - slow_cold
      - 0
      - 30
-     - 0.24
-     - 1.00
-     - -2.76
-     - 3.24
+     - -0.07
+     - 0.93
+     - -2.86
+     - 2.72
    * - slow_cold
      - 8
      - 30
-     - 0.63
-     - 0.58
-     - -1.11
-     - 2.37
+     - 0.16
+     - 0.60
+     - -1.64
+     - 1.96
    * - fast_hot
      - 0
      - 30
-     - 0.82
-     - 0.71
-     - -1.30
-     - 2.95
+     - 0.48
+     - 0.72
+     - -1.69
+     - 2.65
    * - fast_hot
      - 8
      - 30
-     - 0.95
-     - 0.49
-     - -0.51
-     - 2.41
+     - 0.44
+     - 0.50
+     - -1.07
+     - 1.95
 
 A pilot between two codes
 -------------------------

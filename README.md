@@ -31,7 +31,90 @@ K(s) = (s^2 C1 C2 - s C2 gm3 + A gm1 gm2) / (s^2 C1 C2 + s C2 gm1 + gm1 gm2), wi
 
 ## Results
 
-RESULTS_SECTION
+The IP is one drawn cell, and every whole-circuit row simulates the extraction of that cell (Magic's capacitance extraction of `make pex`, with the fingers merged and the floating metal dropped). The figures below come from `.ci/run` on a clean clone of commit 62babb7 with an empty HOME, which took 28.3 minutes on 8 cores and ended with 175 tests passed. "Worst" is the worst value over the corners typ, slow_cold and fast_hot, over -40 and 85 C, and over codes and mismatch samples where the row asks for them. Three rows come from block benches that instance a block on its own from its schematic, with gm_core's drawn wiring as wire loads: the buffer's phase margin (the same row on the buffer's own extracted layout is below), the VGA load loop and one gm_cell. The model row compares the Verilog-A model, whose parameters come from the extraction of each block, with the transistors of the whole cell. The logic rows come from Icarus on the RTL and the mapped netlist, and the flow rows from the routed decoder that the whole cell holds.
+
+The main configuration, `signoff/doorway_biquad.toml`, ended SIGNOFF OPEN: every locked row is met, and the one failing project row, the HPZ+ zero depth, stands in `signoff/pending` with three recorded attempts.
+
+| Row | Limit | Worst (CI) | Source | Status |
+|---|---|---|---|---|
+| f0_code_low | at most 300 kHz | 282.757 kHz (fast_hot temp=-40) | extracted whole cell | met |
+| f0_code_high | at least 600 kHz | 714.5915 kHz (slow_cold temp=85) | extracted whole cell | met |
+| notch_depth | at least 30 dB | 34.77446 dB (fast_hot temp=85) | extracted whole cell | met |
+| notch_depth_stretch | at least 40 dB | 34.77446 dB (fast_hot) | extracted whole cell | stretch, missed |
+| notch_position | at least -4 %, at most 4 % | -2.85548 % (slow_cold code=0, 3sigma of 30 samples) | extracted whole cell | met |
+| allpass_gain | at least -1 dB, at most 1 dB | -0.5066619 dB (slow_cold code=0 temp=-40) | extracted whole cell | met |
+| allpass_gain_mismatch | at least -1 dB, at most 1 dB | -0.7492111 dB (typ code=0, 3sigma of 30 samples) | extracted whole cell | met |
+| direct_offset | at least -15 mV, at most 15 mV | -9.444696 mV (slow_cold code=15, 3sigma of 30 samples) | extracted whole cell | met |
+| hd3_40mvpp | at most -40 dBc | -73.2421 dBc (slow_cold) | extracted whole cell | met |
+| hd3_100mvpp | at most -40 dBc | -59.10911 dBc (slow_cold) | extracted whole cell | stretch, met |
+| buffer_phase_margin | at least 55 deg | 64.3877 deg (fast_hot temp=-40) | schematic block bench | met |
+| vga_phase_margin | at least 55 deg | 72.0382 deg (slow_cold temp=-40) | schematic block bench | met |
+| startup | at most 100 us | 4.1368 us (slow_cold temp=-40) | extracted whole cell | met |
+| power | at most 500 uW | 368.2271 uW (typ) | extracted whole cell | met |
+| function_typ | at least 30 dB | 46.13196 dB (typ) | extracted whole cell | met |
+| function | at least 30 dB | 34.58253 dB (fast_hot) | extracted whole cell | met |
+| model_f0 | at most 3 % | 1.004 % (slow_cold) | model against the extracted whole cell | met |
+| logic_bench | at most 0 | 0 | RTL and mapped netlist | met |
+| logic_reset | at most 0 | 0 | RTL and mapped netlist | met |
+| flow_violations | at most 0 | 0 | routed decoder | met |
+| flow_setup_slack | at least 0 ns | 10.7988 ns (typ) | routed decoder | met |
+| flow_hold_slack | at least 0 ns | 0.1701 ns (typ) | routed decoder | met |
+| notch_depth_code_ends (project row) | at least 30 dB | 32.95809 dB (slow_cold code=15 temp=85) | extracted whole cell | met |
+| notch_position_code_ends (project row) | at least -4 %, at most 4 % | 1.950522 % (fast_hot code=15 temp=-40) | extracted whole cell | met |
+| code_steps_largest (project row) | at most 15 % | 14.02784 % (typ) | extracted whole cell | stretch, met |
+| code_steps_smallest (project row) | at least 5 % | 5.253364 % (typ) | extracted whole cell | stretch, met |
+| gm_cell_gm_over_go (project row) | at least 100 | 570.4604 (slow_cold temp=85) | schematic block bench | met |
+| gm_cell_excess_phase (project row) | at least -0.5 deg, at most 0.5 deg | -1.886551 deg (fast_hot) | schematic block bench | stretch, missed |
+| direct_gain_flat (project row) | at least -1 dB | -0.1707129 dB (slow_cold) | extracted whole cell | met |
+| direct_gain_peak (project row) | at least -1 dB, at most 0.5 dB | -0.05879529 dB (fast_hot) | extracted whole cell | met |
+| direct_step (project row) | at least 0.8 | 0.9907434 (slow_cold) | extracted whole cell | met |
+| hpz_zero_position (project row) | at least -4 %, at most 4 % | -0.400015 % (typ) | extracted whole cell | met |
+| hpz_zero_depth (project row) | at least 30 dB | 41.4196 dB (slow_cold) | extracted whole cell | met |
+| hpzp_zero_position (project row) | at least -4 %, at most 4 % | 1.400006 % (fast_hot) | extracted whole cell | met |
+| hpzp_zero_depth (project row) | at least 30 dB | 26.35487 dB (fast_hot) | extracted whole cell | missed, pending (three attempts) |
+| hp1_shape_low (project row) | at least -1 dB, at most 1 dB | -0.690872 dB (fast_hot) | extracted whole cell | met |
+| hp1_shape_f0 (project row) | at least -1 dB, at most 1 dB | 0.405429 dB (fast_hot) | extracted whole cell | met |
+| passband_hp1 (project row) | at least -1 dB | -0.678935 dB (slow_cold) | extracted whole cell | met |
+| passband_hp2 (project row) | at least -1 dB | -0.587555 dB (slow_cold) | extracted whole cell | met |
+| passband_hpz (project row) | at least -1 dB | -0.626768 dB (slow_cold) | extracted whole cell | met |
+| passband_hpzp (project row) | at least -1 dB | -0.740113 dB (slow_cold) | extracted whole cell | met |
+| direct_leave (project row) | at most 20 us | 4.9675 us (slow_cold code=0 temp=85) | extracted whole cell | met |
+
+Each drawing has a configuration of its own, which ended SIGNOFF PASS in the same run with zero DRC errors and an LVS match:
+
+| Configuration | Row on the drawing | Limit | Worst, extracted layout (CI) | Planted fault |
+|---|---|---|---|---|
+| `signoff/doorway_biquad_layout.toml`, the whole cell | bandstop_function | at least 30 dB | 46.13 dB (typ) | none |
+| | top_wiring_filter_nodes | at most 40 fF | 14.89 fF (n3; n1 14.53, n2 6.90, n4 0.63) | |
+| `signoff/gm_core.toml` | ota1_gm_code8, vga_gain_half, vga_gain_one | 15 to 30 uS, 0.45 to 0.55, 0.9 to 1.1 | 28.03 uS, 0.4747, 0.9488 (slow_cold) | `vga_copy_slip`, caught by vga_gain_one |
+| `signoff/filter_caps.toml` | c2_c1_ratio | 1.96 to 2.04 | 2.0000 (every corner) | `c1_unit_in_c2`, caught by c2_c1_ratio (2.75) |
+| `signoff/c2_lead.toml` | lead_resistance_code8 | 3.5 to 4.7 kOhm | 3.924 kOhm (slow_cold) | none |
+| `signoff/buffer.toml` | buffer_phase_margin, 2 pF | at least 55 deg | 64.27 deg (fast_hot, -40 C) | none |
+
+The main configuration caught its three planted faults: a buffer zero resistor at a tenth of its length (`buffer_zero_resistor`, by buffer_phase_margin), HPZ and HPZ+ swapped in the decoder (`decoder_slip`, by logic_bench), and every capacitor unit drawn and captured at half its area (`caps_half_area`, by f0_code_low).
+
+The sign-off runs used 177 CPU-minutes in that run (main configuration 9,484 s of user and 126 s of system CPU, gm_core 750 s, the whole cell's drawing 208 s, the other three drawings 73 s), against the project's bound of 150. On this host the same benches took 14 to 27% longer from one CI run to the next, and one notch run of the netlist before the drawing replayed in 13.8 s at one time and in 14.4 to 19.6 s ninety minutes later, while the same run on the whole cell, replayed alternately with it, took 13.9 to 14.8 s. The bound is listed as unmet in `signoff/pending`, and the design notes give the measurements.
+
+`signoff/pending` holds three items: the HPZ+ zero depth (26.4 dB at fast_hot against 30 dB, out of reach with the C2 lead alone), the crossing of slow devices with fast passives at code 15 and 85 C (28.6 dB against the 30 dB of the project row `notch_depth_code_ends`, `make crossings`), and the CPU bound. The 40 dB stretch of the notch at code 8 is missed at slow_cold and -40 C and at fast_hot and 85 C (34.8 dB worst).
+
+### Area
+
+| Block | Size | Area |
+|---|---|---|
+| gm_core | 863.1 by 678.9 um | 585,997 um2 |
+| filter_caps | 239.8 by 184.0 um | 44,120 um2 |
+| c2_lead | 104.0 by 20.8 um | 2,168 um2 |
+| buffer | 53.4 by 113.6 um | 6,070 um2 |
+| mode_decoder (routed) | 141.1 by 151.2 um | 21,337 um2 |
+| doorway_biquad, the whole cell | 1170.6 by 835.3 um | 977,870 um2 |
+
+The areas are the bounding boxes of the layouts of `make layout`, and for the drawn blocks also the figure `CELL.area_um2` of their configurations in the CI run. The blocks fill two thirds of the whole cell; the rest lies below filter_caps and around the decoder, which sits under the level of gm_core so that its outputs reach the bank on straight wires. The datasheet and the layout guide (`doc/layout.md`) describe the drawing.
+
+![Whole cell](doc/doorway_biquad.png)
+
+`make bandstop` runs the band-stop function at typical on the whole cell and draws its input and output:
+
+![Band-stop waveforms](doc/bandstop.png)
 
 ## Getting started
 
