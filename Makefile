@@ -111,29 +111,21 @@ $(LAYOUT_GDS) &: layout/gm_core.py spice/gm_core.spice spice/gm_cell.spice spice
 	mkdir -p build/layout/tmp
 	$(KLAYOUT) -rd out=build/layout -r layout/gm_core.py
 
-# The buffer uses the row drawer of gm_core but not its drawing, so it has a rule and a TMPDIR of its own.
-build/layout/buffer.gds: KLAYOUT_TMP := build/layout/tmp_buffer
-build/layout/buffer.gds: layout/buffer.py layout/gm_core.py spice/buffer.spice
+# The blocks beside gm_core, each drawn by a script of its own that borrows gm_core's row drawer or
+# layer table, in a TMPDIR of its own
+$(BLOCK_GDS): KLAYOUT_TMP = build/layout/tmp_$*
+$(BLOCK_GDS): build/layout/%.gds: layout/%.py layout/gm_core.py
 	mkdir -p $(KLAYOUT_TMP)
-	$(KLAYOUT) -rd out=build/layout -r layout/buffer.py
+	$(KLAYOUT) -rd out=build/layout -r $<
+
+build/layout/buffer.gds: spice/buffer.spice
+build/layout/c2_lead.gds: spice/c2_lead.spice
 
 # The whole IP from its blocks and the decoder's routed layout, joined by straight wires
 build/layout/doorway_biquad.gds: KLAYOUT_TMP := build/layout/tmp_top
 build/layout/doorway_biquad.gds: layout/doorway_biquad.py $(LAYOUT_GDS) $(BLOCK_GDS) $(FLOW_GDS)
 	mkdir -p $(KLAYOUT_TMP)
 	$(KLAYOUT) -rd out=build/layout -r layout/doorway_biquad.py
-
-# The C2 lead uses the row drawer of gm_core, in a TMPDIR of its own
-build/layout/c2_lead.gds: KLAYOUT_TMP := build/layout/tmp_c2_lead
-build/layout/c2_lead.gds: layout/c2_lead.py layout/gm_core.py spice/c2_lead.spice
-	mkdir -p $(KLAYOUT_TMP)
-	$(KLAYOUT) -rd out=build/layout -r layout/c2_lead.py
-
-# filter_caps draws cap_cmim units only and takes LAYERS from gm_core's script
-build/layout/filter_caps.gds: KLAYOUT_TMP := build/layout/tmp_filter_caps
-build/layout/filter_caps.gds: layout/filter_caps.py layout/gm_core.py
-	mkdir -p $(KLAYOUT_TMP)
-	$(KLAYOUT) -rd out=build/layout -r layout/filter_caps.py
 
 # LVS refuses ideal elements, so gm_core and gm_cell are compared without the wire loads read from
 # gm_core's drawing, and the schematic files are given one by one without their includes.

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gm_core import LAYERS, TRACK_PITCH, array, draw, read_netlists, row, write
+from gm_core import LAYERS, TRACK_PITCH, array, draw, new_layout, read_netlists, row, write
 
 # Unit devices, um
 PAIR_UNIT = (4.0, 1.0)
@@ -81,10 +81,7 @@ def tracks(block):
 
 def main():
     out = globals().get("out", "build/layout")
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout = new_layout(out)
     ports, _ = read_netlists(["spice/buffer.spice"])
 
     # Draw the rows without exits, and drop the drawer's labels

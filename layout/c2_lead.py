@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gm_core import LAYERS, array, draw, write
+from gm_core import LAYERS, array, draw, new_layout, write
 
 # Unit finger, width and length in um
 UNIT = (2.0, 1.0)
@@ -48,10 +48,7 @@ def label(cell, layer, net, x, y):
 
 def main():
     out = globals().get("out", "build/layout")
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout = new_layout(out)
     top = layout.create_cell("c2_lead")
 
     # Draw the array with its tracks leaving to the left, then mirror it so that they leave to the right

@@ -177,6 +177,20 @@ class Top:
             fail(f"the {layer} track at ({x:.2f}, {y:.2f}) cannot run on to x = {end:.2f}")
         self.segment(layer, x, y, end, y, TRACK)
 
+    # Run a decoder output east on its pin's layer to a column, and on up or down it on Metal5
+    def pin_to_column(self, layer, pin_x, pin_y, column, end_y):
+        self.path(layer, [(pin_x, pin_y), (column, pin_y)], PIN_WIRE)
+        self.stack(column, pin_y, layer, "metal5")
+        self.path("metal5", [(column, pin_y), (column, end_y)])
+
+    # Rise on Metal5 from (x, y) on layer to the height of a block's port, and run into it
+    def rise_to(self, block, port, x, y, layer):
+        port_layer, port_x, port_y = self.port(block, port)
+        self.stack(x, y, layer, "metal5")
+        self.path("metal5", [(x, y), (x, port_y)])
+        self.stack(x, port_y, "metal5", port_layer)
+        self.path(port_layer, [(x, port_y), (port_x, port_y)])
+
     # Drop from TopMetal1 to Metal5 with the kit's via stack
     def via_top(self, x, y):
         key = "via_top"
@@ -291,9 +305,7 @@ def main():
         layer, pin_x, pin_y = decoder_ports[net]
         column = GAP_START - GAP_PITCH * number
         top.extend("metal2", core_x, core_y, column)
-        top.path(layer, [(pin_x, pin_y), (column, pin_y)], PIN_WIRE)
-        top.stack(column, pin_y, layer, "metal5")
-        top.path("metal5", [(column, pin_y), (column, core_y)])
+        top.pin_to_column(layer, pin_x, pin_y, column, core_y)
         top.stack(column, core_y, "metal5", "metal2")
 
     # Bank inputs and outputs, each on a free column between the cell array and the bank
@@ -317,32 +329,21 @@ def main():
     for net in BANK_NETS:
         column, core_y = bank[net]
         layer, pin_x, pin_y = decoder_ports[net]
-        top.path(layer, [(pin_x, pin_y), (column, pin_y)], PIN_WIRE)
-        top.stack(column, pin_y, layer, "metal5")
-        top.path("metal5", [(column, pin_y), (column, core_y)])
+        top.pin_to_column(layer, pin_x, pin_y, column, core_y)
 
     # Bank currents to the buffer and the lead, west above the decoder
     for number, (net, block, port) in enumerate([("ibuf", "buffer", "ib"), ("ilead", "c2_lead", "ilead")]):
         column, core_y = bank[net]
         level = core.bottom - CURRENT_RAIL - WIRE_PITCH * number
-        layer, port_x, port_y = top.port(block, port)
         riser = top.blocks[block]["box"].right + RISER[net]
         top.path("metal5", [(column, core_y), (column, level)])
         top.stack(column, level, "metal5", "metal3")
         top.path("metal3", [(column, level), (riser, level)])
-        top.stack(riser, level, "metal3", "metal5")
-        top.path("metal5", [(riser, level), (riser, port_y)])
-        top.stack(riser, port_y, "metal5", layer)
-        top.path(layer, [(riser, port_y), (port_x, port_y)])
+        top.rise_to(block, port, riser, level, "metal3")
 
     # The buffer's enable from bias_en
-    layer, pin_x, pin_y = decoder_ports["bias_en"]
-    port_layer, port_x, port_y = top.port("buffer", "en")
-    riser = buffer.right + RISER["bias_en"]
-    top.stack(riser, pin_y, layer, "metal5")
-    top.path("metal5", [(riser, pin_y), (riser, port_y)])
-    top.stack(riser, port_y, "metal5", port_layer)
-    top.path(port_layer, [(riser, port_y), (port_x, port_y)])
+    layer, _, pin_y = decoder_ports["bias_en"]
+    top.rise_to("buffer", "en", buffer.right + RISER["bias_en"], pin_y, layer)
 
     # iref straight down to the pin
     column, core_y = bank["iref"]

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from gm_core import LAYERS, write  # noqa: E402
+from gm_core import LAYERS, new_layout, write  # noqa: E402
 
 # Unit capacitor, um
 GRID = 0.005
@@ -58,10 +58,7 @@ TOP_JOIN = ("n2", 3, 2, 4)
 
 def main():
     out = globals().get("out", "build/layout")
-    os.makedirs(out, exist_ok=True)
-    layout = db.Layout()
-    layout.technology_name = "sg13g2"
-    layout.dbu = 0.001
+    layout = new_layout(out)
     top = layout.create_cell("filter_caps")
     pcells = {}
 

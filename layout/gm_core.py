@@ -942,12 +942,18 @@ def write(layout, cell, out):
     layout.write(path, options)
 
 
-def main():
-    out = globals().get("out", "build/layout")
+# Start an empty layout on the kit's technology, for writing into out
+def new_layout(out):
     os.makedirs(out, exist_ok=True)
     layout = db.Layout()
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
+    return layout
+
+
+def main():
+    out = globals().get("out", "build/layout")
+    layout = new_layout(out)
     ports, instances = read_netlists(NETLISTS)
 
     # Draw the bank and each cell type on its own

@@ -26,13 +26,13 @@ class PlotError(Exception):
     pass
 
 
-def read_response(path):
-    """Frequency, gain and phase columns that wrdata wrote with one scale and vector names."""
+def read_columns(path, header, least, scale):
+    """Three columns that wrdata wrote with one scale and vector names, the scale rising."""
     if not path.is_file():
-        raise PlotError(f"{path}: no response")
+        raise PlotError(f"{path}: missing")
     lines = path.read_text().split("\n")
-    if lines[0].split() != ["frequency", "gain_db", "phase_deg"]:
-        raise PlotError(f"{path}: not a response of frequency, gain_db and phase_deg")
+    if lines[0].split() != header:
+        raise PlotError(f"{path}: not the columns {', '.join(header)}")
     rows = []
     for number, line in enumerate(lines[1:], 2):
         if not line.strip():
@@ -41,12 +41,17 @@ def read_response(path):
         if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields):
             raise PlotError(f"{path}:{number}: unreadable line")
         rows.append(tuple(float(field) for field in fields))
-    if len(rows) < 10:
+    if len(rows) < least:
         raise PlotError(f"{path}: {len(rows)} points")
-    frequencies = [row[0] for row in rows]
-    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
-        raise PlotError(f"{path}: the frequencies do not rise")
+    values = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise PlotError(f"{path}: the {scale} do not rise")
     return rows
+
+
+def read_response(path):
+    """Frequency, gain and phase of one mode."""
+    return read_columns(path, ["frequency", "gain_db", "phase_deg"], 10, "frequencies")
 
 
 def collect_responses(run, out, commit):
@@ -194,26 +199,8 @@ def plot(records, out):
 
 
 def read_waves(path):
-    """Time, input and output columns that wrdata wrote with one scale and vector names."""
-    if not path.is_file():
-        raise PlotError(f"{path}: no waveforms")
-    lines = path.read_text().split("\n")
-    if lines[0].split() != ["time", "v(sig)", "v(vout)"]:
-        raise PlotError(f"{path}: not the waveforms of time, v(sig) and v(vout)")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields):
-            raise PlotError(f"{path}:{number}: unreadable line")
-        rows.append(tuple(float(field) for field in fields))
-    if len(rows) < 100:
-        raise PlotError(f"{path}: {len(rows)} points")
-    times = [row[0] for row in rows]
-    if any(b <= a for a, b in zip(times, times[1:])):
-        raise PlotError(f"{path}: the times do not rise")
-    return rows
+    """Time, input and output of the band-stop run."""
+    return read_columns(path, ["time", "v(sig)", "v(vout)"], 100, "times")
 
 
 def plot_waves(run, out, run_words):
