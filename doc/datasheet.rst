@@ -3,7 +3,7 @@ doorway-biquad datasheet
 
 doorway-biquad is a second-order gm-C filter for IHP SG13G2 whose function is set by static pins. From one input pin to one output pin it gives band-stop, all-pass, second-order high-pass, high-pass with a zero below or above f0, first-order high-pass or direct transfer. A 4-bit code sets f0 from about 195 kHz to 870 kHz at typical, in steps of about 10%, and the poles keep a Q of 0.707 at every code. No switch sits in the signal path. A function is chosen only by turning transconductors off or by setting the gain of a VGA to 0, 0.5, 1 or 2.
 
-The IP is meant for removing a pilot tone from a low-speed monitor channel. It runs from 1.08 to 1.32 V over -40 to 85 C, draws about 320 uW at the top code, and needs a 2 uA reference current and a 0.60 V reference.
+The IP is meant for removing a pilot tone from a low-speed monitor channel. It runs from 1.08 to 1.32 V over -40 to 85 C, draws 368 uW at typical in all-pass at the top code (row ``power``), and needs a 2 uA reference current and a 0.60 V reference.
 
 Every figure below names its source: the extraction of the whole drawn cell (marked "extracted"), a block bench on schematic cells (marked "schematic"), or the Verilog-A model (marked "model"). It also names the run that made it. Figures from records made before the whole cell was drawn say so.
 
@@ -69,12 +69,12 @@ Ports
      - supply
      - 1.08 to 1.32 V
 
-The mode and code pins are static. Change them only while you can tolerate a settling transient at the output (about 4 us when leaving direct transfer, row ``direct_leave``).
+The mode and code pins are static. Change them only while you can tolerate a settling transient at the output (about 5 us when leaving direct transfer, row ``direct_leave``).
 
 Modes
 -----
 
-With D(s) = s\ :sup:`2` C1 C2 + s C2 gm1 + gm1 gm2, gm1 = gm2 = gm and C2 = 2 C1, the pole frequency is f0 = gm / (2 pi sqrt(C1 C2)) with Q = 0.707. The response is read from vin to the filter node n3. The buffer adds less than 0.2 dB up to 10 f0.
+With D(s) = s\ :sup:`2` C1 C2 + s C2 gm1 + gm1 gm2, gm1 = gm2 = gm and C2 = 2 C1, the pole frequency is f0 = gm / (2 pi sqrt(C1 C2)) with Q = 0.707. The response is read from vin to the filter node n3. The buffer's loss from n3 to vout grows with frequency, and the passband rows, which read vout at 10 f0, include it.
 
 .. list-table::
    :header-rows: 1
@@ -157,11 +157,11 @@ OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 ca
 Using the filter
 ----------------
 
-Drive vin from a source of 1 kOhm or less, DC-coupled at vcm, and load vout with up to 2 pF. Tie vcm to a 0.60 V reference; it only drives gates. Feed iref with 2 uA into the block. Set mode and code, then raise en: the filter starts within a few microseconds (row ``startup``). With en low every block is off and the decoder outputs are all 0, whatever mode and code are.
+Drive vin from a source of 1 kOhm or less, DC-coupled at vcm, and load vout with up to 2 pF. Tie vcm to a 0.60 V reference; it only drives gates. Feed iref with 2 uA into the block. Set mode and code, then raise en. Row ``startup`` reads band-stop at code 8 with en high: vout settles to within 10 mV of its final value at most 4.14 us after the end of a 10 us supply ramp (worst at slow_cold, -40 C). In first-order high-pass the output does not settle within a few microseconds after power-up or after en rises: while the filter is off n2 sinks toward vss, and in HP1 only OTA2, at a fortieth of the code current, recharges C2. With en low every block is off and the decoder outputs are all 0, whatever mode and code are.
 
 Choose the code whose f0 lies closest to the tone that you want to remove or pass. f0 depends on temperature as gm does, 1.06 to 1.19 times its value at 27 C when at -40 C and 0.88 to 0.95 times at 85 C, the larger change at the low codes (see `f0 against code and temperature`_), so a fixed tone is best placed on the code at the temperature where you need it most. If your tone lies between two codes, see `A pilot between two codes`_.
 
-In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 4 us (row ``direct_leave``).
+In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 5 us (row ``direct_leave``, 4.97 us worst, at slow_cold, code 0, 85 C).
 
 Characteristics
 ---------------
@@ -173,7 +173,7 @@ The table gives every row of the specification and of the project, with the mini
 Passband gain of each mode
 --------------------------
 
-The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.1 of the VGA's fractional load. On the model of the cells before their resizing for code 0, at typ and 27 C (``make model-records`` of commit 54ac4c1, not read again from the new ``doc/records/model_modes.csv``), the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
+The passband gain of the high-pass modes is read from the source through its 1 kOhm to vout at 10 f0 (rows ``passband_hp1``, ``passband_hp2``, ``passband_hpz``, ``passband_hpzp``). Band-stop passes below and above its notch, and row ``notch_depth`` reads the notch at the filter node against the gain at 10 f0. Row ``allpass_gain`` reads n3 over the vin pin at f0 against 10 f0; from a source, the gain near 10 f0 of the top codes falls further, so there compare the all-pass at f0 with the gain below f0. The low-frequency gain of HPZ is 0.5 (-6.3 dB) and of HPZ+ is 2 (+5.7 dB), less the 2/2.1 of the VGA's fractional load. On the model of the cells before their resizing for code 0, at typ and 27 C (``make model-records`` of commit 54ac4c1, not read again from the new ``doc/records/model_modes.csv``), the passband of every mode lies between -0.38 and +0.14 dB at code 8 and between -0.52 and +0.15 dB over all 16 codes; the all-pass reads -0.48 dB at f0 at code 8.
 
 .. image:: responses.png
    :width: 600
