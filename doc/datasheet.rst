@@ -157,11 +157,11 @@ OTA1 and OTA2 count once each in the net figure. If you change a cell, the n4 ca
 Using the filter
 ----------------
 
-Drive vin from a source of 1 kOhm or less, DC-coupled at vcm, and load vout with up to 2 pF. Tie vcm to a 0.60 V reference; it only drives gates. Feed iref with 2 uA into the block. Set mode and code, then raise en. Row ``startup`` reads band-stop at code 8 with en high: vout settles to within 10 mV of its final value at most 4.14 us after the end of a 10 us supply ramp (worst at slow_cold, -40 C). In first-order high-pass the output does not settle within a few microseconds after power-up or after en rises: while the filter is off n2 sinks toward vss, and in HP1 only OTA2, at a fortieth of the code current, recharges C2. With en low every block is off and the decoder outputs are all 0, whatever mode and code are.
+Drive vin from a source of 1 kOhm or less, DC-coupled at vcm, and load vout with up to 2 pF. Tie vcm to a 0.60 V reference; it only drives gates. Feed iref with 2 uA into the block. Set mode and code, then raise en. Row ``startup`` reads, in band-stop at code 8 with en high, how long vout takes after the end of a 10 us supply ramp to settle within 10 mV of its final value. In first-order high-pass the output does not settle within a few microseconds after power-up or after en rises: while the filter is off n2 sinks toward vss, and in HP1 only OTA2, at a fortieth of the code current, recharges C2. With en low every block is off and the decoder outputs are all 0, whatever mode and code are.
 
 Choose the code whose f0 lies closest to the tone that you want to remove or pass. f0 depends on temperature as gm does, 1.06 to 1.19 times its value at 27 C when at -40 C and 0.88 to 0.95 times at 85 C, the larger change at the low codes (see `f0 against code and temperature`_), so a fixed tone is best placed on the code at the temperature where you need it most. If your tone lies between two codes, see `A pilot between two codes`_.
 
-In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 5 us (row ``direct_leave``, 4.97 us worst, at slow_cold, code 0, 85 C).
+In direct transfer OTA1 to OTA3 are off and n2 is unused; it floats between the rails and is held near vcm so that leaving direct transfer settles within about 5 us (row ``direct_leave``).
 
 Characteristics
 ---------------
